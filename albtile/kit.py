@@ -1,0 +1,30 @@
+"""SG13G2 layer numbers and device figures."""
+
+# Drawing layers as (layer, datatype)
+ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
+NSD = (7, 0)
+METAL1 = (8, 0)
+METAL1_PIN = (8, 2)
+METAL1_TEXT = (8, 25)
+PSD = (14, 0)
+METAL2 = (10, 0)
+METAL2_PIN = (10, 2)
+METAL2_TEXT = (10, 25)
+VIA1 = (19, 0)
+NWELL = (31, 0)
+METAL3 = (30, 0)
+METAL3_PIN = (30, 2)
+METAL3_TEXT = (30, 25)
+VIA2 = (29, 0)
+PR_BOUNDARY = (189, 4)
+
+# Device figures per um of width at |Vgs| = |Vds| = vdd, L = 0.13 um, 10 fingers of 1 um.
+# Made by studies/device_table.py with ngspice 45 and the kit's cornerMOSlv.lib.
+ION_N_UA_PER_UM = {"tt": 400.5, "slow": 222.2, "fast": 663.5}
+ION_P_UA_PER_UM = {"tt": 211.5, "slow": 120.3, "fast": 367.8}
+GATE_FF_PER_UM = {"tt": 1.45, "slow": 1.35, "fast": 1.57}
+
+LMIN_UM = 0.13
+FINGER_MIN_UM = 0.3
