@@ -1,0 +1,393 @@
+"""Waveform figures for the oscillator benches."""
+
+import math
+import re
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+# As in SPICE, m is milli and meg is mega
+SCALES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?", re.IGNORECASE)
+
+MIN_ROWS = 20
+START_LEVEL = 0.9
+STOP_LEVEL = 0.1
+STEADY_SHARE = 0.4
+
+
+class MeasureError(ValueError):
+    """A waveform cannot be read or a figure cannot be decided."""
+
+
+class NoOscillation(MeasureError):
+    """The waveform does not oscillate in the window."""
+
+
+class HalfCycle(NamedTuple):
+    peak_time: float
+    peak: float
+    start: float
+    end: float
+
+
+class Startup(NamedTuple):
+    start: float
+    stop: float
+    amplitude: float
+    frequency: float
+
+
+def parse_value(text, unit=""):
+    """A number with an optional SPICE scale suffix and unit: 1.5e-9, 1.5n and 1.5ns are the same time."""
+    body = str(text).strip()
+    if unit and body.lower().endswith(unit.lower()):
+        body = body[: -len(unit)]
+    match = NUMBER.fullmatch(body)
+    if match is None:
+        raise ValueError(f"{text!r} is not a number")
+    value = float(match.group(1)) * SCALES.get((match.group(2) or "").lower(), 1.0)
+    if not math.isfinite(value):
+        raise ValueError(f"{text!r} is not a finite number")
+    return value
+
+
+def read_wrdata(path, min_rows=MIN_ROWS, columns=2):
+    """Time and value, the first two columns of an ngspice wrdata file, or with columns=4 also
+    the second vector, which wrdata writes as a further time and value pair."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+
+    # Parse every field
+    rows = []
+    width = None
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if width is None:
+            width = len(fields)
+        if len(fields) != width:
+            raise MeasureError(f"{path} line {number} has {len(fields)} columns, the first row {width}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            # A header row here usually means wr_vecnames was set in the deck
+            raise MeasureError(f"{path} line {number} is not numeric: {line.strip()[:60]!r}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path} line {number} has a value that is not finite: {line.strip()[:60]!r}")
+        rows.append(values[:columns])
+
+    # Check the shape
+    if not rows:
+        raise MeasureError(f"{path} is empty")
+    if width < columns:
+        raise MeasureError(f"{path} has {width} columns, at least {columns} needed")
+    if len(rows) < min_rows:
+        raise MeasureError(f"{path} has {len(rows)} rows, at least {min_rows} needed")
+    data = np.array(rows)
+    time, value = data[:, 0], data[:, 1]
+    if columns == 4 and np.any(data[:, 2] != time):
+        raise MeasureError(f"{path}: the second vector has its own time column")
+
+    # Check the time order
+    bad = np.nonzero(np.diff(time) <= 0)[0]
+    if len(bad):
+        raise MeasureError(f"{path}: time does not increase at row {bad[0] + 2}")
+    if columns == 4:
+        return time, value, data[:, 3]
+    return time, value
+
+
+def clip(t, v, t0=None, t1=None):
+    """The samples within [t0, t1], with the ends interpolated onto t0 and t1."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    t0 = t[0] if t0 is None else float(t0)
+    t1 = t[-1] if t1 is None else float(t1)
+    if not t[0] <= t0 < t1 <= t[-1]:
+        raise MeasureError(f"window {t0:.4g} s to {t1:.4g} s is not inside the record {t[0]:.4g} s to {t[-1]:.4g} s")
+    inside = (t > t0) & (t < t1)
+    times = np.concatenate(([t0], t[inside], [t1]))
+    values = np.concatenate(([np.interp(t0, t, v)], v[inside], [np.interp(t1, t, v)]))
+    return times, values
+
+
+def time_mean(t, v):
+    # Weight by time: ngspice crowds samples onto the edges
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (t[-1] - t[0]))
+
+
+def rising_crossings(t, v):
+    """Times where v rises through zero, interpolated between samples."""
+    below = v < 0
+    index = np.nonzero(below[:-1] & ~below[1:])[0]
+    return t[index] - v[index] * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+
+
+def zero_crossing_frequency(t, v, t0=None, t1=None):
+    """Frequency from the first to the last rising crossing of v minus its window mean."""
+    t, v = clip(t, v, t0, t1)
+    crossings = rising_crossings(t, v - time_mean(t, v))
+    if len(crossings) < 4:
+        raise NoOscillation(f"{len(crossings)} rising zero crossings in the window, at least 4 needed")
+    return (len(crossings) - 1) / (crossings[-1] - crossings[0])
+
+
+def fft_frequency(t, v, t0=None, t1=None):
+    """Frequency of the highest spectral peak of v over the window, Hann windowed."""
+    t, v = clip(t, v, t0, t1)
+    duration = t[-1] - t[0]
+    if np.ptp(v) <= 1e-9 * np.max(np.abs(v)):
+        raise NoOscillation("the window is flat")
+
+    # Resample uniformly
+    count = 1 << max(12, math.ceil(math.log2(2 * len(t))))
+    grid = np.linspace(t[0], t[-1], count)
+    uniform = np.interp(grid, t, v)
+    uniform = (uniform - uniform.mean()) * np.hanning(count)
+
+    # Find the peak bin
+    padding = 4
+    spectrum = np.abs(np.fft.rfft(uniform, padding * count))
+    step = (count - 1) / duration / (padding * count)
+
+    # Skip the DC main lobe, which reaches two unpadded bins out
+    first = 2 * padding + 1
+    peak = first + int(np.argmax(spectrum[first:]))
+    if peak >= len(spectrum) - 1 or spectrum[peak - 1] >= spectrum[peak]:
+        raise NoOscillation("the spectral peak is at the edge of the spectrum")
+
+    # Interpolate on the log magnitude
+    low, middle, high = np.log(spectrum[peak - 1 : peak + 2] + 1e-300)
+    curve = low - 2 * middle + high
+    offset = 0.5 * (low - high) / curve if curve < 0 else 0.0
+    return (peak + offset) * step
+
+
+def agree(first, second, tolerance=0.05):
+    """True when second is within tolerance of first, relative to first."""
+    return abs(second - first) <= tolerance * abs(first)
+
+
+def peak_to_peak(t, v, t0=None, t1=None):
+    t, v = clip(t, v, t0, t1)
+    return float(np.max(v) - np.min(v))
+
+
+def _segments(t, v):
+    # Zero counts as positive so that a flat zero line stays one half cycle
+    positive = v >= 0
+    index = np.nonzero(positive[1:] != positive[:-1])[0]
+    crossings = t[index] - v[index] * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+    firsts = np.concatenate(([0], index + 1))
+    lasts = np.concatenate((index, [len(t) - 1]))
+    starts = np.concatenate(([t[0]], crossings))
+    ends = np.concatenate((crossings, [t[-1]]))
+
+    # Take the extremum of each half cycle
+    segments = []
+    for first, last, start, end in zip(firsts, lasts, starts, ends):
+        peak = first + int(np.argmax(np.abs(v[first : last + 1])))
+        segments.append((int(first), int(last), peak, float(start), float(end)))
+    return segments
+
+
+def half_cycle_peaks(t, v):
+    """For each half cycle between zero crossings of v: extremum time, |v| there, start and end.
+
+    The first and last half cycles run from the record start and to the record end.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    return [HalfCycle(float(t[peak]), float(abs(v[peak])), start, end) for _, _, peak, start, end in _segments(t, v)]
+
+
+def _check_edges(t, t_enable, t_disable):
+    if not t[0] <= t_enable < t_disable < t[-1]:
+        raise MeasureError(
+            f"enable {t_enable:.4g} s and disable {t_disable:.4g} s are not in order inside the record "
+            f"{t[0]:.4g} s to {t[-1]:.4g} s"
+        )
+
+
+def _steady(t, v, t_enable, t_disable, share):
+    times, values = clip(t, v, t_enable, t_disable)
+    cycles = half_cycle_peaks(times, values)[1:-1]
+    begin = t_disable - share * (t_disable - t_enable)
+    steady = [cycle for cycle in cycles if cycle.peak_time >= begin]
+    if len(steady) < 4:
+        raise NoOscillation(f"{len(steady)} whole half cycles in the last {share:.0%} of the enabled time, at least 4 needed")
+    amplitude = float(np.median([cycle.peak for cycle in steady]))
+    if amplitude <= 0:
+        raise NoOscillation("the steady amplitude is zero")
+    duration = float(np.median([cycle.end - cycle.start for cycle in steady]))
+    frequency = len(steady) / (2 * (steady[-1].end - steady[0].start))
+    return amplitude, duration, frequency
+
+
+def steady_amplitude(t, v, t_enable, t_disable, share=STEADY_SHARE):
+    """Median |v| extremum of the whole half cycles in the last share of [t_enable, t_disable]."""
+    t = np.asarray(t, dtype=float)
+    _check_edges(t, t_enable, t_disable)
+    return _steady(t, v, t_enable, t_disable, share)[0]
+
+
+def start_time(t, v, t_enable, t_disable, share=STEADY_SHARE):
+    """Time from t_enable to the first instant of |v| >= 0.9 A in the half cycle from which every
+    half-cycle extremum up to t_disable holds at 0.9 A or above.
+
+    A is the steady amplitude. Every half cycle must hold, so a late or interrupted start reads
+    late; the instant is taken on |v| itself, which reads later than the envelope, never earlier.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    _check_edges(t, t_enable, t_disable)
+    amplitude, duration, _ = _steady(t, v, t_enable, t_disable, share)
+    level = START_LEVEL * amplitude
+    times, values = clip(t, v, t_enable, t_disable)
+    segments = _segments(times, values)
+
+    # Drop a last half cycle that disable cut short
+    first, last, peak, start, end = segments[-1]
+    if len(segments) > 1 and end - start < duration:
+        segments = segments[:-1]
+
+    # Find the first half cycle that holds
+    peaks = np.array([abs(values[peak]) for _, _, peak, _, _ in segments])
+    failing = np.nonzero(peaks < level)[0]
+    hold = int(failing[-1]) + 1 if len(failing) else 0
+    if hold == len(segments):
+        raise MeasureError(f"the last half cycle before disable is under {START_LEVEL:.0%} of the steady amplitude")
+
+    # Interpolate the first instant at the level
+    first, last, peak, start, end = segments[hold]
+    sign = 1.0 if values[peak] >= 0 else -1.0
+    index = first + int(np.argmax(sign * values[first : last + 1] >= level))
+    if index == 0:
+        return 0.0
+    before, after = sign * values[index - 1], sign * values[index]
+    instant = times[index - 1] + (level - before) * (times[index] - times[index - 1]) / (after - before)
+    return float(instant - t_enable)
+
+
+def stop_time(t, v, t_disable, amplitude):
+    """Time from t_disable to the last fall of the oscillation through 0.1 A.
+
+    The fall is the later of the last instant of |v| > 0.1 A and the crossing of the envelope drawn
+    through the half-cycle extrema; on a sine the first alone reads early by up to a half period.
+    A DC level that stays above 0.1 A is not a stopped oscillation: the stop then has not happened
+    within the record and the figure cannot be decided, so this raises.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if not t[0] <= t_disable < t[-1]:
+        raise MeasureError(f"disable {t_disable:.4g} s is not inside the record {t[0]:.4g} s to {t[-1]:.4g} s")
+    if not amplitude > 0:
+        raise MeasureError(f"steady amplitude {amplitude} is not positive")
+    level = STOP_LEVEL * amplitude
+    times, values = clip(t, v, t_disable, None)
+
+    # Find the last instant above the level
+    above = np.nonzero(np.abs(values) > level)[0]
+    if len(above) == 0:
+        return 0.0
+    index = int(above[-1])
+    if index == len(values) - 1:
+        raise MeasureError(
+            f"|v| is still above {STOP_LEVEL:.0%} of the steady amplitude at the end of the record, "
+            f"{(times[-1] - t_disable) * 1e12:.0f} ps after disable"
+        )
+    sign = 1.0 if values[index] >= 0 else -1.0
+    before, after = sign * values[index], sign * values[index + 1]
+    instant = times[index] + (before - level) * (times[index + 1] - times[index]) / (before - after)
+
+    # Cross the envelope between the last extremum above the level and the next one
+    cycles = half_cycle_peaks(times, values)
+    high = [number for number, cycle in enumerate(cycles) if cycle.peak > level]
+    if high and high[-1] + 1 < len(cycles):
+        upper, lower = cycles[high[-1]], cycles[high[-1] + 1]
+        gap = lower.peak_time - upper.peak_time
+        if lower.peak > 0:
+            # A decaying sine peaks below its envelope by cos(atan(rate / omega))
+            rate = math.log(upper.peak / lower.peak) / gap
+            omega = math.pi / gap
+            shortfall = omega / math.hypot(omega, rate)
+            envelope = upper.peak_time + math.log(upper.peak / (shortfall * level)) / rate
+        else:
+            envelope = upper.peak_time + (upper.peak - level) / upper.peak * gap
+        instant = max(instant, envelope)
+    return float(instant - t_disable)
+
+
+def startup(t, v, t_enable, t_disable, share=STEADY_SHARE):
+    """Start and stop times, steady amplitude and steady frequency of one enable pulse.
+
+    The frequency counts the steady half cycles, so it needs no more of them than the amplitude.
+    """
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    _check_edges(t, t_enable, t_disable)
+    amplitude, _, frequency = _steady(t, v, t_enable, t_disable, share)
+    return Startup(
+        start_time(t, v, t_enable, t_disable, share),
+        stop_time(t, v, t_disable, amplitude),
+        amplitude,
+        frequency,
+    )
+
+
+def worst(startups):
+    """Largest start, largest stop and least steady peak-to-peak (2 A) over the carriers."""
+    if not startups:
+        raise MeasureError("no carriers to take the worst of")
+    return (
+        max(item.start for item in startups),
+        max(item.stop for item in startups),
+        min(2 * item.amplitude for item in startups),
+    )
+
+
+def within(value, maximum):
+    """True when value does not exceed maximum."""
+    if not (math.isfinite(value) and math.isfinite(maximum)):
+        raise MeasureError(f"cannot compare {value} with the limit {maximum}")
+    return value <= maximum
+
+
+def oscillating_runs(points, min_vpp):
+    """Runs of consecutive oscillating points in vctrl order, each a list of (vctrl, frequency, vpp)."""
+    ordered = sorted(points, key=lambda point: point[0])
+
+    # Split at each point that does not oscillate
+    runs = []
+    current = []
+    for vctrl, frequency, vpp in ordered:
+        if frequency is not None and vpp >= min_vpp:
+            current.append((vctrl, frequency, vpp))
+        elif current:
+            runs.append(current)
+            current = []
+    if current:
+        runs.append(current)
+    return runs
+
+
+def longest_run(points, min_vpp):
+    """The run with the most points; of equal runs, the one that reaches the higher vctrl."""
+    runs = oscillating_runs(points, min_vpp)
+    if not runs:
+        raise NoOscillation("no tuning point oscillates")
+    return max(runs, key=lambda run: (len(run), run[-1][0]))
+
+
+def tuning_range(points, min_vpp):
+    """(fmin, fmax, (vctrl_low, vctrl_high)) over the longest run of oscillating points.
+
+    A point oscillates when it has a frequency and vpp >= min_vpp; one that does not ends a run.
+    """
+    run = longest_run(points, min_vpp)
+    frequencies = [frequency for _, frequency, _ in run]
+    return min(frequencies), max(frequencies), (run[0][0], run[-1][0])

@@ -1,0 +1,150 @@
+"""Bench post-processing."""
+
+import argparse
+import math
+
+import numpy as np
+import os
+import sys
+from pathlib import Path
+
+from albtile.benches import measure
+
+CARRIERS = 3
+AGREEMENT = 0.05
+
+
+def time_option(text):
+    try:
+        return measure.parse_value(text, "s")
+    except ValueError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
+
+
+def voltage_option(text):
+    try:
+        return measure.parse_value(text, "V")
+    except ValueError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
+
+
+def folder(option):
+    """SIGNOFF_DIR when set, else --dir."""
+    name = os.environ.get("SIGNOFF_DIR") or option
+    if not name:
+        raise measure.MeasureError("neither SIGNOFF_DIR nor --dir names the folder with the waveforms")
+    path = Path(name)
+    if not path.is_dir():
+        raise measure.MeasureError(f"folder {path} is missing")
+    return path
+
+
+def tuning(directory, start, min_vpp):
+    """Figures of the tuning sweep: fmin, fmax and the least vpp over the tuning range."""
+    count = 0
+    while (directory / f"tuning_{count}.txt").exists():
+        count += 1
+    if count < 2:
+        raise measure.MeasureError(f"{directory} holds {count} tuning_K.txt files, at least 2 needed")
+    stray = sorted(set(directory.glob("tuning_*.txt")) - {directory / f"tuning_{k}.txt" for k in range(count)})
+    if stray:
+        raise measure.MeasureError(f"{stray[0]} does not follow tuning_0.txt to tuning_{count - 1}.txt")
+
+    # Measure each point
+    points = []
+    for number in range(count):
+        path = directory / f"tuning_{number}.txt"
+        t, v, control = measure.read_wrdata(path, columns=4)
+        if np.ptp(control) > 1e-6:
+            raise measure.MeasureError(f"{path}: vctrl is not constant during the run")
+        vctrl = control[0]
+        vpp = measure.peak_to_peak(t, v, start, None)
+        label = f"point {number}: vctrl {vctrl:.3f} V"
+        try:
+            crossing = measure.zero_crossing_frequency(t, v, start, None)
+            spectral = measure.fft_frequency(t, v, start, None)
+        except measure.NoOscillation as error:
+            print(f"{label}, {vpp:.3f} Vpp, not oscillating: {error}")
+            points.append((float(vctrl), None, vpp))
+            continue
+        if not measure.agree(crossing, spectral, AGREEMENT):
+            print(
+                f"{label}, {vpp:.3f} Vpp, not oscillating: zero crossings give {crossing / 1e9:#.4g} GHz "
+                f"and the spectrum {spectral / 1e9:#.4g} GHz"
+            )
+            points.append((float(vctrl), None, vpp))
+            continue
+        note = "" if vpp >= min_vpp else f", under {min_vpp:.3f} Vpp"
+        print(f"{label}, {crossing / 1e9:#.4g} GHz, {vpp:.3f} Vpp{note}")
+        points.append((float(vctrl), crossing, vpp))
+
+    # Pick the range
+    run = measure.longest_run(points, min_vpp)
+    fmin, fmax, (low, high) = measure.tuning_range(points, min_vpp)
+    print(f"range: vctrl {low:.3f} V to {high:.3f} V, {len(run)} of {len(points)} points")
+    return [
+        ("fmin_ghz", f"{fmin / 1e9:#.4g}", fmin),
+        ("fmax_ghz", f"{fmax / 1e9:#.4g}", fmax),
+        ("vpp_min_mv", f"{min(vpp for _, _, vpp in run) * 1e3:.1f}", min(vpp for _, _, vpp in run)),
+    ]
+
+
+def startup(directory, t_enable, t_disable):
+    """Figures of the startup bench: worst start and stop over the carriers, least steady swing."""
+    results = []
+    for number in range(CARRIERS):
+        t, v = measure.read_wrdata(directory / f"startup_{number}.txt")
+        result = measure.startup(t, v, t_enable, t_disable)
+        print(
+            f"carrier {number}: {result.frequency / 1e9:#.4g} GHz, start {result.start * 1e12:.1f} ps, "
+            f"stop {result.stop * 1e12:.1f} ps, steady {2 * result.amplitude * 1e3:.1f} mVpp"
+        )
+        results.append(result)
+
+    start, stop, vpp = measure.worst(results)
+    return [
+        ("t_start_ps", f"{start * 1e12:.1f}", start),
+        ("t_stop_ps", f"{stop * 1e12:.1f}", stop),
+        ("vpp_steady_mv", f"{vpp * 1e3:.1f}", vpp),
+    ]
+
+
+def parser():
+    common = argparse.ArgumentParser(add_help=False)
+    common.add_argument("--dir", help="folder with the waveforms when SIGNOFF_DIR is not set")
+    top = argparse.ArgumentParser(prog="python3 -m albtile.benches.post", description="Figures from bench waveforms.")
+    benches = top.add_subparsers(dest="bench", required=True, metavar="BENCH")
+
+    sweep = benches.add_parser("tuning", parents=[common], help="tuning range from tuning_K.txt")
+    sweep.add_argument("--from", dest="start", type=time_option, default=1.5e-9, help="start of the measuring window")
+    sweep.add_argument("--min-vpp", type=voltage_option, default=0.1, help="least swing of an oscillating point")
+
+    pulse = benches.add_parser("startup", parents=[common], help="start and stop times from startup_K.txt")
+    pulse.add_argument("--enable", type=time_option, required=True, help="en rising edge at 50 %%")
+    pulse.add_argument("--disable", type=time_option, required=True, help="en falling edge at 50 %%")
+    return top
+
+
+def main(argv=None):
+    args = parser().parse_args(argv)
+    try:
+        directory = folder(args.dir)
+        if args.bench == "tuning":
+            figures = tuning(directory, args.start, args.min_vpp)
+        else:
+            figures = startup(directory, args.enable, args.disable)
+        for name, _, value in figures:
+            if not math.isfinite(value):
+                raise measure.MeasureError(f"{name} is not finite: {value}")
+    except measure.MeasureError as error:
+        print(f"post {args.bench}: {error}", file=sys.stderr)
+        return 1
+
+    # Print the figures last, once every check has run
+    for name, text, _ in figures:
+        print(f"{name} = {text}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

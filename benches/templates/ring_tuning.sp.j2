@@ -1,0 +1,25 @@
+* ring_tuning: carrier frequency of ring_osc against vctrl
+{{ header }}
+Xdut en vctrl outp outn vdd 0 ring_osc
+Vdd vdd 0 {vdd}
+Ven en 0 pwl(0 0 100p 0 120p {vdd})
+Vctrl vctrl 0 0
+{% include "_load.sp.j2" %}
+
+.csparam supply = {vdd}
+
+.control
+compose fraction start={{ tuning.fraction_from }} stop=1 lin={{ tuning.points }}
+let vlist = fraction * supply
+let k = 0
+while k < length(vlist)
+  let vc = vlist[k]
+  alter vctrl = $&vc
+  tran {{ tuning.step_ps }}p {{ tuning.stop_ns }}n
+  set kk = $&k
+  set fn = tuning_{$kk}.txt
+  wrdata $fn v(outp)-v(outn) v(vctrl)
+  let k = k + 1
+end
+.endc
+.end
