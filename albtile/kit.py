@@ -18,6 +18,12 @@ METAL3 = (30, 0)
 METAL3_PIN = (30, 2)
 METAL3_TEXT = (30, 25)
 VIA2 = (29, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+METAL4_PIN = (50, 2)
+METAL4_TEXT = (50, 25)
+SUBSTRATE = (40, 0)
+TEXT = (63, 0)
 PR_BOUNDARY = (189, 4)
 
 # Device figures per um of width at |Vgs| = |Vds| = vdd, L = 0.13 um, 10 fingers of 1 um.

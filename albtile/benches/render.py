@@ -11,7 +11,7 @@ TEMPLATES = Path("benches/templates")
 
 # Bench settings shared by the templates; the short forms run in CI
 SETTINGS = {
-    "tuning": {"fraction_from": 0.3, "points": 14, "step_ps": 1, "stop_ns": 3.0},
+    "tuning": {"fraction_from": 0.4, "points": 13, "step_ps": 1, "stop_ns": 5.0},
     "startup": {
         "carriers_ghz": [3.1, 3.4944, 4.9],
         "vctrl_from": 0.35,

@@ -1,0 +1,86 @@
+"""Sizing and schematic tests."""
+
+import re
+from pathlib import Path
+
+import pytest
+import yaml
+
+from albtile import netlist, sizing, spec
+
+LIMITS = Path("signoff/emitter.limits.toml")
+
+
+def edited_limits(tmp_path, old, new):
+    text = LIMITS.read_text()
+    assert old in text
+    path = tmp_path / "limits.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+def test_sizing_writes_the_ring(tmp_path):
+    out = tmp_path / "emitter.yaml"
+    assert sizing.main(["--limits", str(LIMITS), "--out", str(out)]) == 0
+    block = yaml.safe_load(out.read_text())["ring_osc"]
+    assert block["stages"] == 2
+    assert block["targets"]["fmax_slow_ghz"] >= block["targets"]["spec_high_ghz"]
+    assert block["targets"]["fmin_fast_ghz"] <= block["targets"]["spec_low_ghz"]
+    assert set(block["predicted"]) == {"tt", "slow", "fast"}
+
+
+@pytest.mark.parametrize(
+    "old, new, name",
+    [
+        ('name = "tuning_high"', 'name = "tuning_top"', "tuning_high"),
+        ("min = 4.9", 'min = "fast"', "tuning_high"),
+        ("max = 3.1", "maximum = 3.1", "tuning_low"),
+        ('name = "slow"', 'name = "slowest"', "slow"),
+        ("vdd = 1.32", 'vdd = "high"', "fast"),
+    ],
+    ids=["missing_row", "garbled_min", "missing_max", "missing_corner", "garbled_vdd"],
+)
+def test_sizing_names_a_bad_value(tmp_path, capsys, old, new, name):
+    path = edited_limits(tmp_path, old, new)
+    assert sizing.main(["--limits", str(path), "--out", str(tmp_path / "out.yaml")]) == 1
+    assert repr(name) in capsys.readouterr().err
+    assert not (tmp_path / "out.yaml").exists()
+
+
+def test_sizing_refuses_a_missing_or_garbled_file(tmp_path, capsys):
+    assert sizing.main(["--limits", str(tmp_path / "none.toml"), "--out", str(tmp_path / "out.yaml")]) == 1
+    assert "missing" in capsys.readouterr().err
+    garbled = tmp_path / "garbled.toml"
+    garbled.write_text("[[spec]\nname = \n")
+    assert sizing.main(["--limits", str(garbled), "--out", str(tmp_path / "out.yaml")]) == 1
+    assert "cannot be read" in capsys.readouterr().err
+
+
+def test_targets_just_past_the_specification():
+    limits = spec.load(LIMITS)
+    for entry in limits["spec"]:
+        if entry["name"] == "tuning_high":
+            entry["min"] = sizing.FMAX_SLOW_GHZ + 0.01
+    with pytest.raises(spec.SpecError):
+        sizing.size(limits)
+
+
+def test_schematic_is_whole(tmp_path):
+    out = tmp_path / "emitter.yaml"
+    sizing.main(["--limits", str(LIMITS), "--out", str(out)])
+    text = netlist.ring_osc(yaml.safe_load(out.read_text()))
+    defined = set(re.findall(r"^\.subckt (\S+)", text, re.M))
+    for line in text.splitlines():
+        if not line.startswith("X"):
+            continue
+        fields = line.split()
+        model = next(field for field in reversed(fields) if "=" not in field)
+        assert model in defined or model in {"sg13_lv_nmos", "sg13_lv_pmos"}, line
+        if model in defined:
+            assert not any(field.lower().startswith("m=") for field in fields), line
+    assert re.search(r"^\.subckt ring_osc en vctrl outp outn vdd vss$", text, re.M)
+
+
+def test_schematic_refuses_a_missing_sizing_file(tmp_path, capsys):
+    assert netlist.main(["--sizing", str(tmp_path / "none.yaml"), "--out", str(tmp_path / "x.spice")]) == 1
+    assert "missing" in capsys.readouterr().err
