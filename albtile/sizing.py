@@ -31,7 +31,7 @@ def device(kind, width, length=kit.LMIN_UM, finger=1.0):
     return {"kind": kind, "w": round(width, 3), "l": length, "ng": fingers}
 
 
-def ring_devices(unit_n=2.0, unit_p=4.0, cross=0.5, footer=12.0, force=1.0):
+def ring_devices(unit_n=2.0, unit_p=4.0, cross=0.75, footer=12.0, force=1.0):
     """Devices of one ring stage: two inverters, the cross-coupled pair and the footer."""
     return {
         "inv_p": device("pmos", unit_p),

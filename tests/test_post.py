@@ -164,6 +164,35 @@ def test_startup_edges_outside_the_record(tmp_path, capsys, monkeypatch):
     assert status == 1 and figures == {} and "not in order" in error
 
 
+TARGETS = "3.1e9,3.4944e9,4.9e9"
+
+
+def test_startup_holds_the_trimmed_carriers(tmp_path, capsys, monkeypatch):
+    folder = startup_folder(tmp_path, CARRIERS)
+    status, figures, _, _ = run(capsys, monkeypatch, folder, "startup", "--enable", "1n", "--disable", "3n",
+                                "--carriers", TARGETS)
+    assert status == 0 and set(figures) == {"t_start_ps", "t_stop_ps", "vpp_steady_mv"}
+
+
+@pytest.mark.parametrize("scale, passes", [(1.045, True), (1.055, False), (0.955, True), (0.945, False)])
+def test_startup_carrier_just_past_the_tolerance(tmp_path, capsys, monkeypatch, scale, passes):
+    carriers = list(CARRIERS)
+    carriers[2] = (4.9e9 * scale,) + tuple(carriers[2][1:])
+    folder = startup_folder(tmp_path, carriers)
+    status, figures, _, error = run(capsys, monkeypatch, folder, "startup", "--enable", "1n", "--disable", "3n",
+                                    "--carriers", TARGETS)
+    assert (status == 0) == passes
+    if not passes:
+        assert figures == {} and "carrier 2 runs at" in error
+
+
+@pytest.mark.parametrize("value", ["3.1e9,4.9e9", "3.1e9,x,4.9e9", "3.1e9,0,4.9e9"])
+def test_garbled_carrier_option_exits(value):
+    with pytest.raises(SystemExit) as stop:
+        post.main(["startup", "--enable", "1n", "--disable", "3n", "--carriers", value])
+    assert stop.value.code == 2
+
+
 # Options and folder
 @pytest.mark.parametrize("value", ["1.5x", "abc", "1.5nn", ""])
 def test_garbled_time_option_exits(value):

@@ -11,6 +11,7 @@ from pathlib import Path
 from albtile.benches import measure
 
 CARRIERS = 3
+CARRIER_TOLERANCE = 0.05
 AGREEMENT = 0.05
 
 
@@ -89,9 +90,12 @@ def tuning(directory, start, min_vpp):
     ]
 
 
-def startup(directory, t_enable, t_disable):
-    """Figures of the startup bench: worst start and stop over the carriers, least steady swing."""
+def startup(directory, t_enable, t_disable, carriers=None, tolerance=CARRIER_TOLERANCE):
+    """Figures of the startup bench: worst start and stop over the carriers, least steady swing.
+    A carrier that the trim did not reach within the tolerance is an error, because its start and
+    stop times would stand for another frequency."""
     results = []
+    missed = []
     for number in range(CARRIERS):
         t, v = measure.read_wrdata(directory / f"startup_{number}.txt")
         result = measure.startup(t, v, t_enable, t_disable)
@@ -99,7 +103,12 @@ def startup(directory, t_enable, t_disable):
             f"carrier {number}: {result.frequency / 1e9:#.4g} GHz, start {result.start * 1e12:.1f} ps, "
             f"stop {result.stop * 1e12:.1f} ps, steady {2 * result.amplitude * 1e3:.1f} mVpp"
         )
+        if carriers and not measure.agree(carriers[number], result.frequency, tolerance):
+            missed.append(f"carrier {number} runs at {result.frequency / 1e9:#.4g} GHz, "
+                          f"not {carriers[number] / 1e9:#.4g} GHz")
         results.append(result)
+    if missed:
+        raise measure.MeasureError("the trim missed: " + "; ".join(missed))
 
     start, stop, vpp = measure.worst(results)
     return [
@@ -107,6 +116,16 @@ def startup(directory, t_enable, t_disable):
         ("t_stop_ps", f"{stop * 1e12:.1f}", stop),
         ("vpp_steady_mv", f"{vpp * 1e3:.1f}", vpp),
     ]
+
+
+def carrier_list(text):
+    try:
+        values = [measure.parse_value(part, "Hz") for part in text.split(",")]
+    except ValueError as error:
+        raise argparse.ArgumentTypeError(str(error)) from None
+    if len(values) != CARRIERS or min(values) <= 0:
+        raise argparse.ArgumentTypeError(f"{CARRIERS} positive carrier frequencies are needed, not {text!r}")
+    return values
 
 
 def parser():
@@ -122,6 +141,7 @@ def parser():
     pulse = benches.add_parser("startup", parents=[common], help="start and stop times from startup_K.txt")
     pulse.add_argument("--enable", type=time_option, required=True, help="en rising edge at 50 %%")
     pulse.add_argument("--disable", type=time_option, required=True, help="en falling edge at 50 %%")
+    pulse.add_argument("--carriers", type=carrier_list, help="trim targets, comma separated, in file order")
     return top
 
 
@@ -132,7 +152,7 @@ def main(argv=None):
         if args.bench == "tuning":
             figures = tuning(directory, args.start, args.min_vpp)
         else:
-            figures = startup(directory, args.enable, args.disable)
+            figures = startup(directory, args.enable, args.disable, args.carriers)
         for name, _, value in figures:
             if not math.isfinite(value):
                 raise measure.MeasureError(f"{name} is not finite: {value}")

@@ -16,7 +16,7 @@ SETTINGS = {
         "carriers_ghz": [3.1, 3.4944, 4.9],
         "vctrl_from": 0.35,
         "trim_steps": 7,
-        "trim_ns": 2.0,
+        "trim_ns": 2.8,
         "enable_ns": 0.3,
         "disable_ns": 2.3,
         "stop_ns": 3.2,
