@@ -134,17 +134,32 @@ The plan's CML NAND ring was replaced by a ring of two pseudo-differential CMOS 
      - fix or reason
      - covered by
    * - C1
-     - The highest carrier at the slow corner is about 3.7 GHz before extraction, under both the 4.9 GHz row and the 5.4 GHz target.
+     - The two-stage inverter ring tops out below the row. Without load or wiring it reaches 4.09 GHz at slow (6.41 at tt), whatever the widths, and 2.96 GHz with the DCA input stand-in. After extraction it reaches 1.84 GHz at slow.
      - serious
-     - Still open. A study of ten variants reached 5.34 GHz at slow, but with a 640 ps start (doc/ring_osc.md).
-     - Row ring_tuning_high, pending.
-   * - C5
-     - With en low the ring draws 189 uA at slow: 72.5 uA in the pre-buffer bias and 116 uA where the force device fights a path through the shared footer node.
+     - Still open. Resizing cannot reach 4.9 GHz. Running the ring at half the carrier and doubling in the pre-buffer is the suggested way, and a study of ten variants reached 5.34 GHz at slow with a split footer (doc/ring_osc.md).
+     - Row ring_tuning_high, pending with its best figure.
+   * - C2
+     - The loop y1, y2, y1b, y2b has four inversions, so a common-mode state (y1 = y1b low, y2 = y2b high) is stable. With half-size cross-coupling the rest state fell into it at en for vctrl above 0.62 to 1.02 V, depending on the corner, and a latched ring draws 1.7 to 2.8 mA with no carrier. The bisection trim then reads f = 0 and runs to the top.
      - serious
-     - Still open. A split footer with an enable switch and a gated bias removes it (study variant 9).
+     - Partly fixed. The cross-coupled pair is now 0.75 of the inverter, and the extracted tuning sweep at tt oscillates up to vctrl = 1.2 V. The trim result is now checked against its target, and a missed trim fails the start and stop rows instead of timing another carrier. Common-mode suppression is still open.
+     - Rows ring_tuning_low, ring_tuning_high, ring_start and ring_stop.
+   * - C3
+     - Starting from the rest state, stage 1 first collapses into the common-mode state, and the start takes 403 to 694 ps (tt and fast, 3.1 and 4.9 GHz).
+     - serious
+     - Still open. The suggested fix is a rest state that drives all four rails directly (y1 = 1, y1b = 0, y2 = 0, y2b = 1), for example with a NAND2 stage 1 on en.
+     - Row ring_start, pending.
+   * - C4
+     - With en low, the force device pulls y1 down through the floating shared footer node against the cross-coupled PMOS (123 to 579 uA), and the pre-buffer bias branch draws 86 to 265 uA. Standby leakage misses its 1 uA stretch row by over 100 times.
+     - serious
+     - Still open. The fix for C3 removes the footer path, and the bias branch is to be switched with en or sleep.
      - Not benched yet (standby bench). Listed in signoff/pending.
+   * - C5
+     - At fast, ring rails reach 1.350 V at the en fall and pre-buffer outputs 1.389 V at the en rise, above the 1.32 V that an sg13_lv device may see.
+     - minor
+     - Still open. The stress check must state whether it judges transients, and a pre-buffer whose tail is steered into a dummy load keeps its output common mode constant across en.
+     - Not built yet (stress check).
    * - C6
-     - At tt the ring stops for vctrl above about 1.0 V, in a common-mode latch (y1 = y1b = 0.19 V, y2 = y2b = 1.03 V).
-     - serious
-     - Still open. A stronger cross-coupled pair removes the latch but lowers the slow-corner carrier.
-     - Row ring_tuning_high takes the range only up to the first point that stops.
+     - The brief asks for a NAND-gated ring, and the changed ring gates with footers and a force device.
+     - minor
+     - Still open. A NAND2 stage 1 on en is also the fix for C3 and C4.
+     - Listed in signoff/pending.
