@@ -17,9 +17,10 @@ FMAX_SLOW_GHZ = 5.4
 # Two pseudo-differential stages, the fewest that give a differential ring with a defined stopped state
 STAGES = 2
 
-# Stage delay model t = K_DELAY * C * (vdd / 2) / I, with K_DELAY fitted once to the pre-layout tt
-# tuning bench, and wiring taken as a share of the device load
-K_DELAY = 2.0
+# Stage delay model t = K_DELAY * C * (vdd / 2) / I, with wiring taken as a share of the device load.
+# K_DELAY is fitted to one run, the schematic tt tuning bench with cross = 0.75, whose fmax was 4.97 GHz
+# (signoff sim signoff/emitter.toml ring_tuning --schematic --corner tt).
+K_DELAY = 1.30
 WIRING_SHARE = 0.35
 
 

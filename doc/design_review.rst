@@ -3,8 +3,8 @@ Design review
 
 This table keeps the findings of the emitter's design review, of the later review cases, and of the review of the oscillator change. A finding is covered when the named test or sign-off row exists and runs in CI. "Not built yet" means that the part, its test or its run does not exist yet, and the item stands in signoff/pending.
 
-Plan review
------------
+Architecture review
+--------------------
 
 .. list-table::
    :header-rows: 1
@@ -122,7 +122,7 @@ Second review cases
 Oscillator change
 -----------------
 
-The plan's CML NAND ring was replaced by a ring of two pseudo-differential CMOS stages, because no CML ring that was tried reached the slow corner's target (see doc/ring_osc.md). The change was read against the specification by a reviewer who had no part in it. The findings and their state are listed below.
+The architecture's CML NAND ring was replaced by a ring of two pseudo-differential CMOS stages, because no CML ring that was tried reached the slow corner's target (see doc/ring_osc.md). The change was read against the specification by a reviewer who had no part in it. The findings and their state are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -159,7 +159,7 @@ The plan's CML NAND ring was replaced by a ring of two pseudo-differential CMOS 
      - Still open. The stress check must state whether it judges transients, and a pre-buffer whose tail is steered into a dummy load keeps its output common mode constant across en.
      - Not built yet (stress check).
    * - C6
-     - The brief asks for a NAND-gated ring, and the changed ring gates with footers and a force device.
+     - The product request asks for a NAND-gated ring, and the changed ring gates with footers and a force device.
      - minor
      - Still open. A NAND2 stage 1 on en is also the fix for C3 and C4.
      - Listed in signoff/pending.

@@ -32,7 +32,7 @@ At fast the three start and stop times are for 3.1 GHz, 3494.4 MHz and the 4.43 
 
 ## Design history
 
-The plan's CML NAND ring was replaced because no CML ring that was tried reached the slow corner. At ss, 85 C and 1.08 V the sg13_lv NMOS carries only 222 uA/um at Vgs = Vds = 1.08 V (studies/device_table.py), so a two-level stack does not fit and a single-level CML stage does not reach a loop gain of 2. The table lists the attempts, all before extraction at the slow corner with about 50 fF on each output.
+The architecture's first CML NAND ring was replaced because no CML ring that was tried reached the slow corner. At ss, 85 C and 1.08 V the sg13_lv NMOS carries only 222 uA/um at Vgs = Vds = 1.08 V (studies/device_table.py), so a two-level stack does not fit and a single-level CML stage does not reach a loop gain of 2. The table lists the attempts, all before extraction at the slow corner with about 50 fF on each output. They were exploration decks, which are not kept in the project, except the extracted figure of this design, which is from the CI trial run named above.
 
 | attempt | highest carrier at slow | why it was left |
 |---|---|---|
