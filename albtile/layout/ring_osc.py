@@ -11,6 +11,9 @@ from albtile.layout import rows, spice
 
 CELL = "ring_osc"
 
+# Ring rails and the footer gate line, kept short and apart
+RAILS = ("y1", "y1b", "y2", "y2b", "vfoot")
+
 
 def build(netlist, out):
     print(f"{CELL}: reading {netlist}")
@@ -21,7 +24,7 @@ def build(netlist, out):
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
     top = layout.create_cell(CELL)
-    outline = rows.RowLayout(layout, top, devices, ports).build()
+    outline = rows.RowLayout(layout, top, devices, ports, rails=RAILS).build()
 
     # Write the stream
     Path(out).parent.mkdir(parents=True, exist_ok=True)

@@ -1,5 +1,7 @@
 """Two-row transistor placement and channel routing."""
 
+import math
+import random
 from dataclasses import dataclass, field
 
 import klayout.db as db
@@ -34,6 +36,13 @@ RING_WIDTH = 400
 RING_MARGIN = 450
 RING_TO_NWELL = 300
 
+# Placement and track weights
+STRAP_SHARE = 1.0
+SECOND_NEIGHBOUR = 0.25
+OTHER_NET_WEIGHT = 0.35
+WIDTH_WEIGHT = 3.0
+PLACEMENT_STEPS = 40000
+
 
 class LayoutError(Exception):
     pass
@@ -60,6 +69,7 @@ class Template:
     pitch: int
     activ: db.Box
     high: int
+    source_bar: db.Box
 
 
 @dataclass
@@ -76,6 +86,7 @@ class Terminal:
     x: int
     y: int
     row: str
+    tie: object = None
 
 
 @dataclass
@@ -139,14 +150,17 @@ def make_template(layout, kind, w, l, ng, layers):
     shapes["cont"].append(box(xg - CONT_HALF, yg - CONT_HALF, xg + CONT_HALF, yg + CONT_HALF))
     shapes["metal1"].append(box(xg - GATE_PAD_HALF_X, yg - GATE_PAD_HALF_Y, xg + GATE_PAD_HALF_X, yg + GATE_PAD_HALF_Y))
 
+    source_bar = shapes["metal1"][0]
     vias = {"source": (xs, y_source), "drain": (xd, y_drain), "gate": (xg, yg)}
     high = max(max(y for _, y in vias.values()) + VIA_PAD, top + BAR_GAP + BAR, strap_bottom + 2 * POLY_PAD_HALF)
-    return Template(kind, cell, shapes, vias, xg + DEVICE_GAP, activ, high)
+    return Template(kind, cell, shapes, vias, xg + DEVICE_GAP, activ, high, source_bar)
 
 
 class RowLayout:
-    def __init__(self, layout, top_cell, devices, ports, substrate="vss", well="vdd"):
+    def __init__(self, layout, top_cell, devices, ports, substrate="vss", well="vdd", rails=(), spare_tracks=0):
         self.layout = layout
+        self.rails = set(rails)
+        self.spare_tracks = spare_tracks
         self.cell = top_cell
         self.devices = devices
         self.ports = ports
@@ -200,31 +214,34 @@ class RowLayout:
         overflow = nmos[len(bottom):]
         return bottom, pmos, overflow
 
-    def place_rows(self, bottom, pmos, overflow):
-        placed = []
+    # Lay out x positions: the bottom row, then the top row of PMOS and the NMOS overflow
+    def positions(self, bottom, pmos, overflow):
         start = self.reserved + 300
-
-        # Place the bottom row
+        spots = []
         x = start
         for device in bottom:
-            template = self.template(device)
-            placed.append(Placed(device, template, db.Trans(x, 0), "bottom"))
-            x += template.pitch
-
-        # Place the top row, mirrored so that gates and drains face the channel
+            spots.append((device, x, "bottom"))
+            x += self.template(device).pitch
         x = start
         pmos_right = None
         for device in pmos:
             template = self.template(device)
-            placed.append(Placed(device, template, db.Trans(db.Trans.M0, x, 0), "top"))
+            spots.append((device, x, "top"))
             pmos_right = x + template.activ.right
             x += template.pitch
         if pmos and overflow:
             x = max(x, pmos_right + NWELL_OVER_P + NWELL_TO_N)
         for device in overflow:
-            template = self.template(device)
-            placed.append(Placed(device, template, db.Trans(db.Trans.M0, x, 0), "top"))
-            x += template.pitch
+            spots.append((device, x, "top"))
+            x += self.template(device).pitch
+        return spots
+
+    # Place the top row mirrored so that gates and drains face the channel
+    def place_rows(self, bottom, pmos, overflow):
+        placed = []
+        for device, x, row in self.positions(bottom, pmos, overflow):
+            trans = db.Trans(x, 0) if row == "bottom" else db.Trans(db.Trans.M0, x, 0)
+            placed.append(Placed(device, self.template(device), trans, row))
         return placed
 
     def signal_nets(self, device):
@@ -233,42 +250,111 @@ class RowLayout:
     def centres(self, placed):
         return {id(p.device): p.trans.disp.x + p.template.pitch // 2 for p in placed}
 
-    def wire_length(self, placed):
-        centre = self.centres(placed)
-        spans = {}
+    def terminal_xs(self, placed):
+        xs = {}
         for p in placed:
-            for net in self.signal_nets(p.device):
-                spans.setdefault(net, []).append(centre[id(p.device)])
-        return sum(max(xs) - min(xs) for xs in spans.values())
+            for role in ("source", "drain", "gate"):
+                net = getattr(p.device, role)
+                if net in (self.substrate, self.well):
+                    continue
+                xs.setdefault(net, []).append(p.trans.disp.x + p.template.vias[role][0])
+        return xs
 
-    # Order each group by the mean position of its nets and keep the shortest wiring
+    def span_weight(self, net):
+        if not self.rails or net in self.rails:
+            return 1.0
+        return OTHER_NET_WEIGHT
+
+    # Weighted signal spans plus a charge on the wider row, from positions alone
+    def placement_cost(self, groups):
+        lows, highs = {}, {}
+        right = 0
+        for device, x, row in self.positions(*groups):
+            template = self.template(device)
+            right = max(right, x + template.pitch)
+            for role, net in (("source", device.source), ("drain", device.drain), ("gate", device.gate)):
+                if net in (self.substrate, self.well):
+                    continue
+                at = x + template.vias[role][0]
+                if net not in lows:
+                    lows[net], highs[net] = at, at
+                else:
+                    lows[net], highs[net] = min(lows[net], at), max(highs[net], at)
+        spans = sum((highs[net] - lows[net]) * self.span_weight(net) for net in lows)
+        return spans + WIDTH_WEIGHT * right
+
+    def order_by_mean(self, groups, placed):
+        centre = self.centres(placed)
+        xs = self.terminal_xs(placed)
+        mean = {net: sum(v) / len(v) for net, v in xs.items()}
+
+        def key(device):
+            nets = self.signal_nets(device)
+            if not nets:
+                return centre[id(device)]
+            return sum(mean[n] for n in nets) / len(nets)
+
+        return [sorted(group, key=key) for group in groups]
+
+    # Anneal the order of each row, and move NMOS between the bottom row and the overflow
+    def anneal(self, groups):
+        generator = random.Random(1)
+        groups = [list(g) for g in groups]
+        current = self.placement_cost(groups)
+        best, best_cost = [list(g) for g in groups], current
+        steps = PLACEMENT_STEPS
+        for step in range(steps):
+            temperature = 4000 * (1 - step / steps) + 5
+            trial = [list(g) for g in groups]
+            choice = generator.random()
+            if choice < 0.2 and trial[1]:
+                source, target = (0, 2) if generator.random() < 0.5 else (2, 0)
+                if not trial[source] or len(trial[0]) < 2 and source == 0:
+                    continue
+                device = trial[source].pop(generator.randrange(len(trial[source])))
+                trial[target].insert(generator.randrange(len(trial[target]) + 1), device)
+            else:
+                group = trial[generator.choice([k for k in range(3) if len(trial[k]) > 1] or [0])]
+                if len(group) < 2:
+                    continue
+                i, j = generator.sample(range(len(group)), 2)
+                if choice < 0.6:
+                    group[i], group[j] = group[j], group[i]
+                else:
+                    group.insert(j, group.pop(i))
+            trial_cost = self.placement_cost(trial)
+            if trial_cost <= current or generator.random() < math.exp((current - trial_cost) / temperature):
+                groups, current = trial, trial_cost
+                if current < best_cost:
+                    best, best_cost = [list(g) for g in groups], current
+        return best
+
     def place(self):
         self.reserved = 0
         groups = list(self.split_rows())
-        best = self.place_rows(*groups)
-        best_length = self.wire_length(best)
-        placed = best
+        best_groups = groups
+        placed = self.place_rows(*groups)
+        best_cost = self.placement_cost(groups)
         for _ in range(12):
-            centre = self.centres(placed)
-            members = {}
-            for p in placed:
-                for net in self.signal_nets(p.device):
-                    members.setdefault(net, []).append(centre[id(p.device)])
-            mean = {net: sum(xs) / len(xs) for net, xs in members.items()}
-
-            def key(device):
-                nets = self.signal_nets(device)
-                if not nets:
-                    return centre[id(device)]
-                return sum(mean[n] for n in nets) / len(nets)
-
-            groups = [sorted(group, key=key) for group in groups]
+            groups = self.order_by_mean(groups, placed)
             placed = self.place_rows(*groups)
-            length = self.wire_length(placed)
-            if length < best_length:
-                best, best_length = placed, length
-        self.placed = best
+            cost = self.placement_cost(groups)
+            if cost < best_cost:
+                best_groups, best_cost = groups, cost
+        best_groups = self.anneal(best_groups)
+        self.placed = self.place_rows(*best_groups)
         self.has_pmos = any(d.kind == "pmos" for d in self.devices)
+
+    # Name the supply band each source may join on Metal1: the ring below the bottom row,
+    # the well tap strip above the PMOS row and the ring above the NMOS overflow
+    def tie_of(self, p):
+        if p.row == "bottom" and p.device.source == self.substrate:
+            return "ring_bottom"
+        if p.row == "top" and p.device.kind == "pmos" and p.device.source == self.well:
+            return "tap"
+        if p.row == "top" and p.device.kind == "nmos" and p.device.source == self.substrate:
+            return "ring_top"
+        return None
 
     def collect_nets(self):
         for p in self.placed:
@@ -276,10 +362,25 @@ class RowLayout:
                 net = getattr(p.device, role)
                 x, y = p.template.vias[role]
                 point = p.trans * db.Point(x, y)
-                self.nets.setdefault(net, Net(net)).terminals.append(Terminal(net, point.x, y, p.row))
-        self.nets.setdefault(self.substrate, Net(self.substrate)).terminals.append(Terminal(self.substrate, self.reserved, None, "ring"))
-        if self.has_pmos:
-            self.nets.setdefault(self.well, Net(self.well)).terminals.append(Terminal(self.well, self.reserved, None, "ntap"))
+                tie = self.tie_of(p) if role == "source" else None
+                self.nets.setdefault(net, Net(net)).terminals.append(Terminal(net, point.x, y, p.row, tie))
+        self.ties = [p for p in self.placed if self.tie_of(p)]
+
+        # Keep on the track only the supply terminals that no band reaches, and the tied one nearest to them
+        for name, band in ((self.substrate, "ring"), (self.well, "ntap")):
+            if name == self.well and not self.has_pmos:
+                continue
+            net = self.nets.setdefault(name, Net(name))
+            loose = [t for t in net.terminals if t.tie is None]
+            tied = [t for t in net.terminals if t.tie is not None]
+            if not loose:
+                net.terminals = tied[:1]
+                continue
+            if not tied:
+                net.terminals = loose + [Terminal(name, self.reserved, None, band)]
+                continue
+            middle = sum(t.x for t in loose) / len(loose)
+            net.terminals = loose + [min(tied, key=lambda t: abs(t.x - middle))]
 
     # Pack nets onto tracks, left edge first, with bottom-heavy nets low
     def assign_tracks(self):
@@ -306,7 +407,86 @@ class RowLayout:
         for rank, k in enumerate(order):
             for net in groups[k]:
                 net.track = rank
-        self.track_count = len(tracks)
+        self.track_count = len(tracks) + self.spare_tracks if tracks else 0
+        self.spread_rails(routed)
+
+    def rail_weight(self, net):
+        if not self.rails:
+            return 1.0
+        return 1.0 if net.name in self.rails else 0.0
+
+    # Move nets between tracks so that rails neither run beside other long tracks nor
+    # climb far on their straps. The cost counts each rail's side of a neighbouring pair.
+    def spread_rails(self, routed):
+        count = len(routed)
+        if count < 2 or not any(self.rail_weight(n) for n in routed):
+            return
+        spans = [n.span() for n in routed]
+        weight = [self.rail_weight(n) for n in routed]
+        overlap = [[0] * count for _ in range(count)]
+        clash = [[False] * count for _ in range(count)]
+        for i in range(count):
+            for j in range(count):
+                if i != j:
+                    (la, ra), (lb, rb) = spans[i], spans[j]
+                    overlap[i][j] = max(0, min(ra, rb) - max(la, lb)) * (weight[i] + weight[j])
+                    clash[i][j] = not (la >= rb + SEGMENT_GAP or lb >= ra + SEGMENT_GAP)
+
+        # Estimate each terminal's height in track pitches
+        top_rise = (self.track_count - 1) + (STRAP_HALF + SEGMENT_GAP + max([t.high for t in self.top_templates()] or [0])) / TRACK_PITCH
+        base = min([t.vias["source"][1] for t in self.bottom_templates()] or [0])
+        levels = []
+        for net in routed:
+            heights = []
+            for t in net.terminals:
+                if t.row in ("bottom", "ring"):
+                    heights.append(((t.y if t.y is not None else base - 400) - base) / TRACK_PITCH)
+                else:
+                    heights.append(top_rise - ((t.y if t.y is not None else 0) - base) / TRACK_PITCH)
+            levels.append(heights)
+
+        def strap_cost(i, k):
+            return weight[i] * sum(abs(k - h) for h in levels[i]) * TRACK_PITCH * STRAP_SHARE
+
+        def cost(state):
+            total = 0.0
+            for i in range(count):
+                total += strap_cost(i, state[i])
+                for j in range(i + 1, count):
+                    gap = abs(state[i] - state[j])
+                    if gap == 1:
+                        total += overlap[i][j]
+                    elif gap == 2:
+                        total += overlap[i][j] * SECOND_NEIGHBOUR
+            return total
+
+        def fits(state, i, k):
+            return all(not (state[j] == k and clash[i][j]) for j in range(count) if j != i)
+
+        state = [n.track for n in routed]
+        current = cost(state)
+        best, best_cost = list(state), current
+        generator = random.Random(1)
+        steps = 30000
+        for step in range(steps):
+            temperature = 20000 * (1 - step / steps) + 1
+            trial = list(state)
+            if generator.random() < 0.7:
+                i = generator.randrange(count)
+                k = generator.randrange(self.track_count)
+                if k == trial[i] or not fits(trial, i, k):
+                    continue
+                trial[i] = k
+            else:
+                a, b = generator.sample(range(self.track_count), 2)
+                trial = [b if k == a else a if k == b else k for k in trial]
+            trial_cost = cost(trial)
+            if trial_cost < current or generator.random() < math.exp((current - trial_cost) / temperature):
+                state, current = trial, trial_cost
+                if current < best_cost:
+                    best, best_cost = list(state), current
+        for net, k in zip(routed, best):
+            net.track = k
 
     def bottom_templates(self):
         return [p.template for p in self.placed if p.row == "bottom"]
@@ -326,8 +506,10 @@ class RowLayout:
         top_metal = max([t.vias["drain"][1] + BAR // 2 for t in top] or [0])
         top_activ = max([t.activ.top for t in top] or [0])
         poly_high = max([t.vias["gate"][1] + POLY_PAD_HALF for t in bottom + top] or [0])
+        top_via = max([max(y for _, y in t.vias.values()) for t in top] or [0])
         self.y_top = max(
             track_last + STRAP_HALF + SEGMENT_GAP + top_high,
+            track_last + VIA_PAD + SEGMENT_GAP + top_via + VIA_PAD,
             bottom_high + 300 + top_metal,
             bottom_activ + NWELL_TO_N + top_activ + NWELL_OVER_P + 100,
             2 * poly_high + 300,
@@ -443,6 +625,17 @@ class RowLayout:
         self.outline = inner.enlarged(RING_WIDTH, RING_WIDTH)
         self.insert("boundary", self.outline)
 
+    def draw_ties(self):
+        for p in self.ties:
+            bar = p.template.source_bar.transformed(p.trans)
+            tie = self.tie_of(p)
+            if tie == "ring_bottom":
+                self.insert("metal1", box(bar.left, self.ring["bottom"].top, bar.right, bar.bottom))
+            elif tie == "tap":
+                self.insert("metal1", box(bar.left, bar.top, bar.right, self.tap_metal.bottom))
+            else:
+                self.insert("metal1", box(bar.left, bar.top, bar.right, self.ring["top"].bottom))
+
     def label_ports(self):
         for port in self.ports:
             if port == self.substrate:
@@ -469,6 +662,7 @@ class RowLayout:
         self.draw_devices()
         self.draw_wells()
         self.draw_ring()
+        self.draw_ties()
         self.draw_routes()
         self.label_ports()
         return self.outline
