@@ -134,7 +134,7 @@ The architecture's CML NAND ring was replaced by a ring of two pseudo-differenti
      - fix or reason
      - covered by
    * - C1
-     - The two-stage inverter ring tops out below the row. Without load or wiring it reaches 4.09 GHz at slow (6.41 at tt), whatever the widths, and 2.96 GHz with the DCA input stand-in. After extraction it reaches 1.84 GHz at slow.
+     - The two-stage inverter ring tops out below the row. Without load or wiring it reaches 4.09 GHz at slow (6.41 at tt), whatever the widths, and 2.96 GHz with the DCA input stand-in. After extraction it reaches 2.53 GHz at slow.
      - serious
      - Still open. Resizing cannot reach 4.9 GHz. Running the ring at half the carrier and doubling in the pre-buffer is the suggested way, and a study of ten variants reached 5.34 GHz at slow with a split footer (doc/ring_osc.md).
      - Row ring_tuning_high, pending with its best figure.

@@ -1,6 +1,6 @@
 # CI budget
 
-CI must end within 60 minutes on a 2-core machine. The times below come from one CI trial run, `bash .ci/run` in a clean clone of commit "Strengthen the ring's cross-coupled pair against the common-mode latch" with an empty HOME, on an 8-core machine. signoff runs the benches of all corners at once, so on 8 cores the spec step takes as long as its slowest run.
+CI must end within 60 minutes on a 2-core machine. The times below come from one CI trial run, `bash .ci/run` in a clean clone of commit "Place ring_osc by its rail nets and keep rail tracks apart" with an empty HOME, on an 8-core machine. signoff runs the benches of all corners at once, so on 8 cores the spec step takes as long as its slowest run.
 
 ## Measured
 
@@ -8,16 +8,16 @@ CI must end within 60 minutes on a 2-core machine. The times below come from one
 |---|---|---|
 | `make test` (set-up, sizing, schematic, layout, benches, 117 tests) | about 30 s | one core |
 | drc, lvs, pex of ring_osc | 5 s | one core each |
-| spec: ring_tuning at 3 corners | 100 s each, in parallel | 13 vctrl points of 5 ns on the extracted netlist |
-| spec: ring_startup at 3 corners | 105 s each, in parallel | 3 carriers, 7 trim steps of 2.8 ns and one 3.2 ns run each |
-| faults: oversized_stage | 204 s | rebuild of a patched copy and ring_tuning at 3 corners |
-| whole run | 5 min 25 s | 20 min of processor time |
+| spec: ring_tuning at 3 corners | up to 114 s each, in parallel | 13 vctrl points of 5 ns on the extracted netlist |
+| spec: ring_startup at 3 corners | up to 114 s each, in parallel | 3 carriers, 7 trim steps of 2.8 ns and one 3.2 ns run each |
+| faults: oversized_stage | 215 s | rebuild of a patched copy and ring_tuning at 3 corners |
+| whole run | 5 min 58 s | 21 min of processor time |
 
-One extracted tuning run therefore takes about 100 s of one core, or 7.7 s a vctrl point.
+One extracted tuning run therefore takes about 100 s of one core, or about 8 s a vctrl point.
 
 ## Projection on 2 cores
 
-The 20 minutes of processor time of the trial split over 2 cores give about 11 minutes for this issue's CI.
+The 21 minutes of processor time of the trial split over 2 cores give about 11 minutes for this issue's CI.
 
 The full emitter adds seven benches at three corners, 30 mismatch samples on the codes and pair benches, and seven faults that each rerun one row at three corners. The projection assumes that an emitter bench run on the extracted emitter costs three times a ring run (300 s), that a mismatch sample costs 30 s, and that a fault costs its row's runs plus a 20 s rebuild.
 

@@ -19,16 +19,16 @@ You build the block with `make netlist gds`. The sizing is in albtile/sizing.py 
 
 ## Figures
 
-The figures below are from the CI trial run of commit "Strengthen the ring's cross-coupled pair against the common-mode latch" in a clean clone, on the extracted netlist, with the DCA input stand-in of benches/templates/_load.sp.j2 as load. The cell is 419 um2 and clean in DRC and LVS.
+The figures below are from the CI trial run of commit "Place ring_osc by its rail nets and keep rail tracks apart" in a clean clone, on the extracted netlist, with the DCA input stand-in of benches/templates/_load.sp.j2 as load. The cell is 413 um2 and clean in DRC and LVS.
 
 | row | limit | tt | slow | fast | state |
 |---|---|---|---|---|---|
-| ring_tuning_low (GHz) | at most 2.8 | 1.28 | 1.14 | 1.64 | met |
-| ring_tuning_high (GHz) | at least 5.4 | 2.93 | 1.84 | 4.43 | missed |
-| ring_start (ps) | at most 250 | trim missed | trim missed | 336, 646, 178 | missed |
-| ring_stop (ps) | at most 250 | trim missed | trim missed | 147, 138, 139 | not measured at tt and slow |
+| ring_tuning_low (GHz) | at most 2.8 | 1.77 | 1.08 | 1.25 | met |
+| ring_tuning_high (GHz) | at least 5.4 | 4.01 | 2.53 | 6.01 | missed |
+| ring_start (ps) | at most 250 | 456, 415, trim missed | trim missed | 320, 310, 271 | missed |
+| ring_stop (ps) | at most 250 | 195, 202, trim missed | trim missed | 210, 133, 136 | not timed at slow |
 
-At fast the three start and stop times are for 3.1 GHz, 3494.4 MHz and the 4.43 GHz top of the range, which the 4.9 GHz trim could not reach. At tt and slow the whole range lies below 3.1 GHz, so the startup bench reports that its trim missed instead of timing another carrier.
+Each start and stop entry lists the carriers 3.1 GHz, 3494.4 MHz and 4.9 GHz in that order. At tt the range ends at 4.01 GHz, and at slow the whole range lies below 3.1 GHz. Where a carrier is out of reach, the startup bench reports that its trim missed instead of timing another carrier, so the row has no value at that corner.
 
 ## Design history
 
@@ -40,7 +40,7 @@ The architecture's first CML NAND ring was replaced because no CML ring that was
 | three-stage CML ring, latch steering for tuning | 3.0 to 4.0 GHz | too slow |
 | two-stage NAND2/NOR2 CMOS ring | 2.8 GHz | stacked devices too slow |
 | two-stage ring at half the carrier with an XOR doubler | 5 to 6 GHz | subharmonic only 1 to 12 dB under the carrier, because the rails' duty cycle is not 50 % |
-| two-stage inverter ring with a force device (this design) | 3.6 GHz (1.84 GHz extracted) | kept for the first sign-off |
+| two-stage inverter ring with a force device (this design) | 3.6 GHz (2.53 GHz extracted) | kept for the first sign-off |
 | the same with split footers, an enable switch and presets | 5.34 GHz | start of 640 ps, 210 mVpp output |
 
 The independent review of this change (doc/design_review.rst, C1 to C6) shows that the inverter ring cannot reach 4.9 GHz at slow by resizing. It also shows that its rest state can fall into a common-mode latch, and that it draws current while en is low. Those items stand in signoff/pending. The next step is a ring at half the carrier with a doubler whose crossings follow the differential crossings, and a stage 1 that drives all four rails to a stopped state.
