@@ -36,8 +36,8 @@ build/gds/ring_osc.gds: build/netlist/ring_osc.spice $(wildcard albtile/layout/*
 
 # Render the benches into build/benches; signoff holds benches/ to them
 benches: build/benches/.rendered
-build/benches/.rendered: $(TEMPLATES) albtile/benches/render.py $(SIZING)
-	$(PYTHON) -m albtile.benches.render --out build/benches --sizing $(SIZING)
+build/benches/.rendered: $(TEMPLATES) albtile/benches/render.py $(SETUP)
+	$(PYTHON) -m albtile.benches.render --out build/benches
 	@touch $@
 
 signoff: netlist gds benches

@@ -7,6 +7,7 @@ import numpy as np
 import pytest
 
 from albtile.benches import measure
+from albtile.units import parse_value
 
 CASES = Path(__file__).parent / "cases"
 LIMIT = 250e-12
@@ -42,13 +43,13 @@ def write(path, t, v):
      (".5u", 0.5e-6), ("3m", 3e-3), ("3meg", 3e6), ("-1e-12", -1e-12), (" 1.5N ", 1.5e-9)],
 )
 def test_parse_value_reads_spice_numbers(text, value):
-    assert measure.parse_value(text, "s") == pytest.approx(value, rel=1e-12)
+    assert parse_value(text, "s") == pytest.approx(value, rel=1e-12)
 
 
 @pytest.mark.parametrize("text", ["", "n", "1.5x", "1.5nn", "1.5 n", "1e", "1,5n", "nan", "inf", "1e999", "1.5nss", "--1"])
 def test_parse_value_refuses_garbled_text(text):
     with pytest.raises(ValueError):
-        measure.parse_value(text, "s")
+        parse_value(text, "s")
 
 
 # Waveform files

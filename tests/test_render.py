@@ -1,8 +1,13 @@
 """Bench renderer tests."""
 
+import shlex
+import tomllib
 from pathlib import Path
 
+import pytest
+
 from albtile.benches import render
+from albtile.units import parse_value
 
 
 def test_render_writes_every_bench(tmp_path):
@@ -24,3 +29,18 @@ def test_render_refuses_an_undefined_setting(tmp_path, capsys):
 def test_render_refuses_a_missing_folder(tmp_path, capsys):
     assert render.main(["--templates", str(tmp_path / "none"), "--out", str(tmp_path)]) == 1
     assert "no bench templates" in capsys.readouterr().err
+
+
+def test_startup_post_options_follow_the_deck():
+    # The deck's en edges and trim targets are written twice, in the templates' settings and in
+    # the post command of signoff/emitter.toml, so hold the two together
+    configuration = tomllib.loads(Path("signoff/emitter.toml").read_text())
+    bench = next(entry for entry in configuration["bench"] if entry["name"] == "ring_startup")
+    words = shlex.split(bench["post"])
+    option = {words[k]: words[k + 1] for k in range(len(words) - 1) if words[k].startswith("--")}
+    settings = render.SETTINGS["startup"]
+    edge_ns = 0.01
+    assert parse_value(option["--enable"]) == pytest.approx((settings["enable_ns"] + edge_ns) * 1e-9)
+    assert parse_value(option["--disable"]) == pytest.approx((settings["disable_ns"] + edge_ns) * 1e-9)
+    carriers = [parse_value(part) for part in option["--carriers"].split(",")]
+    assert carriers == pytest.approx([value * 1e9 for value in settings["carriers_ghz"]])

@@ -2,13 +2,14 @@
 
 import argparse
 import math
-
-import numpy as np
 import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from albtile.benches import measure
+from albtile.units import parse_value
 
 CARRIERS = 3
 CARRIER_TOLERANCE = 0.05
@@ -17,14 +18,14 @@ AGREEMENT = 0.05
 
 def time_option(text):
     try:
-        return measure.parse_value(text, "s")
+        return parse_value(text, "s")
     except ValueError as error:
         raise argparse.ArgumentTypeError(str(error)) from None
 
 
 def voltage_option(text):
     try:
-        return measure.parse_value(text, "V")
+        return parse_value(text, "V")
     except ValueError as error:
         raise argparse.ArgumentTypeError(str(error)) from None
 
@@ -120,7 +121,7 @@ def startup(directory, t_enable, t_disable, carriers=None, tolerance=CARRIER_TOL
 
 def carrier_list(text):
     try:
-        values = [measure.parse_value(part, "Hz") for part in text.split(",")]
+        values = [parse_value(part, "Hz") for part in text.split(",")]
     except ValueError as error:
         raise argparse.ArgumentTypeError(str(error)) from None
     if len(values) != CARRIERS or min(values) <= 0:

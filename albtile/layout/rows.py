@@ -157,10 +157,9 @@ def make_template(layout, kind, w, l, ng, layers):
 
 
 class RowLayout:
-    def __init__(self, layout, top_cell, devices, ports, substrate="vss", well="vdd", rails=(), spare_tracks=0):
+    def __init__(self, layout, top_cell, devices, ports, substrate="vss", well="vdd", rails=()):
         self.layout = layout
         self.rails = set(rails)
-        self.spare_tracks = spare_tracks
         self.cell = top_cell
         self.devices = devices
         self.ports = ports
@@ -407,7 +406,7 @@ class RowLayout:
         for rank, k in enumerate(order):
             for net in groups[k]:
                 net.track = rank
-        self.track_count = len(tracks) + self.spare_tracks if tracks else 0
+        self.track_count = len(tracks)
         self.spread_rails(routed)
 
     def rail_weight(self, net):

@@ -2,8 +2,9 @@
 
 from dataclasses import dataclass, field
 
+from albtile.units import parse_value
+
 KINDS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class NetlistError(Exception):
@@ -35,11 +36,10 @@ class Subckt:
 
 
 def value(text):
-    text = text.lower()
-    for suffix in sorted(SCALE, key=len, reverse=True):
-        if text.endswith(suffix):
-            return float(text[: -len(suffix)]) * SCALE[suffix]
-    return float(text)
+    try:
+        return parse_value(text)
+    except ValueError as error:
+        raise NetlistError(str(error)) from None
 
 
 def logical_lines(text):
