@@ -32,5 +32,13 @@ ION_N_UA_PER_UM = {"tt": 400.5, "slow": 222.2, "fast": 663.5}
 ION_P_UA_PER_UM = {"tt": 211.5, "slow": 120.3, "fast": 367.8}
 GATE_FF_PER_UM = {"tt": 1.45, "slow": 1.35, "fast": 1.57}
 
+# Gate-source voltage of a diode-connected NMOS at 25 uA/um, from the same study
+VGS_DIODE_V = {"tt": 0.630, "slow": 0.661, "fast": 0.604}
+DIODE_UA_PER_UM = 25.0
+
+# rppd sheet and head resistance (the kit's resistors_mod.lib, typical)
+RPPD_OHM_PER_SQUARE = 260.0
+RPPD_HEAD_OHM_UM = 35.0
+
 LMIN_UM = 0.13
 FINGER_MIN_UM = 0.3

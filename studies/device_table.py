@@ -18,12 +18,17 @@ vpd pd 0 0
 XP pd gp vdd vdd sg13_lv_pmos w=10u l=0.13u ng=10
 vc c 0 dc 0.6 ac 1
 XC 0 c 0 0 sg13_lv_nmos w=10u l=0.13u ng=10
+vsup sup 0 {vdd}
+id sup dio 250u
+XD dio dio 0 0 sg13_lv_nmos w=10u l=0.13u ng=10
 .control
 set num_threads=1
 op
 let ion_n = -i(vdd)/10 - i(vpd)/10
 let ion_p = i(vpd)/10
 print ion_n ion_p
+let vgs_diode = v(dio)
+print vgs_diode
 ac lin 1 1e9 1e9
 let cg = -imag(i(vc))/(2*3.14159265*1e9)/10
 print cg
