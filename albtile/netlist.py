@@ -19,63 +19,71 @@ def resistor(name, first, second, unit):
 
 
 def ring_stage(stage):
-    # Both rails share the footer (sn) and the header (sp), so each is a NAND2 or NOR2 of en and the loop
+    # Each rail is a NAND2 or NOR2 of en and the loop. The inverters share one footer, switch and header and
+    # the cross-coupled pair another, so the forced rest state leaves no path between the rails.
+    # vctrl sits on the footer gates for good and en switches their sources, so the tuning has nothing to settle.
+    # The long floor devices keep the ring running at vctrl = 0, so the tuning range has no dead end.
     return [
-        ".subckt ring_stage a ab y yb vfoot vhead vdd vss",
-        transistor("F", "sn", "vfoot", "vss", stage["footer"]),
+        ".subckt ring_stage a ab y yb vctrl vhead eni vdd vss",
+        transistor("F", "sn", "vctrl", "sg", stage["footer"]),
+        transistor("S", "sg", "eni", "vss", stage["switch"]),
+        transistor("G", "sn", "eni", "vss", stage["floor"]),
         transistor("H", "sp", "vhead", "vdd", stage["header"]),
+        transistor("FC", "snc", "vctrl", "sgc", stage["cross_footer"]),
+        transistor("SC", "sgc", "eni", "vss", stage["cross_switch"]),
+        transistor("GC", "snc", "eni", "vss", stage["floor"]),
+        transistor("HC", "spc", "vhead", "vdd", stage["cross_header"]),
         transistor("P1", "y", "a", "sp", stage["inv_p"]),
         transistor("N1", "y", "a", "sn", stage["inv_n"]),
         transistor("P2", "yb", "ab", "sp", stage["inv_p"]),
         transistor("N2", "yb", "ab", "sn", stage["inv_n"]),
-        transistor("C1", "y", "yb", "sp", stage["cross_p"]),
-        transistor("C2", "y", "yb", "sn", stage["cross_n"]),
-        transistor("C3", "yb", "y", "sp", stage["cross_p"]),
-        transistor("C4", "yb", "y", "sn", stage["cross_n"]),
+        transistor("C1", "y", "yb", "spc", stage["cross_p"]),
+        transistor("C2", "y", "yb", "snc", stage["cross_n"]),
+        transistor("C3", "yb", "y", "spc", stage["cross_p"]),
+        transistor("C4", "yb", "y", "snc", stage["cross_n"]),
         ".ends",
     ]
 
 
 def cml_buffer(buffer):
     return [
-        ".subckt ring_buffer inp inn outp outn eni vbn vdd vss",
+        ".subckt ring_buffer inp inn outp outn vbn vdd vss",
         resistor("LP", "vdd", "outp", buffer["load"]),
         resistor("LN", "vdd", "outn", buffer["load"]),
         transistor("A1", "outn", "inp", "t", buffer["pair"]),
         transistor("A2", "outp", "inn", "t", buffer["pair"]),
-        transistor("T", "t", "vbn", "s", buffer["tail"]),
-        transistor("S", "s", "eni", "vss", buffer["switch"]),
+        transistor("T", "t", "vbn", "vss", buffer["tail"]),
         ".ends",
     ]
 
 
 def buffer_bias(buffer):
-    # Load units in series into a diode that copies the tail and its switch
+    # Load units in series into a diode that the tails copy. enb switches it and clamps the tail gates,
+    # so the tails stop before the ring does.
     units = buffer["replica_units"]
-    nodes = ["vdd"] + [f"r{k}" for k in range(1, units)] + ["vbn"]
-    rows = [".subckt ring_bias vbn eni vdd vss"]
+    nodes = ["rs"] + [f"r{k}" for k in range(1, units)] + ["vbn"]
+    rows = [".subckt ring_bias vbn enb vdd vss"]
+    rows.append(transistor("S", "rs", "enb", "vdd", buffer["bias_switch"]))
     rows += [resistor(f"R{k}", nodes[k], nodes[k + 1], buffer["load"]) for k in range(units)]
     rows += [
-        transistor("D", "vbn", "vbn", "ds", buffer["diode"]),
-        transistor("S", "ds", "eni", "vss", buffer["diode_switch"]),
+        transistor("D", "vbn", "vbn", "vss", buffer["diode"]),
+        transistor("K", "vbn", "enb", "vss", buffer["bias_clamp"]),
         ".ends",
     ]
     return rows
 
 
 def enable_driver(enable):
-    # The footer gate line passes vctrl while en is high and is clamped to vss while it is low
+    # The pre-buffer bias comes up first and the headers last, so the pre-buffers show the rest state
+    # at full swing before the first ring edge
     return [
-        ".subckt ring_enable en vctrl enb eni vfoot vdd vss",
-        transistor("P1", "en1", "en", "vdd", enable["inv1_p"]),
-        transistor("N1", "en1", "en", "vss", enable["inv1_n"]),
-        transistor("P2", "eni", "en1", "vdd", enable["inv2_p"]),
-        transistor("N2", "eni", "en1", "vss", enable["inv2_n"]),
-        transistor("P3", "enb", "eni", "vdd", enable["inv3_p"]),
-        transistor("N3", "enb", "eni", "vss", enable["inv3_n"]),
-        transistor("TN", "vfoot", "eni", "vctrl", enable["pass_n"]),
-        transistor("TP", "vfoot", "enb", "vctrl", enable["pass_p"]),
-        transistor("K", "vfoot", "enb", "vss", enable["clamp"]),
+        ".subckt ring_enable en enb eni enh vdd vss",
+        transistor("P1", "enb", "en", "vdd", enable["inv1_p"]),
+        transistor("N1", "enb", "en", "vss", enable["inv1_n"]),
+        transistor("P2", "eni", "enb", "vdd", enable["inv2_p"]),
+        transistor("N2", "eni", "enb", "vss", enable["inv2_n"]),
+        transistor("P3", "enh", "eni", "vdd", enable["inv3_p"]),
+        transistor("N3", "enh", "eni", "vss", enable["inv3_n"]),
         ".ends",
     ]
 
@@ -90,16 +98,16 @@ def ring_osc(sizing):
     # While en is low every header and footer is off and the force devices set y1 high, y1b low, y2 low, y2b high
     rows += [
         ".subckt ring_osc en vctrl ip in qp qn vdd vss",
-        "Xenable en vctrl enb eni vfoot vdd vss ring_enable",
-        "Xstage1 y2b y2 y1 y1b vfoot enb vdd vss ring_stage",
-        "Xstage2 y1 y1b y2 y2b vfoot enb vdd vss ring_stage",
+        "Xenable en enb eni enh vdd vss ring_enable",
+        "Xstage1 y2b y2 y1 y1b vctrl enh eni vdd vss ring_stage",
+        "Xstage2 y1 y1b y2 y2b vctrl enh eni vdd vss ring_stage",
         transistor("force1", "y1", "eni", "vdd", stage["force_p"]),
         transistor("force2", "y1b", "enb", "vss", stage["force"]),
         transistor("force3", "y2", "enb", "vss", stage["force"]),
         transistor("force4", "y2b", "eni", "vdd", stage["force_p"]),
-        "Xbias vbn eni vdd vss ring_bias",
-        "Xbufi y1 y1b ip in eni vbn vdd vss ring_buffer",
-        "Xbufq y2 y2b qp qn eni vbn vdd vss ring_buffer",
+        "Xbias vbn enb vdd vss ring_bias",
+        "Xbufi y1 y1b ip in vbn vdd vss ring_buffer",
+        "Xbufq y2 y2b qp qn vbn vdd vss ring_buffer",
         ".ends",
         "",
     ]

@@ -50,7 +50,8 @@ def rppd_ohm(unit):
 
 
 def ring_devices(unit_n=2.0, unit_p=4.0, cross=0.65, footer=16.0, header=20.0, force=0.5):
-    """Devices of one ring stage: two inverters, the cross-coupled pair, footer and header."""
+    """Devices of one ring stage: two inverters and the cross-coupled pair, each pair of devices with
+    its own footer, header and floor."""
     return {
         "inv_p": device("pmos", unit_p),
         "inv_n": device("nmos", unit_n),
@@ -58,35 +59,38 @@ def ring_devices(unit_n=2.0, unit_p=4.0, cross=0.65, footer=16.0, header=20.0, f
         "cross_n": device("nmos", cross * unit_n),
         "footer": device("nmos", footer, finger=2.0),
         "header": device("pmos", header, finger=2.0),
+        "cross_footer": device("nmos", footer / 2, finger=2.0),
+        "switch": device("nmos", 2 * footer, finger=2.0),
+        "cross_switch": device("nmos", footer, finger=2.0),
+        "cross_header": device("pmos", header / 2, finger=2.0),
+        "floor": device("nmos", 0.3, length=1.0, finger=0.3),
         "force": device("nmos", force),
         "force_p": device("pmos", force),
     }
 
 
-def buffer_devices(pair=1.5, tail=4.0, switch=4.0):
+def buffer_devices(pair=1.5, tail=4.0):
     """Devices of one CML pre-buffer and of the replica bias that both share."""
     return {
         "pair": device("nmos", pair, finger=1.5),
         "tail": device("nmos", tail),
-        "switch": device("nmos", switch),
         "diode": device("nmos", DIODE_PER_TAIL * tail),
-        "diode_switch": device("nmos", DIODE_PER_TAIL * switch),
+        "bias_switch": device("pmos", 4.0),
+        "bias_clamp": device("nmos", 1.0),
         "load": dict(LOAD_UNIT),
         "replica_units": REPLICA_UNITS,
     }
 
 
 def enable_devices():
+    """Three inverters: enb drives the pre-buffer bias, eni the footer switches and enh the headers."""
     return {
-        "inv1_n": device("nmos", 0.5),
-        "inv1_p": device("pmos", 1.0),
-        "inv2_n": device("nmos", 1.5),
-        "inv2_p": device("pmos", 3.0),
-        "inv3_n": device("nmos", 4.0),
-        "inv3_p": device("pmos", 8.0),
-        "pass_n": device("nmos", 4.0),
-        "pass_p": device("pmos", 4.0),
-        "clamp": device("nmos", 1.0),
+        "inv1_n": device("nmos", 4.0),
+        "inv1_p": device("pmos", 8.0),
+        "inv2_n": device("nmos", 16.0, finger=2.0),
+        "inv2_p": device("pmos", 32.0, finger=2.0),
+        "inv3_n": device("nmos", 10.0, finger=2.0),
+        "inv3_p": device("pmos", 20.0, finger=2.0),
     }
 
 
@@ -104,7 +108,7 @@ def series_ua(per_um, *widths):
 
 
 def stage_delay_ps(ring, buffer, corner, vdd):
-    down = series_ua(kit.ION_N_UA_PER_UM[corner], ring["inv_n"]["w"], ring["footer"]["w"])
+    down = series_ua(kit.ION_N_UA_PER_UM[corner], ring["inv_n"]["w"], ring["footer"]["w"], ring["switch"]["w"])
     up = series_ua(kit.ION_P_UA_PER_UM[corner], ring["inv_p"]["w"], ring["header"]["w"])
     charge = node_capacitance_ff(ring, buffer, corner) * vdd / 2
     return K_DELAY * charge * (1 / down + 1 / up) / 2 * 1e3

@@ -73,6 +73,37 @@ def test_read_wrdata_refuses_bad_files(name, message):
         measure.read_wrdata(CASES / name)
 
 
+def write_vectors(path, t, vectors):
+    np.savetxt(path, np.column_stack([column for v in vectors for column in (t, v)]))
+
+
+def test_read_wrdata_takes_four_vectors(tmp_path):
+    t = times(1e-10)
+    vectors = [np.sin(t * 1e10 + phase) for phase in (0.0, 0.5, 1.0, 1.5)]
+    path = tmp_path / "four.txt"
+    write_vectors(path, t, vectors)
+    arrays = measure.read_wrdata(path, columns=8)
+    print(f"read {len(arrays)} arrays of {len(arrays[0])} rows")
+    assert len(arrays) == 5
+    assert np.allclose(arrays[0], t)
+    for read, written in zip(arrays[1:], vectors):
+        assert np.allclose(read, written)
+
+
+@pytest.mark.parametrize("columns", [7, 3, 1, 0, -2])
+def test_read_wrdata_refuses_odd_columns(tmp_path, columns):
+    t = times(1e-10)
+    path = tmp_path / "four.txt"
+    write_vectors(path, t, [np.sin(t * 1e10)] * 4)
+    with pytest.raises(measure.MeasureError, match="do not make time and value pairs"):
+        measure.read_wrdata(path, columns=columns)
+
+
+def test_read_wrdata_refuses_a_third_time_column():
+    with pytest.raises(measure.MeasureError, match="vector 3 has its own time column"):
+        measure.read_wrdata(CASES / "wrdata_third_time.txt", columns=8)
+
+
 # Frequency
 @pytest.mark.parametrize(
     "frequency, shape",

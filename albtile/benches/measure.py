@@ -35,11 +35,13 @@ class Startup(NamedTuple):
 
 
 def read_wrdata(path, min_rows=MIN_ROWS, columns=2):
-    """Time and value, the first two columns of an ngspice wrdata file, or with columns=4 also
-    the second vector, which wrdata writes as a further time and value pair."""
+    """Time and values from an ngspice wrdata file, which writes each vector as a time and value pair.
+    columns=2 gives (time, value); columns=2k gives time and the k vectors."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
+    if columns < 2 or columns % 2:
+        raise MeasureError(f"{columns} columns do not make time and value pairs")
 
     # Parse every field
     rows = []
@@ -69,17 +71,16 @@ def read_wrdata(path, min_rows=MIN_ROWS, columns=2):
     if len(rows) < min_rows:
         raise MeasureError(f"{path} has {len(rows)} rows, at least {min_rows} needed")
     data = np.array(rows)
-    time, value = data[:, 0], data[:, 1]
-    if columns == 4 and np.any(data[:, 2] != time):
-        raise MeasureError(f"{path}: the second vector has its own time column")
+    time = data[:, 0]
+    for column in range(2, columns, 2):
+        if np.any(data[:, column] != time):
+            raise MeasureError(f"{path}: vector {column // 2 + 1} has its own time column")
 
     # Check the time order
     bad = np.nonzero(np.diff(time) <= 0)[0]
     if len(bad):
         raise MeasureError(f"{path}: time does not increase at row {bad[0] + 2}")
-    if columns == 4:
-        return time, value, data[:, 3]
-    return time, value
+    return (time, *(data[:, column] for column in range(1, columns, 2)))
 
 
 def clip(t, v, t0=None, t1=None):

@@ -11,7 +11,6 @@ import numpy as np
 from albtile.benches import measure
 from albtile.units import parse_value
 
-CARRIERS = 3
 CARRIER_TOLERANCE = 0.05
 AGREEMENT = 0.05
 
@@ -91,42 +90,58 @@ def tuning(directory, start, min_vpp):
     ]
 
 
-def startup(directory, t_enable, t_disable, carriers=None, tolerance=CARRIER_TOLERANCE):
-    """Figures of the startup bench: worst start and stop over the carriers, least steady swing.
-    A carrier that the trim did not reach within the tolerance is an error, because its start and
-    stop times would stand for another frequency."""
+def startup(directory, t_enable, t_disable, rings, tolerance=CARRIER_TOLERANCE):
+    """Figures of the startup bench: worst start and stop at the I and Q outputs over the trimmed ring
+    frequencies, and the least and greatest steady swing at the four doubler bases. A ring that the
+    trim did not bring within the tolerance is an error, because its start and stop times would stand
+    for another frequency."""
     results = []
+    swings = []
     missed = []
-    for number in range(CARRIERS):
-        t, v = measure.read_wrdata(directory / f"startup_{number}.txt")
-        result = measure.startup(t, v, t_enable, t_disable)
-        print(
-            f"carrier {number}: {result.frequency / 1e9:#.4g} GHz, start {result.start * 1e12:.1f} ps, "
-            f"stop {result.stop * 1e12:.1f} ps, steady {2 * result.amplitude * 1e3:.1f} mVpp"
-        )
-        if carriers and not measure.agree(carriers[number], result.frequency, tolerance):
-            missed.append(f"carrier {number} runs at {result.frequency / 1e9:#.4g} GHz, "
-                          f"not {carriers[number] / 1e9:#.4g} GHz")
-        results.append(result)
+    for number, target in enumerate(rings):
+        t, out_i, out_q, base_i, base_q = measure.read_wrdata(directory / f"startup_{number}.txt", columns=8)
+        for channel, output, base in (("I", out_i, base_i), ("Q", out_q, base_q)):
+            result = measure.startup(t, output, t_enable, t_disable)
+            swing = measure.steady_amplitude(t, base, t_enable, t_disable)
+            print(
+                f"ring {number} {channel}: {result.frequency / 1e9:#.4g} GHz, start {result.start * 1e12:.1f} ps, "
+                f"stop {result.stop * 1e12:.1f} ps, output {result.amplitude * 1e3:.1f} mV, base {swing * 1e3:.1f} mV"
+            )
+            if not measure.agree(target, result.frequency, tolerance):
+                missed.append(f"ring {number} {channel} runs at {result.frequency / 1e9:#.4g} GHz, "
+                              f"not {target / 1e9:#.4g} GHz")
+            results.append(result)
+            swings.append(swing)
     if missed:
         raise measure.MeasureError("the trim missed: " + "; ".join(missed))
 
-    start, stop, vpp = measure.worst(results)
+    start, stop, _ = measure.worst(results)
     return [
         ("t_start_ps", f"{start * 1e12:.1f}", start),
         ("t_stop_ps", f"{stop * 1e12:.1f}", stop),
-        ("vpp_steady_mv", f"{vpp * 1e3:.1f}", vpp),
+        ("swing_min_mv", f"{min(swings) * 1e3:.1f}", min(swings)),
+        ("swing_max_mv", f"{max(swings) * 1e3:.1f}", max(swings)),
     ]
 
 
-def carrier_list(text):
+def ring_list(text):
     try:
         values = [parse_value(part, "Hz") for part in text.split(",")]
     except ValueError as error:
         raise argparse.ArgumentTypeError(str(error)) from None
-    if len(values) != CARRIERS or min(values) <= 0:
-        raise argparse.ArgumentTypeError(f"{CARRIERS} positive carrier frequencies are needed, not {text!r}")
+    if not values or min(values) <= 0:
+        raise argparse.ArgumentTypeError(f"positive ring frequencies are needed, not {text!r}")
     return values
+
+
+def share_option(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a number") from None
+    if not 0 < value < 1:
+        raise argparse.ArgumentTypeError(f"a tolerance lies between 0 and 1, not {text!r}")
+    return value
 
 
 def parser():
@@ -142,7 +157,8 @@ def parser():
     pulse = benches.add_parser("startup", parents=[common], help="start and stop times from startup_K.txt")
     pulse.add_argument("--enable", type=time_option, required=True, help="en rising edge at 50 %%")
     pulse.add_argument("--disable", type=time_option, required=True, help="en falling edge at 50 %%")
-    pulse.add_argument("--carriers", type=carrier_list, help="trim targets, comma separated, in file order")
+    pulse.add_argument("--rings", type=ring_list, required=True, help="trim targets, comma separated, in file order")
+    pulse.add_argument("--tolerance", type=share_option, default=CARRIER_TOLERANCE, help="share by which a trim may miss")
     return top
 
 
@@ -153,7 +169,7 @@ def main(argv=None):
         if args.bench == "tuning":
             figures = tuning(directory, args.start, args.min_vpp)
         else:
-            figures = startup(directory, args.enable, args.disable, args.carriers)
+            figures = startup(directory, args.enable, args.disable, args.rings, args.tolerance)
         for name, _, value in figures:
             if not math.isfinite(value):
                 raise measure.MeasureError(f"{name} is not finite: {value}")

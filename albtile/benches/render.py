@@ -9,29 +9,47 @@ import jinja2
 TEMPLATES = Path("benches/templates")
 
 # Bench settings shared by the templates; the short forms run in CI
-SETTINGS = {
-    "tuning": {"fraction_from": 0.4, "points": 13, "step_ps": 1, "stop_ns": 5.0},
-    "startup": {
-        "carriers_ghz": [3.1, 3.4944, 4.9],
-        "vctrl_from": 0.35,
-        "trim_steps": 7,
-        "trim_ns": 2.8,
-        "enable_ns": 0.3,
-        "disable_ns": 2.3,
-        "stop_ns": 3.2,
-        "step_ps": 1,
-    },
+TUNING = {"fractions": [0, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.7, 0.85, 1.0], "step_ps": 1, "stop_ns": 6.0}
+
+# Ring frequencies are half of the carriers 3.1 GHz, 3494.4 MHz and 4.9 GHz
+STARTUP = {
+    "rings_ghz": [1.55, 1.7472, 2.45],
+    "vctrl_from": 0.0,
+    "vctrl_to": 1.0,
+    "trim_steps": 9,
+    "trim_td_ns": 0.6,
+    "trim_ns": 3.2,
+    "enable_ns": 0.3,
+    "disable_ns": 4.3,
+    "stop_ns": 5.1,
+    "step_ps": 1,
 }
 
-# DCA input stand-in: coupling cmim, rppd base bias from vcc - 0.1 V and an npn13G2 pair
+# One ring frequency, a narrow trim and a short en pulse, because every mismatch sample repeats it
+MISMATCH = {
+    "rings_ghz": [1.7472],
+    "vctrl_from": 0.3,
+    "vctrl_to": 0.6,
+    "trim_steps": 5,
+    "trim_td_ns": 0.4,
+    "trim_ns": 2.4,
+    "enable_ns": 0.3,
+    "disable_ns": 3.3,
+    "stop_ns": 3.9,
+    "step_ps": 1,
+}
+
+SETTINGS = {"tuning": TUNING, "startup": STARTUP, "mismatch": MISMATCH}
+
+# Doubler input stand-in: coupling cmim, rppd base bias from vcc - 0.35 V and four npn13G2 on one tail
 LOAD = {
-    "cmim_w": 10.0,
-    "cmim_l": 10.0,
+    "cmim_w": 8.0,
+    "cmim_l": 8.0,
     "bias_w": 0.5,
-    "bias_l": 4.0,
-    "emitters": 4,
-    "tail_ma": 7.5,
-    "base_drop": 0.1,
+    "bias_l": 8.0,
+    "emitters": 1,
+    "tail_ma": 1.5,
+    "base_drop": 0.35,
 }
 
 

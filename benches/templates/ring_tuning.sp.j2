@@ -1,6 +1,6 @@
-* ring_tuning: carrier frequency of ring_osc against vctrl
+* ring_tuning: ring frequency of ring_osc against vctrl
 {{ header }}
-Xdut en vctrl outp outn vdd 0 ring_osc
+Xdut en vctrl ip in qp qn vdd 0 ring_osc
 Vdd vdd 0 {vdd}
 Ven en 0 pwl(0 0 100p 0 120p {vdd})
 Vctrl vctrl 0 0
@@ -9,8 +9,8 @@ Vctrl vctrl 0 0
 .csparam supply = {vdd}
 
 .control
-compose fraction start={{ tuning.fraction_from }} stop=1 lin={{ tuning.points }}
-let vlist = fraction * supply
+compose vlist values {% for fraction in tuning.fractions %}{{ fraction }} {% endfor %}
+let vlist = vlist * supply
 let k = 0
 while k < length(vlist)
   let vc = vlist[k]
@@ -18,7 +18,7 @@ while k < length(vlist)
   tran {{ tuning.step_ps }}p {{ tuning.stop_ns }}n
   set kk = $&k
   set fn = tuning_{$kk}.txt
-  wrdata $fn v(outp)-v(outn) v(vctrl)
+  wrdata $fn v(bip)-v(bin) v(vctrl)
   let k = k + 1
 end
 .endc

@@ -1,0 +1,9 @@
+* ring_start_mismatch: start of ring_osc at the channel-1 ring frequency, one mismatch sample a run
+{{ header }}
+Xdut en vctrl ip in qp qn vdd 0 ring_osc
+Vdd vdd 0 {vdd}
+Ven en 0 0
+Vctrl vctrl 0 0
+{% include "_load.sp.j2" %}
+{% with run = mismatch %}{% include "_startup.sp.j2" %}{% endwith %}
+.end
