@@ -46,36 +46,38 @@ def ring_stage(stage):
 
 
 def cml_buffer(buffer):
+    # The switch sits above the tail, so the common source stays small while en is low and the tail
+    # drain, held at vss, pulls it down when en rises
     return [
-        ".subckt ring_buffer inp inn outp outn vbn vdd vss",
+        ".subckt ring_buffer inp inn outp outn eni vbn vdd vss",
         resistor("LP", "vdd", "outp", buffer["load"]),
         resistor("LN", "vdd", "outn", buffer["load"]),
         transistor("A1", "outn", "inp", "t", buffer["pair"]),
         transistor("A2", "outp", "inn", "t", buffer["pair"]),
-        transistor("T", "t", "vbn", "vss", buffer["tail"]),
+        transistor("S", "t", "eni", "s", buffer["switch"]),
+        transistor("T", "s", "vbn", "vss", buffer["tail"]),
         ".ends",
     ]
 
 
 def buffer_bias(buffer):
-    # Load units in series into a diode that the tails copy. enb switches it and clamps the tail gates,
-    # so the tails stop before the ring does.
+    # Load units in series into a diode that copies the tail and its switch. While en is low the tail
+    # gates rest at vdd, so the tails pull their common sources down at once when en rises. en itself
+    # switches the tails, ahead of the ring, so the pre-buffers reach full swing on the rest state.
     units = buffer["replica_units"]
-    nodes = ["rs"] + [f"r{k}" for k in range(1, units)] + ["vbn"]
-    rows = [".subckt ring_bias vbn enb vdd vss"]
-    rows.append(transistor("S", "rs", "enb", "vdd", buffer["bias_switch"]))
+    nodes = ["vdd"] + [f"r{k}" for k in range(1, units)] + ["vbn"]
+    rows = [".subckt ring_bias vbn eni vdd vss"]
     rows += [resistor(f"R{k}", nodes[k], nodes[k + 1], buffer["load"]) for k in range(units)]
     rows += [
-        transistor("D", "vbn", "vbn", "vss", buffer["diode"]),
-        transistor("K", "vbn", "enb", "vss", buffer["bias_clamp"]),
+        transistor("S", "vbn", "eni", "ds", buffer["diode_switch"]),
+        transistor("D", "ds", "vbn", "vss", buffer["diode"]),
         ".ends",
     ]
     return rows
 
 
 def enable_driver(enable):
-    # The pre-buffer bias comes up first and the headers last, so the pre-buffers show the rest state
-    # at full swing before the first ring edge
+    # The footer switches come on one stage and the headers two stages after the pre-buffer tails
     return [
         ".subckt ring_enable en enb eni enh vdd vss",
         transistor("P1", "enb", "en", "vdd", enable["inv1_p"]),
@@ -105,9 +107,9 @@ def ring_osc(sizing):
         transistor("force2", "y1b", "enb", "vss", stage["force"]),
         transistor("force3", "y2", "enb", "vss", stage["force"]),
         transistor("force4", "y2b", "eni", "vdd", stage["force_p"]),
-        "Xbias vbn enb vdd vss ring_bias",
-        "Xbufi y1 y1b ip in vbn vdd vss ring_buffer",
-        "Xbufq y2 y2b qp qn vbn vdd vss ring_buffer",
+        "Xbias vbn en vdd vss ring_bias",
+        "Xbufi y1 y1b ip in en vbn vdd vss ring_buffer",
+        "Xbufq y2 y2b qp qn en vbn vdd vss ring_buffer",
         ".ends",
         "",
     ]

@@ -31,7 +31,7 @@ SWING_MIN_MV = 40.0
 SWING_MAX_MV = 140.0
 
 # Replica bias: the tail mirrors a diode fed from vdd through units of the load resistor
-LOAD_UNIT = {"w": 0.5, "l": 1.6}
+LOAD_UNIT = {"w": 0.5, "l": 1.0}
 REPLICA_UNITS = 4
 DIODE_PER_TAIL = 2
 
@@ -74,9 +74,9 @@ def buffer_devices(pair=1.5, tail=4.0):
     return {
         "pair": device("nmos", pair, finger=1.5),
         "tail": device("nmos", tail),
+        "switch": device("nmos", 2 * tail),
         "diode": device("nmos", DIODE_PER_TAIL * tail),
-        "bias_switch": device("pmos", 4.0),
-        "bias_clamp": device("nmos", 1.0),
+        "diode_switch": device("nmos", DIODE_PER_TAIL * 2 * tail),
         "load": dict(LOAD_UNIT),
         "replica_units": REPLICA_UNITS,
     }

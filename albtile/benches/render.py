@@ -41,12 +41,13 @@ MISMATCH = {
 
 SETTINGS = {"tuning": TUNING, "startup": STARTUP, "mismatch": MISMATCH}
 
-# Doubler input stand-in: coupling cmim, rppd base bias from vcc - 0.35 V and four npn13G2 on one tail
+# Doubler input stand-in: coupling cmim, rppd base bias from vcc - 0.35 V and four npn13G2 on one tail.
+# The 20 kohm base resistors give the coupling a 2 ns time constant, so a burst leaves little charge behind.
 LOAD = {
     "cmim_w": 8.0,
     "cmim_l": 8.0,
     "bias_w": 0.5,
-    "bias_l": 8.0,
+    "bias_l": 38.0,
     "emitters": 1,
     "tail_ma": 1.5,
     "base_drop": 0.35,
