@@ -49,7 +49,7 @@ def rppd_ohm(unit):
     return kit.RPPD_OHM_PER_SQUARE * unit["l"] / width + 2 * kit.RPPD_HEAD_OHM_UM / unit["w"]
 
 
-def ring_devices(unit_n=2.0, unit_p=4.0, cross=0.65, footer=16.0, header=20.0, force=0.5):
+def ring_devices(unit_n=2.0, unit_p=4.0, cross=0.65, footer=16.0, header=20.0, force=0.5, cross_share=0.5):
     """Devices of one ring stage: two inverters and the cross-coupled pair, each pair of devices with
     its own footer, header and floor."""
     return {
@@ -59,10 +59,10 @@ def ring_devices(unit_n=2.0, unit_p=4.0, cross=0.65, footer=16.0, header=20.0, f
         "cross_n": device("nmos", cross * unit_n),
         "footer": device("nmos", footer, finger=2.0),
         "header": device("pmos", header, finger=2.0),
-        "cross_footer": device("nmos", footer / 2, finger=2.0),
+        "cross_footer": device("nmos", cross_share * footer, finger=2.0),
         "switch": device("nmos", 2 * footer, finger=2.0),
-        "cross_switch": device("nmos", footer, finger=2.0),
-        "cross_header": device("pmos", header / 2, finger=2.0),
+        "cross_switch": device("nmos", 2 * cross_share * footer, finger=2.0),
+        "cross_header": device("pmos", cross_share * header, finger=2.0),
         "floor": device("nmos", 0.3, length=1.0, finger=0.3),
         "force": device("nmos", force),
         "force_p": device("pmos", force),

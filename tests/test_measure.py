@@ -327,3 +327,28 @@ def test_within_limit():
     assert not measure.within(250.1e-12, LIMIT)
     with pytest.raises(measure.MeasureError):
         measure.within(math.nan, LIMIT)
+
+
+@pytest.mark.parametrize("offset", [0.12, -0.12], ids=["positive_offset", "negative_offset"])
+def test_start_holds_each_polarity_to_its_own_steady_peak(offset):
+    # Half cycles of 1.12 and 0.88 about zero: one polarity sits under 90 % of the common median
+    t = times(4e-9)
+    v = pulse(t, lambda x: 0.3 * (np.cos(OMEGA * x) + offset), delay=100e-12)
+    start = measure.start_time(t, v, ENABLE, DISABLE)
+    print(f"offset {offset}: start {start * 1e12:.1f} ps")
+    assert start == pytest.approx(100e-12, abs=5e-12)
+
+
+@pytest.mark.parametrize("weak, holding", [(1.0, 3), (-1.0, 4)], ids=["weak_positive", "weak_negative"])
+def test_start_waits_for_a_weak_polarity(weak, holding):
+    # One polarity stays at 80 % of its steady peak for the first 600 ps, so the start falls in the
+    # first half cycle after its last weak peak: half cycle 3 (centred 1.5 periods in) or 4
+    t = times(4e-9)
+    carrier = np.cos(OMEGA * (t - ENABLE))
+    early = (t >= ENABLE) & (t < ENABLE + 600e-12) & (weak * carrier > 0)
+    v = pulse(t, lambda x: 0.3 * np.cos(OMEGA * x)) * np.where(early, 0.8, 1.0)
+    start = measure.start_time(t, v, ENABLE, DISABLE)
+    analytic = holding / (2 * F_LOW) - math.acos(0.9) / OMEGA
+    print(f"weak polarity {weak}: start {start * 1e12:.1f} ps, expected {analytic * 1e12:.1f} ps")
+    assert start == pytest.approx(analytic, abs=3e-12)
+    assert not measure.within(start, LIMIT)

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from albtile import sizing, spec
 from albtile.benches import render
 from albtile.units import parse_value
 
@@ -13,7 +14,7 @@ from albtile.units import parse_value
 def test_render_writes_every_bench(tmp_path):
     written = render.render(out_dir=tmp_path)
     names = {path.name for path in written}
-    assert {"ring_tuning.sp", "ring_startup.sp"} <= names
+    assert {"ring_tuning.sp", "ring_startup.sp", "ring_start_mismatch.sp", "ring_standby.sp"} <= names
     for path in written:
         first, second = path.read_text().splitlines()[:2]
         assert first.startswith("* ")
@@ -31,16 +32,25 @@ def test_render_refuses_a_missing_folder(tmp_path, capsys):
     assert "no bench templates" in capsys.readouterr().err
 
 
-def test_startup_post_options_follow_the_deck():
+@pytest.mark.parametrize("bench, settings", [("ring_startup", "startup"), ("ring_start_mismatch", "mismatch")])
+def test_startup_post_options_follow_the_deck(bench, settings):
     # The deck's en edges and trim targets are written twice, in the templates' settings and in
     # the post command of signoff/emitter.toml, so hold the two together
     configuration = tomllib.loads(Path("signoff/emitter.toml").read_text())
-    bench = next(entry for entry in configuration["bench"] if entry["name"] == "ring_startup")
-    words = shlex.split(bench["post"])
+    entry = next(item for item in configuration["bench"] if item["name"] == bench)
+    words = shlex.split(entry["post"])
     option = {words[k]: words[k + 1] for k in range(len(words) - 1) if words[k].startswith("--")}
-    settings = render.SETTINGS["startup"]
+    values = render.SETTINGS[settings]
     edge_ns = 0.01
-    assert parse_value(option["--enable"]) == pytest.approx((settings["enable_ns"] + edge_ns) * 1e-9)
-    assert parse_value(option["--disable"]) == pytest.approx((settings["disable_ns"] + edge_ns) * 1e-9)
-    carriers = [parse_value(part) for part in option["--carriers"].split(",")]
-    assert carriers == pytest.approx([value * 1e9 for value in settings["carriers_ghz"]])
+    print(bench, option)
+    assert parse_value(option["--enable"]) == pytest.approx((values["enable_ns"] + edge_ns) * 1e-9)
+    assert parse_value(option["--disable"]) == pytest.approx((values["disable_ns"] + edge_ns) * 1e-9)
+    rings = [parse_value(part) for part in option["--rings"].split(",")]
+    assert rings == pytest.approx([value * 1e9 for value in values["rings_ghz"]])
+
+
+def test_startup_rings_are_half_the_carriers():
+    targets = sizing.size(spec.load())["ring_osc"]["targets"]["start_ring_ghz"]
+    print("sizing", targets, "bench", render.SETTINGS["startup"]["rings_ghz"])
+    assert render.SETTINGS["startup"]["rings_ghz"] == pytest.approx(targets)
+    assert render.SETTINGS["mismatch"]["rings_ghz"][0] == pytest.approx(targets[1])

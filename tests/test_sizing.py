@@ -24,9 +24,11 @@ def test_sizing_writes_the_ring(tmp_path):
     assert sizing.main(["--limits", str(LIMITS), "--out", str(out)]) == 0
     block = yaml.safe_load(out.read_text())["ring_osc"]
     assert block["stages"] == 2
-    assert block["targets"]["fmax_slow_ghz"] >= block["targets"]["spec_high_ghz"]
-    assert block["targets"]["fmin_fast_ghz"] <= block["targets"]["spec_low_ghz"]
+    assert 2 * block["targets"]["fmax_slow_ghz"] >= block["targets"]["spec_high_ghz"]
+    assert 2 * block["targets"]["fmin_fast_ghz"] <= block["targets"]["spec_low_ghz"]
     assert set(block["predicted"]) == {"tt", "slow", "fast"}
+    for figures in block["predicted"].values():
+        assert block["targets"]["swing_min_mv"] <= figures["swing_mv"] <= block["targets"]["swing_max_mv"]
 
 
 @pytest.mark.parametrize(
@@ -60,7 +62,7 @@ def test_targets_just_past_the_specification():
     limits = spec.load(LIMITS)
     for entry in limits["spec"]:
         if entry["name"] == "tuning_high":
-            entry["min"] = sizing.FMAX_SLOW_GHZ + 0.01
+            entry["min"] = 2 * sizing.FMAX_SLOW_GHZ + 0.01
     with pytest.raises(spec.SpecError):
         sizing.size(limits)
 
@@ -75,10 +77,10 @@ def test_schematic_is_whole(tmp_path):
             continue
         fields = line.split()
         model = next(field for field in reversed(fields) if "=" not in field)
-        assert model in defined or model in {"sg13_lv_nmos", "sg13_lv_pmos"}, line
+        assert model in defined or model in {"sg13_lv_nmos", "sg13_lv_pmos", "rppd"}, line
         if model in defined:
             assert not any(field.lower().startswith("m=") for field in fields), line
-    assert re.search(r"^\.subckt ring_osc en vctrl outp outn vdd vss$", text, re.M)
+    assert re.search(r"^\.subckt ring_osc en vctrl ip in qp qn vdd vss$", text, re.M)
 
 
 def test_schematic_refuses_a_missing_sizing_file(tmp_path, capsys):

@@ -221,14 +221,15 @@ def start_time(t, v, t_enable, t_disable, share=STEADY_SHARE):
     """Time from t_enable to the first instant of |v| >= 0.9 A in the half cycle from which every
     half-cycle extremum up to t_disable holds at 0.9 A or above.
 
-    A is the steady amplitude. Every half cycle must hold, so a late or interrupted start reads
-    late; the instant is taken on |v| itself, which reads later than the envelope, never earlier.
+    A is the steady amplitude of the half cycle's own polarity, so a steady offset between the
+    positive and negative half cycles does not read as a late start. Every half cycle must hold, so a
+    late or interrupted start reads late; the instant is taken on |v| itself, which reads later than
+    the envelope, never earlier.
     """
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     _check_edges(t, t_enable, t_disable)
     amplitude, duration, _ = _steady(t, v, t_enable, t_disable, share)
-    level = START_LEVEL * amplitude
     times, values = clip(t, v, t_enable, t_disable)
     segments = _segments(times, values)
 
@@ -237,21 +238,29 @@ def start_time(t, v, t_enable, t_disable, share=STEADY_SHARE):
     if len(segments) > 1 and end - start < duration:
         segments = segments[:-1]
 
+    # Take the steady extremum of each polarity
+    begin = t_disable - share * (t_disable - t_enable)
+    steady = {1.0: [], -1.0: []}
+    for _, _, peak, _, _ in segments[1:]:
+        if times[peak] >= begin:
+            steady[1.0 if values[peak] >= 0 else -1.0].append(abs(values[peak]))
+    level = {sign: START_LEVEL * (float(np.median(found)) if found else amplitude) for sign, found in steady.items()}
+
     # Find the first half cycle that holds
-    peaks = np.array([abs(values[peak]) for _, _, peak, _, _ in segments])
-    failing = np.nonzero(peaks < level)[0]
-    hold = int(failing[-1]) + 1 if len(failing) else 0
+    signs = [1.0 if values[peak] >= 0 else -1.0 for _, _, peak, _, _ in segments]
+    failing = [k for k, (segment, sign) in enumerate(zip(segments, signs)) if abs(values[segment[2]]) < level[sign]]
+    hold = failing[-1] + 1 if failing else 0
     if hold == len(segments):
         raise MeasureError(f"the last half cycle before disable is under {START_LEVEL:.0%} of the steady amplitude")
 
     # Interpolate the first instant at the level
     first, last, peak, start, end = segments[hold]
-    sign = 1.0 if values[peak] >= 0 else -1.0
-    index = first + int(np.argmax(sign * values[first : last + 1] >= level))
+    sign = signs[hold]
+    index = first + int(np.argmax(sign * values[first : last + 1] >= level[sign]))
     if index == 0:
         return 0.0
     before, after = sign * values[index - 1], sign * values[index]
-    instant = times[index - 1] + (level - before) * (times[index] - times[index - 1]) / (after - before)
+    instant = times[index - 1] + (level[sign] - before) * (times[index] - times[index - 1]) / (after - before)
     return float(instant - t_enable)
 
 

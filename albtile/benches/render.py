@@ -34,12 +34,15 @@ MISMATCH = {
     "trim_td_ns": 0.4,
     "trim_ns": 2.4,
     "enable_ns": 0.3,
-    "disable_ns": 3.3,
-    "stop_ns": 3.9,
+    "disable_ns": 4.3,
+    "stop_ns": 4.9,
     "step_ps": 1,
 }
 
-SETTINGS = {"tuning": TUNING, "startup": STARTUP, "mismatch": MISMATCH}
+# Start in the common-mode state (y1 = y1b high, y2 = y2b low) with en high
+COMMON_MODE = {"fractions": [0.5, 0.75, 1.0], "step_ps": 1, "from_ns": 2.0, "stop_ns": 3.0}
+
+SETTINGS = {"tuning": TUNING, "startup": STARTUP, "mismatch": MISMATCH, "common_mode": COMMON_MODE}
 
 # Doubler input stand-in: coupling cmim, rppd base bias from vcc - 0.35 V and four npn13G2 on one tail.
 # The 20 kohm base resistors give the coupling a 2 ns time constant, so a burst leaves little charge behind.
