@@ -49,7 +49,7 @@ def rppd_ohm(unit):
     return kit.RPPD_OHM_PER_SQUARE * unit["l"] / width + 2 * kit.RPPD_HEAD_OHM_UM / unit["w"]
 
 
-def ring_devices(unit_n=2.0, unit_p=4.0, cross=0.65, footer=16.0, header=20.0, force=0.5, cross_share=0.5):
+def ring_devices(unit_n=2.0, unit_p=4.0, cross=0.65, footer=16.0, header=20.0, force=0.5, cross_share=1.0):
     """Devices of one ring stage: two inverters and the cross-coupled pair, each pair of devices with
     its own footer, header and floor."""
     return {
