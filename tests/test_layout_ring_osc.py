@@ -12,7 +12,8 @@ ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "albtile" / "layout" / "ring_osc.py"
 NETLIST = ROOT / "build" / "netlist" / "ring_osc.spice"
 BAD_NETLIST = ROOT / "tests" / "cases" / "ring_osc_unknown_device.spice"
-PORTS = {"en", "vctrl", "outp", "outn", "vdd", "vss"}
+GARBLED_RESISTOR = ROOT / "tests" / "cases" / "ring_osc_garbled_rppd.spice"
+PORTS = {"en", "vctrl", "ip", "in", "qp", "qn", "vdd", "vss"}
 PIN_TEXT = {(8, 25), (10, 25)}
 
 KLAYOUT = shutil.which(os.environ.get("KLAYOUT", "klayout"))
@@ -69,6 +70,15 @@ def test_unknown_device_fails(tmp_path):
     print(result.stdout, result.stderr)
     assert result.returncode != 0
     assert "sg13_hv_nmos" in result.stderr
+    assert not out.exists()
+
+
+def test_garbled_resistor_fails(tmp_path):
+    out = tmp_path / "garbled.gds"
+    result = generate(GARBLED_RESISTOR, out)
+    print(result.stdout, result.stderr)
+    assert result.returncode != 0
+    assert "XLP" in result.stderr and "bulk" in result.stderr
     assert not out.exists()
 
 

@@ -30,7 +30,9 @@ def build(netlist, out):
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     layout.write(out)
     width, height = outline.width() / 1000, outline.height() / 1000
-    print(f"{CELL}: wrote {out}, {len(devices)} transistors, {width:.2f} x {height:.2f} um = {width * height:.1f} um2")
+    resistors = sum(d.kind == "rppd" for d in devices)
+    print(f"{CELL}: wrote {out}, {len(devices) - resistors} transistors and {resistors} resistors, "
+          f"{width:.2f} x {height:.2f} um = {width * height:.1f} um2")
 
 
 if __name__ == "__main__":

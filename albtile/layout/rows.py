@@ -1,4 +1,4 @@
-"""Two-row transistor placement and channel routing."""
+"""Two-row device placement and channel routing."""
 
 import math
 import random
@@ -35,13 +35,23 @@ PSD_SIDE = 180
 RING_WIDTH = 400
 RING_MARGIN = 450
 RING_TO_NWELL = 300
+RESISTOR_SIDE = 100
+SALBLOCK_TO_ACTIV = 200
+SALBLOCK_SPACE = 420
+METAL1_SPACE = 180
+IMPLANT_SPACE = 310
 
 # Placement and track weights
 STRAP_SHARE = 1.0
 SECOND_NEIGHBOUR = 0.25
 OTHER_NET_WEIGHT = 0.35
+OTHER_TRACK_WEIGHT = 0.1
 WIDTH_WEIGHT = 3.0
+BRIDGE_CREDIT = 1000
 PLACEMENT_STEPS = 40000
+TRACK_STEPS = 60000
+SPARE_TRACKS = 4
+TRACK_COST = 0.2
 
 
 class LayoutError(Exception):
@@ -69,7 +79,16 @@ class Template:
     pitch: int
     activ: db.Box
     high: int
-    source_bar: db.Box
+    metal_top: int
+    poly_top: int
+    reach: int
+    source_bar: db.Box = None
+    offset: db.Trans = field(default_factory=db.Trans)
+    heads: dict = field(default_factory=dict)
+    levels: dict = field(default_factory=dict)
+    jog: db.Box = None
+    abut_pitch: int = 0
+    implants: dict = field(default_factory=dict)
 
 
 @dataclass
@@ -84,9 +103,14 @@ class Placed:
 class Terminal:
     net: str
     x: int
-    y: int
     row: str
     tie: object = None
+    placed: Placed = None
+    local: tuple = None
+    jog: db.Box = None
+
+    def point(self):
+        return self.placed.trans * db.Point(*self.local)
 
 
 @dataclass
@@ -108,6 +132,10 @@ def sorted_boxes(cell, layer):
     return [db.Box(*edge) for edge in sorted(edges)]
 
 
+def lowest_via(template):
+    return min(y for _, y in template.vias.values())
+
+
 def make_template(layout, kind, w, l, ng, layers):
     params = {"w": f"{w:.4g}u", "l": f"{l:.4g}u", "ng": str(ng)}
     cell = layout.create_cell(kind, "SG13_dev", params)
@@ -124,8 +152,9 @@ def make_template(layout, kind, w, l, ng, layers):
     cont_top = max(c.top for c in conts)
     shapes = {name: [] for name in ("metal1", "poly", "cont")}
 
-    # Join the sources below
-    sources = columns[0::2]
+    # Join the sources below. With an odd finger count the outer left column is a drain,
+    # so that the drain strap rises far from the gate strap.
+    sources = columns[1::2] if ng % 2 else columns[0::2]
     xs = sources[0].center().x
     y_source = bottom - BAR_GAP - BAR // 2
     shapes["metal1"].append(box(min(sources[0].left, xs - VIA_SIDE), bottom - BAR_GAP - BAR,
@@ -133,9 +162,9 @@ def make_template(layout, kind, w, l, ng, layers):
     for column in sources:
         shapes["metal1"].append(box(column.left, bottom - BAR_GAP, column.right, column.bottom))
 
-    # Join the drains above
-    drains = columns[1::2]
-    xd = drains[-1].center().x
+    # Join the drains above, reaching them from the column farthest from the gate contact
+    drains = columns[0::2] if ng % 2 else columns[1::2]
+    xd = max(drains[0].center().x, drains[0].left + VIA_SIDE)
     y_drain = top + BAR_GAP + BAR // 2
     shapes["metal1"].append(box(min(drains[0].left, xd - VIA_SIDE), top + BAR_GAP,
                                 max(drains[-1].right, xd + VIA_SIDE), top + BAR_GAP + BAR))
@@ -153,7 +182,49 @@ def make_template(layout, kind, w, l, ng, layers):
     source_bar = shapes["metal1"][0]
     vias = {"source": (xs, y_source), "drain": (xd, y_drain), "gate": (xg, yg)}
     high = max(max(y for _, y in vias.values()) + VIA_PAD, top + BAR_GAP + BAR, strap_bottom + 2 * POLY_PAD_HALF)
-    return Template(kind, cell, shapes, vias, xg + DEVICE_GAP, activ, high, source_bar)
+    reach = activ.top + PSD_OVER_GATE + 170 if kind == "pmos" else activ.top
+    return Template(kind, cell, shapes, vias, xg + DEVICE_GAP, activ, high, y_drain + BAR // 2, yg + POLY_PAD_HALF,
+                    reach, source_bar)
+
+
+# Stand the resistor upright with its near head towards the channel. The far head's via sits one
+# strap pitch to the right of the near one, on a Metal1 jog, so that both straps pass the body.
+def make_resistor_template(layout, w, l, layers):
+    params = {"w": f"{w:.4g}u", "l": f"{l:.4g}u"}
+    cell = layout.create_cell("rppd", "SG13_dev", params)
+    if cell is None:
+        raise LayoutError(f"the kit made no rppd PCell for {params}")
+    heads = sorted_boxes(cell, layers["metal1"])
+    implants = {name: db.Region(cell.shapes(layers[name])).bbox() for name in ("psd", "salblock", "extblock")}
+    if len(heads) != 2 or any(b.empty() for b in implants.values()):
+        raise LayoutError(f"the rppd PCell for {params} is broken: {len(heads)} heads")
+    keep = implants["psd"] + implants["salblock"] + implants["extblock"]
+    offset = db.Trans(RESISTOR_SIDE - keep.left, -keep.bottom)
+    far, near = sorted((b.transformed(offset) for b in heads), key=lambda b: b.bottom)
+    keep = keep.transformed(offset)
+    implants = {name: b.transformed(offset) for name, b in implants.items()}
+    poly_top = db.Region(cell.shapes(layers["poly"])).bbox().transformed(offset).top
+
+    # Place the vias and the far head's jog
+    near_via = near.center().x, near.center().y
+    far_via = near_via[0] + TRACK_PITCH, far.center().y
+    jog = box(far.left, far.bottom, far_via[0] + VIA_SIDE, far.top)
+
+    # Clear the next device's diffusion, Metal1 and strap, or abut the next resistor's implants
+    pitch = max(keep.right + SALBLOCK_TO_ACTIV, jog.right + METAL1_SPACE, far_via[0] + STRAP_HALF + SEGMENT_GAP)
+    abut = max(jog.right + METAL1_SPACE - far.left, far_via[0] + STRAP_HALF + SEGMENT_GAP - (near_via[0] - STRAP_HALF))
+    pitch += (-pitch) % 10
+    abut += (-abut) % 10
+    high = max(near_via[1] + VIA_PAD, near.top)
+    return Template("rppd", cell, {}, {"near": near_via, "far": far_via}, pitch, keep, high, near.top, poly_top,
+                    keep.top, offset=offset, heads={"near": near, "far": far}, jog=jog, abut_pitch=abut,
+                    implants=implants)
+
+
+def oriented(template, flipped):
+    near, far = ("minus", "plus") if flipped else ("plus", "minus")
+    return Template(**{**template.__dict__, "vias": {near: template.vias["near"], far: template.vias["far"]},
+                       "levels": {near: "near", far: "far"}})
 
 
 class RowLayout:
@@ -169,38 +240,61 @@ class RowLayout:
             ("activ", kit.ACTIV), ("poly", kit.GATPOLY), ("cont", kit.CONT), ("metal1", kit.METAL1),
             ("via1", kit.VIA1), ("metal2", kit.METAL2), ("via2", kit.VIA2), ("metal3", kit.METAL3),
             ("via3", kit.VIA3), ("metal4", kit.METAL4), ("psd", kit.PSD), ("nwell", kit.NWELL),
+            ("salblock", kit.SALBLOCK), ("extblock", kit.EXTBLOCK),
             ("metal1_text", kit.METAL1_TEXT), ("metal2_text", kit.METAL2_TEXT), ("boundary", kit.PR_BOUNDARY))}
         self.templates = {}
         self.placed = []
         self.nets = {}
+        self.flipped = set()
+        self.bridges = []
+        self.bridged = set()
 
     def template(self, device):
+        if device.kind == "rppd":
+            key = (device.kind, round(device.w, 4), round(device.l, 4))
+            if key not in self.templates:
+                base = make_resistor_template(self.layout, device.w, device.l, self.layer)
+                self.templates[key] = [oriented(base, False), oriented(base, True)]
+            return self.templates[key][device.name in self.flipped]
         key = (device.kind, round(device.w, 4), round(device.l, 4), device.ng)
         if key not in self.templates:
             self.templates[key] = make_template(self.layout, device.kind, device.w, device.l, device.ng, self.layer)
         return self.templates[key]
+
+    # Abut resistors of one shape, and keep others a SalBlock space apart
+    def step(self, left, right):
+        a, b = self.template(left), self.template(right)
+        if a.kind == "rppd" and b.kind == "rppd":
+            if a.activ == b.activ:
+                return a.abut_pitch
+            return max(a.pitch, a.activ.right + SALBLOCK_SPACE - b.activ.left)
+        return a.pitch
 
     def insert(self, name, shape):
         self.cell.shapes(self.layer[name]).insert(shape)
 
     def check(self):
         for device in self.devices:
-            expected = self.substrate if device.kind == "nmos" else self.well
+            expected = self.well if device.kind == "pmos" else self.substrate
             if device.bulk != expected:
                 raise LayoutError(f"{device.name}: bulk {device.bulk} cannot be drawn, only {expected}")
+            if device.kind == "rppd":
+                if min(device.w, device.l) < 0.5:
+                    raise LayoutError(f"{device.name}: an rppd needs w and l of at least 0.5 um")
+                continue
             if device.ng < 1:
                 raise LayoutError(f"{device.name}: ng must be at least 1")
             finger = round(device.finger * 1000)
             if finger < 300 and finger % 10:
                 raise LayoutError(f"{device.name}: a finger of {device.finger:g} um under 0.3 um must be a multiple of 10 nm")
-        used = {net for d in self.devices for net in (d.drain, d.gate, d.source)}
+        used = {net for d in self.devices for net in d.terminals.values()}
         for port in self.ports:
             if port not in used and port not in (self.substrate, self.well):
                 raise LayoutError(f"port {port} reaches no device")
 
-    # Split devices into a bottom NMOS row and a top row of PMOS followed by the NMOS overflow
+    # Split devices into a bottom substrate row and a top row of PMOS followed by the substrate overflow
     def split_rows(self):
-        nmos = [d for d in self.devices if d.kind == "nmos"]
+        nmos = [d for d in self.devices if d.kind != "pmos"]
         pmos = [d for d in self.devices if d.kind == "pmos"]
         width = {id(d): self.template(d).pitch for d in self.devices}
         total = sum(width.values())
@@ -213,14 +307,15 @@ class RowLayout:
         overflow = nmos[len(bottom):]
         return bottom, pmos, overflow
 
-    # Lay out x positions: the bottom row, then the top row of PMOS and the NMOS overflow
+    # Lay out x positions: the bottom row, then the top row of PMOS and the substrate overflow
     def positions(self, bottom, pmos, overflow):
         start = self.reserved + 300
         spots = []
         x = start
-        for device in bottom:
+        for k, device in enumerate(bottom):
+            if k:
+                x += self.step(bottom[k - 1], device)
             spots.append((device, x, "bottom"))
-            x += self.template(device).pitch
         x = start
         pmos_right = None
         for device in pmos:
@@ -230,21 +325,25 @@ class RowLayout:
             x += template.pitch
         if pmos and overflow:
             x = max(x, pmos_right + NWELL_OVER_P + NWELL_TO_N)
-        for device in overflow:
+        for k, device in enumerate(overflow):
+            if k:
+                x += self.step(overflow[k - 1], device)
             spots.append((device, x, "top"))
-            x += self.template(device).pitch
         return spots
 
-    # Place the top row mirrored so that gates and drains face the channel
+    # Place the top row mirrored so that gates and drains face the channel, and line up the
+    # bottom row's channel sides; set_heights lines up the top row once the tracks are known
     def place_rows(self, bottom, pmos, overflow):
         placed = []
+        edge = max([self.template(d).high for d in bottom] or [0])
         for device, x, row in self.positions(bottom, pmos, overflow):
-            trans = db.Trans(x, 0) if row == "bottom" else db.Trans(db.Trans.M0, x, 0)
-            placed.append(Placed(device, self.template(device), trans, row))
+            template = self.template(device)
+            trans = db.Trans(x, edge - template.high) if row == "bottom" else db.Trans(db.Trans.M0, x, 0)
+            placed.append(Placed(device, template, trans, row))
         return placed
 
     def signal_nets(self, device):
-        return {device.drain, device.gate, device.source} - {self.substrate, self.well}
+        return set(device.terminals.values()) - {self.substrate, self.well}
 
     def centres(self, placed):
         return {id(p.device): p.trans.disp.x + p.template.pitch // 2 for p in placed}
@@ -252,8 +351,7 @@ class RowLayout:
     def terminal_xs(self, placed):
         xs = {}
         for p in placed:
-            for role in ("source", "drain", "gate"):
-                net = getattr(p.device, role)
+            for role, net in p.device.terminals.items():
                 if net in (self.substrate, self.well):
                     continue
                 xs.setdefault(net, []).append(p.trans.disp.x + p.template.vias[role][0])
@@ -264,14 +362,24 @@ class RowLayout:
             return 1.0
         return OTHER_NET_WEIGHT
 
-    # Weighted signal spans plus a charge on the wider row, from positions alone
+    def track_weight(self, net):
+        if not self.rails or net in self.rails:
+            return 1.0
+        return OTHER_TRACK_WEIGHT
+
+    # Weighted signal spans plus a charge on the wider row, less a credit for each resistor bridge
     def placement_cost(self, groups):
         lows, highs = {}, {}
         right = 0
+        bridges = 0
+        previous = None
         for device, x, row in self.positions(*groups):
             template = self.template(device)
             right = max(right, x + template.pitch)
-            for role, net in (("source", device.source), ("drain", device.drain), ("gate", device.gate)):
+            if previous and previous[2] == row:
+                bridges += len(self.shared_heads(previous[0], device, x - previous[1]))
+            previous = device, x, row
+            for role, net in device.terminals.items():
                 if net in (self.substrate, self.well):
                     continue
                 at = x + template.vias[role][0]
@@ -280,7 +388,17 @@ class RowLayout:
                 else:
                     lows[net], highs[net] = min(lows[net], at), max(highs[net], at)
         spans = sum((highs[net] - lows[net]) * self.span_weight(net) for net in lows)
-        return spans + WIDTH_WEIGHT * right
+        return spans + WIDTH_WEIGHT * right - BRIDGE_CREDIT * bridges
+
+    # Name the roles of two abutted resistors whose heads share a net on one level
+    def shared_heads(self, left, right, distance):
+        if left.kind != "rppd" or right.kind != "rppd":
+            return []
+        a, b = self.template(left), self.template(right)
+        if distance != a.abut_pitch or a.activ != b.activ:
+            return []
+        return [(role_a, role_b) for role_a, net in left.terminals.items() for role_b, other in right.terminals.items()
+                if net == other and a.levels[role_a] == b.levels[role_b]]
 
     def order_by_mean(self, groups, placed):
         centre = self.centres(placed)
@@ -295,18 +413,23 @@ class RowLayout:
 
         return [sorted(group, key=key) for group in groups]
 
-    # Anneal the order of each row, and move NMOS between the bottom row and the overflow
+    # Anneal the order of each row, turn resistors end for end, and move substrate devices
+    # between the bottom row and the overflow
     def anneal(self, groups):
         generator = random.Random(1)
+        resistors = sorted(d.name for d in self.devices if d.kind == "rppd")
         groups = [list(g) for g in groups]
         current = self.placement_cost(groups)
-        best, best_cost = [list(g) for g in groups], current
+        best, best_cost, best_flipped = [list(g) for g in groups], current, set(self.flipped)
         steps = PLACEMENT_STEPS
         for step in range(steps):
             temperature = 4000 * (1 - step / steps) + 5
             trial = [list(g) for g in groups]
+            flipped = set(self.flipped)
             choice = generator.random()
-            if choice < 0.2 and trial[1]:
+            if resistors and choice < 0.1:
+                self.flipped ^= {generator.choice(resistors)}
+            elif choice < 0.2 and trial[1]:
                 source, target = (0, 2) if generator.random() < 0.5 else (2, 0)
                 if not trial[source] or len(trial[0]) < 2 and source == 0:
                     continue
@@ -325,7 +448,10 @@ class RowLayout:
             if trial_cost <= current or generator.random() < math.exp((current - trial_cost) / temperature):
                 groups, current = trial, trial_cost
                 if current < best_cost:
-                    best, best_cost = [list(g) for g in groups], current
+                    best, best_cost, best_flipped = [list(g) for g in groups], current, set(self.flipped)
+            else:
+                self.flipped = flipped
+        self.flipped = best_flipped
         return best
 
     def place(self):
@@ -343,10 +469,24 @@ class RowLayout:
         best_groups = self.anneal(best_groups)
         self.placed = self.place_rows(*best_groups)
         self.has_pmos = any(d.kind == "pmos" for d in self.devices)
+        self.join_resistors()
+
+    # Join the heads that abutted resistors share on one level with a Metal1 bar, and keep
+    # only the leftmost head of each joined group as a terminal
+    def join_resistors(self):
+        for row in ("bottom", "top"):
+            line = sorted((p for p in self.placed if p.row == row), key=lambda p: p.trans.disp.x)
+            for a, b in zip(line, line[1:]):
+                distance = b.trans.disp.x - a.trans.disp.x
+                for role_a, role_b in self.shared_heads(a.device, b.device, distance):
+                    self.bridges.append((a, role_a, distance))
+                    self.bridged.add((b.device.name, role_b))
 
     # Name the supply band each source may join on Metal1: the ring below the bottom row,
     # the well tap strip above the PMOS row and the ring above the NMOS overflow
     def tie_of(self, p):
+        if p.device.kind == "rppd":
+            return None
         if p.row == "bottom" and p.device.source == self.substrate:
             return "ring_bottom"
         if p.row == "top" and p.device.kind == "pmos" and p.device.source == self.well:
@@ -357,12 +497,16 @@ class RowLayout:
 
     def collect_nets(self):
         for p in self.placed:
-            for role in ("source", "drain", "gate"):
-                net = getattr(p.device, role)
-                x, y = p.template.vias[role]
-                point = p.trans * db.Point(x, y)
+            for role, net in p.device.terminals.items():
+                if (p.device.name, role) in self.bridged:
+                    continue
+                x = p.trans.disp.x + p.template.vias[role][0]
                 tie = self.tie_of(p) if role == "source" else None
-                self.nets.setdefault(net, Net(net)).terminals.append(Terminal(net, point.x, y, p.row, tie))
+                jog = p.template.jog if p.template.levels.get(role) == "far" else None
+                terminal = Terminal(net, x, p.row, tie, p, p.template.vias[role], jog)
+                self.nets.setdefault(net, Net(net)).terminals.append(terminal)
+        bottom = [p.trans.disp.y + lowest_via(p.template) for p in self.placed if p.row == "bottom"]
+        self.track_y0 = min(bottom or [0])
         self.ties = [p for p in self.placed if self.tie_of(p)]
 
         # Keep on the track only the supply terminals that no band reaches, and the tied one nearest to them
@@ -376,116 +520,141 @@ class RowLayout:
                 net.terminals = tied[:1]
                 continue
             if not tied:
-                net.terminals = loose + [Terminal(name, self.reserved, None, band)]
+                net.terminals = loose + [Terminal(name, self.reserved, band)]
                 continue
             middle = sum(t.x for t in loose) / len(loose)
             net.terminals = loose + [min(tied, key=lambda t: abs(t.x - middle))]
 
-    # Pack nets onto tracks, left edge first, with bottom-heavy nets low
+    # Pack nets onto tracks, left edge first, then try a few more tracks and keep the
+    # arrangement with the least coupling, strap length and height
     def assign_tracks(self):
         routed = [n for n in self.nets.values() if len(n.terminals) > 1]
         routed.sort(key=lambda n: n.span()[0])
-        tracks = []
+        ends = []
+        packed = []
         for net in routed:
             left, right = net.span()
-            for k, end in enumerate(tracks):
+            for k, end in enumerate(ends):
                 if left >= end + SEGMENT_GAP:
-                    net.track = k
-                    tracks[k] = right
+                    packed.append(k)
+                    ends[k] = right
                     break
             else:
-                net.track = len(tracks)
-                tracks.append(right)
-        groups = [[n for n in routed if n.track == k] for k in range(len(tracks))]
+                packed.append(len(ends))
+                ends.append(right)
+        width = max([p.trans.disp.x + p.template.pitch for p in self.placed] or [0])
+        best = None
+        for count in range(len(ends), len(ends) + SPARE_TRACKS + 1):
+            cost, tracks = self.arrange_tracks(routed, packed, count)
+            cost += TRACK_COST * width * count
+            if best is None or cost < best[0]:
+                best = cost, tracks, count
+        _, tracks, self.track_count = best
+        for net, k in zip(routed, tracks):
+            net.track = k
 
-        def topness(group):
-            terminals = [t for n in group for t in n.terminals]
-            return sum(t.row in ("top", "ntap") for t in terminals) / len(terminals)
-
-        order = sorted(range(len(groups)), key=lambda k: topness(groups[k]))
-        for rank, k in enumerate(order):
-            for net in groups[k]:
-                net.track = rank
-        self.track_count = len(tracks)
-        self.spread_rails(routed)
-
-    def rail_weight(self, net):
-        if not self.rails:
-            return 1.0
-        return 1.0 if net.name in self.rails else 0.0
-
-    # Move nets between tracks so that rails neither run beside other long tracks nor
-    # climb far on their straps. The cost counts each rail's side of a neighbouring pair.
-    def spread_rails(self, routed):
-        count = len(routed)
-        if count < 2 or not any(self.rail_weight(n) for n in routed):
-            return
+    # Anneal the track of each net on a fixed number of tracks. Neighbouring tracks cost
+    # their common length and straps their length, both by the weight of the nets.
+    def arrange_tracks(self, routed, packed, count):
+        size = len(routed)
+        if size < 2:
+            return 0.0, list(packed)
         spans = [n.span() for n in routed]
-        weight = [self.rail_weight(n) for n in routed]
-        overlap = [[0] * count for _ in range(count)]
-        clash = [[False] * count for _ in range(count)]
-        for i in range(count):
-            for j in range(count):
-                if i != j:
-                    (la, ra), (lb, rb) = spans[i], spans[j]
-                    overlap[i][j] = max(0, min(ra, rb) - max(la, lb)) * (weight[i] + weight[j])
-                    clash[i][j] = not (la >= rb + SEGMENT_GAP or lb >= ra + SEGMENT_GAP)
+        weight = [self.track_weight(n.name) for n in routed]
+        coupled = [[] for _ in range(size)]
+        clash = [set() for _ in range(size)]
+        for i in range(size):
+            for j in range(i + 1, size):
+                (la, ra), (lb, rb) = spans[i], spans[j]
+                common = min(ra, rb) - max(la, lb)
+                if common > 0:
+                    coupled[i].append((j, common * (weight[i] + weight[j])))
+                    coupled[j].append((i, common * (weight[i] + weight[j])))
+                if not (la >= rb + SEGMENT_GAP or lb >= ra + SEGMENT_GAP):
+                    clash[i].add(j)
+                    clash[j].add(i)
 
         # Estimate each terminal's height in track pitches
-        top_rise = (self.track_count - 1) + (STRAP_HALF + SEGMENT_GAP + max([t.high for t in self.top_templates()] or [0])) / TRACK_PITCH
-        base = min([t.vias["source"][1] for t in self.bottom_templates()] or [0])
+        top_rise = (count - 1) + (STRAP_HALF + SEGMENT_GAP) / TRACK_PITCH
+        pmos = [t for t in self.top_templates() if t.kind == "pmos"]
+        tap_rise = top_rise + (max([t.high - t.source_bar.bottom for t in pmos] or [0]) + 200 + BAR // 2) / TRACK_PITCH
         levels = []
         for net in routed:
             heights = []
             for t in net.terminals:
-                if t.row in ("bottom", "ring"):
-                    heights.append(((t.y if t.y is not None else base - 400) - base) / TRACK_PITCH)
+                if t.row == "bottom":
+                    heights.append((t.point().y - self.track_y0) / TRACK_PITCH)
+                elif t.row == "top":
+                    heights.append(top_rise + (t.placed.template.high - t.local[1]) / TRACK_PITCH)
+                elif t.row == "ring":
+                    heights.append(-1.0)
                 else:
-                    heights.append(top_rise - ((t.y if t.y is not None else 0) - base) / TRACK_PITCH)
+                    heights.append(tap_rise)
             levels.append(heights)
 
-        def strap_cost(i, k):
-            return weight[i] * sum(abs(k - h) for h in levels[i]) * TRACK_PITCH * STRAP_SHARE
+        def near(gap):
+            return 1.0 if gap == 1 else SECOND_NEIGHBOUR if gap == 2 else 0.0
 
-        def cost(state):
-            total = 0.0
-            for i in range(count):
-                total += strap_cost(i, state[i])
-                for j in range(i + 1, count):
-                    gap = abs(state[i] - state[j])
-                    if gap == 1:
-                        total += overlap[i][j]
-                    elif gap == 2:
-                        total += overlap[i][j] * SECOND_NEIGHBOUR
-            return total
+        def own(i, k):
+            straps = weight[i] * sum(abs(k - h) for h in levels[i]) * TRACK_PITCH * STRAP_SHARE
+            return straps + sum(common * near(abs(k - state[j])) for j, common in coupled[i])
 
-        def fits(state, i, k):
-            return all(not (state[j] == k and clash[i][j]) for j in range(count) if j != i)
+        def total():
+            return sum(own(i, state[i]) for i in range(size)) - sum(
+                common * near(abs(state[i] - state[j])) for i in range(size) for j, common in coupled[i]) / 2
 
-        state = [n.track for n in routed]
-        current = cost(state)
+        state = list(packed)
+        members = [set() for _ in range(count)]
+        for i, k in enumerate(state):
+            members[k].add(i)
+        current = total()
         best, best_cost = list(state), current
         generator = random.Random(1)
-        steps = 30000
+        steps = TRACK_STEPS
         for step in range(steps):
             temperature = 20000 * (1 - step / steps) + 1
-            trial = list(state)
-            if generator.random() < 0.7:
-                i = generator.randrange(count)
-                k = generator.randrange(self.track_count)
-                if k == trial[i] or not fits(trial, i, k):
+            choice = generator.random()
+            if choice < 0.6:
+                i = generator.randrange(size)
+                k = generator.randrange(count)
+                old = state[i]
+                if k == old or members[k] & clash[i]:
                     continue
-                trial[i] = k
+                delta = own(i, k) - own(i, old)
+                if delta < 0 or generator.random() < math.exp(-delta / temperature):
+                    members[old].discard(i)
+                    members[k].add(i)
+                    state[i] = k
+                    current += delta
+            elif choice < 0.9:
+                i, j = generator.sample(range(size), 2)
+                a, b = state[i], state[j]
+                if a == b or (members[b] - {j}) & clash[i] or (members[a] - {i}) & clash[j]:
+                    continue
+                before = own(i, a) + own(j, b)
+                state[i], state[j] = b, a
+                delta = own(i, b) + own(j, a) - before
+                if delta < 0 or generator.random() < math.exp(-delta / temperature):
+                    members[a] ^= {i, j}
+                    members[b] ^= {i, j}
+                    current += delta
+                else:
+                    state[i], state[j] = a, b
             else:
-                a, b = generator.sample(range(self.track_count), 2)
-                trial = [b if k == a else a if k == b else k for k in trial]
-            trial_cost = cost(trial)
-            if trial_cost < current or generator.random() < math.exp((current - trial_cost) / temperature):
-                state, current = trial, trial_cost
-                if current < best_cost:
-                    best, best_cost = list(state), current
-        for net, k in zip(routed, best):
-            net.track = k
+                a, b = generator.sample(range(count), 2) if count > 1 else (0, 0)
+                if a == b:
+                    continue
+                trial = [b if k == a else a if k == b else k for k in state]
+                saved, state = state, trial
+                trial_cost = total()
+                if trial_cost < current or generator.random() < math.exp((current - trial_cost) / temperature):
+                    members[a], members[b] = members[b], members[a]
+                    current = trial_cost
+                else:
+                    state = saved
+            if current < best_cost - 1e-6:
+                best, best_cost = list(state), current
+        return best_cost, best
 
     def bottom_templates(self):
         return [p.template for p in self.placed if p.row == "bottom"]
@@ -493,73 +662,94 @@ class RowLayout:
     def top_templates(self):
         return [p.template for p in self.placed if p.row == "top"]
 
+    # Line up the top row's channel sides as low as the tracks and the bottom row allow
     def set_heights(self):
-        bottom = self.bottom_templates()
+        bottom = [p for p in self.placed if p.row == "bottom"]
         top = self.top_templates()
-        lowest_via = min([t.vias["source"][1] for t in bottom] or [0])
-        self.track_y0 = lowest_via
         track_last = self.track_y0 + (self.track_count - 1) * TRACK_PITCH
-        bottom_high = max([t.vias["drain"][1] + BAR // 2 for t in bottom] or [0])
-        bottom_activ = max([t.activ.top for t in bottom] or [0])
-        top_high = max([t.high for t in top] or [0])
-        top_metal = max([t.vias["drain"][1] + BAR // 2 for t in top] or [0])
-        top_activ = max([t.activ.top for t in top] or [0])
-        poly_high = max([t.vias["gate"][1] + POLY_PAD_HALF for t in bottom + top] or [0])
-        top_via = max([max(y for _, y in t.vias.values()) for t in top] or [0])
-        self.y_top = max(
-            track_last + STRAP_HALF + SEGMENT_GAP + top_high,
-            track_last + VIA_PAD + SEGMENT_GAP + top_via + VIA_PAD,
-            bottom_high + 300 + top_metal,
-            bottom_activ + NWELL_TO_N + top_activ + NWELL_OVER_P + 100,
-            2 * poly_high + 300,
-            bottom_activ + PSD_OVER_GATE + top_high,
+
+        def below(value):
+            return max([p.trans.disp.y + value(p.template) for p in bottom] or [0])
+
+        def above(value):
+            return min([t.high - value(t) for t in top] or [0])
+
+        activ = below(lambda t: t.activ.top)
+        near = max(
+            track_last + STRAP_HALF + SEGMENT_GAP,
+            track_last + VIA_PAD + SEGMENT_GAP + VIA_PAD - above(lambda t: max(y for _, y in t.vias.values())),
+            below(lambda t: t.metal_top) + 300 - above(lambda t: t.metal_top),
+            activ + NWELL_TO_N + NWELL_OVER_P + 100 - above(lambda t: t.activ.top),
+            below(lambda t: t.poly_top) + 300 - above(lambda t: t.poly_top),
+            activ + PSD_OVER_GATE,
         )
-        self.y_top += (-self.y_top) % 10
+
+        # Keep resistor implants an EXTBlock space from the facing row's implants and diffusion
+        if any(t.kind == "rppd" for t in self.bottom_templates() + top):
+            near = max(near, below(lambda t: t.reach) + IMPLANT_SPACE - above(lambda t: t.reach))
+        near += (-near) % 10
         for p in self.placed:
             if p.row == "top":
-                p.trans = db.Trans(db.Trans.M0, p.trans.disp.x, self.y_top)
+                p.trans = db.Trans(db.Trans.M0, p.trans.disp.x, near + p.template.high)
 
     def track_y(self, net):
         return self.track_y0 + net.track * TRACK_PITCH
 
     def draw_devices(self):
         for p in self.placed:
-            self.cell.insert(db.CellInstArray(p.template.cell.cell_index(), p.trans))
+            self.cell.insert(db.CellInstArray(p.template.cell.cell_index(), p.trans * p.template.offset))
             for name, boxes in p.template.shapes.items():
                 for shape in boxes:
                     self.insert(name, shape.transformed(p.trans))
+        for p, role, distance in self.bridges:
+            head = p.template.heads[p.template.levels[role]]
+            self.insert("metal1", box(head.left, head.bottom, distance + head.right, head.top).transformed(p.trans))
+        self.fill_implants()
+
+    # Close the implant gaps between abutted resistors, which would break the space rules
+    def fill_implants(self):
+        for row in ("bottom", "top"):
+            line = sorted((p for p in self.placed if p.row == row), key=lambda p: p.trans.disp.x)
+            for a, b in zip(line, line[1:]):
+                distance = b.trans.disp.x - a.trans.disp.x
+                if a.device.kind != "rppd" or b.device.kind != "rppd" or distance != a.template.abut_pitch:
+                    continue
+                for name, extent in a.template.implants.items():
+                    inner = a.template.cell.shapes(self.layer[name])
+                    right = min(s.bbox().transformed(a.template.offset).right for s in inner.each())
+                    left = max(s.bbox().transformed(a.template.offset).left for s in inner.each())
+                    gap = box(right, extent.bottom, distance + left, extent.top)
+                    self.insert(name, gap.transformed(a.trans))
 
     def draw_wells(self):
         top = [p for p in self.placed if p.row == "top" and p.device.kind == "pmos"]
         if not top:
             return
-        y = self.y_top
-        local_top = max(p.template.activ.top for p in top)
-        local_bottom = min(p.template.activ.bottom for p in top)
-        source_bar = min(p.template.vias["source"][1] for p in top) - BAR // 2
+        near = min(p.trans.disp.y - p.template.activ.top for p in top)
+        far = max(p.trans.disp.y - p.template.activ.bottom for p in top)
+        source_far = max(p.trans.disp.y - p.template.source_bar.bottom for p in top)
         left = min(p.trans.disp.x for p in top)
         right = max(p.trans.disp.x + p.template.activ.right for p in top)
 
         # Cover the PMOS row with one implant. It reaches over the gate contacts so that
         # no poly pad straddles its edge, and it closes the notches between devices.
-        self.insert("psd", box(left - PSD_SIDE, y - (local_bottom - PSD_OVER_GATE),
-                               right + PSD_SIDE, y - (local_top + PSD_OVER_GATE + 170)))
+        self.insert("psd", box(left - PSD_SIDE, far + PSD_OVER_GATE, right + PSD_SIDE, near - (PSD_OVER_GATE + 170)))
 
-        # Draw the well tap strip beyond the sources
-        tap_metal_top = source_bar - 200
-        tap_centre = tap_metal_top - BAR // 2
+        # Draw the well tap strip beyond the farthest sources
+        tap_near = source_far + 200
+        tap_centre = tap_near + BAR // 2
         tap_left = self.reserved - VIA_PAD
-        activ = box(tap_left, y - (tap_centre - 150), right, y - (tap_centre + 150))
+        activ = box(tap_left, tap_centre - 150, right, tap_centre + 150)
         self.insert("activ", activ)
-        self.insert("metal1", box(tap_left, y - tap_metal_top, right, y - (tap_metal_top - BAR)))
+        self.tap_metal = box(tap_left, tap_near, right, tap_near + BAR)
+        self.insert("metal1", self.tap_metal)
         for c in guard_ring.contacts(activ, True, 0):
             self.insert("cont", c)
-        self.tap_via_y = y - tap_centre
-        self.tap_metal = box(tap_left, y - tap_metal_top, right, y - (tap_metal_top - BAR))
+        self.tap_via_y = tap_centre
 
         # Draw one well over the row and its tap
-        self.insert("nwell", box(tap_left - NWELL_OVER_TAP, y - (tap_centre - 150 - NWELL_OVER_TAP),
-                                 right + NWELL_OVER_P, y - (local_top + NWELL_OVER_P)))
+        self.insert("nwell", box(tap_left - NWELL_OVER_TAP, tap_centre + 150 + NWELL_OVER_TAP,
+                                 right + NWELL_OVER_P, near - NWELL_OVER_P))
 
     def strap(self, layer, x, y0, y1, grow_down):
         low, high = min(y0, y1) - VIA_PAD, max(y0, y1) + VIA_PAD
@@ -589,13 +779,16 @@ class RowLayout:
             left, right = net.span()
             self.insert("metal3", box(left, ty - STRAP_HALF, right, ty + STRAP_HALF))
             for t in net.terminals:
+                if t.jog is not None:
+                    self.insert("metal1", t.jog.transformed(t.placed.trans))
                 if t.row == "bottom":
-                    self.insert("via1", via_box(t.x, t.y))
+                    y = t.point().y
+                    self.insert("via1", via_box(t.x, y))
                     self.insert("via2", via_box(t.x, ty))
-                    self.strap("metal2", t.x, t.y, ty, True)
-                    t.label_at = (t.x, t.y)
+                    self.strap("metal2", t.x, y, ty, True)
+                    t.label_at = (t.x, y)
                 elif t.row == "top":
-                    y = self.y_top - t.y
+                    y = t.point().y
                     self.stack(t.x, y)
                     self.insert("via3", via_box(t.x, ty))
                     self.strap("metal4", t.x, y, ty, False)

@@ -1,10 +1,11 @@
-"""Flat transistor list from a hierarchical SPICE netlist."""
+"""Flat device list from a hierarchical SPICE netlist."""
 
 from dataclasses import dataclass, field
 
 from albtile.units import parse_value
 
 KINDS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+RESISTORS = {"rppd": "rppd"}
 
 
 class NetlistError(Exception):
@@ -27,6 +28,25 @@ class Device:
     def finger(self):
         return self.w / self.ng
 
+    @property
+    def terminals(self):
+        return {"source": self.source, "drain": self.drain, "gate": self.gate}
+
+
+@dataclass
+class Resistor:
+    name: str
+    kind: str
+    plus: str
+    minus: str
+    bulk: str
+    w: float
+    l: float
+
+    @property
+    def terminals(self):
+        return {"plus": self.plus, "minus": self.minus}
+
 
 @dataclass
 class Subckt:
@@ -40,6 +60,25 @@ def value(text):
         return parse_value(text)
     except ValueError as error:
         raise NetlistError(str(error)) from None
+
+
+def size(params, key, path):
+    if key not in params:
+        raise NetlistError(f"{path}: no {key}")
+    try:
+        number = parse_value(params[key])
+    except ValueError as error:
+        raise NetlistError(f"{path}: {key}: {error}") from None
+    if number <= 0:
+        raise NetlistError(f"{path}: {key}={params[key]} is not a size")
+    return number * 1e6
+
+
+def copies(params, path):
+    multiplier = value(params.get("m", "1"))
+    if multiplier < 1 or multiplier != int(multiplier):
+        raise NetlistError(f"{path}: m={params['m']} is not a whole count")
+    return int(multiplier)
 
 
 def logical_lines(text):
@@ -113,13 +152,29 @@ def flatten(subckts, name, nets, prefix, devices, depth=0):
         if model.lower() in KINDS:
             if len(nodes) != 4:
                 raise NetlistError(f"{path}: a transistor needs four nodes")
-            multiplier = int(value(params.get("m", "1")))
+            multiplier = copies(params, path)
             for copy in range(multiplier):
                 devices.append(Device(
                     name=path if multiplier == 1 else f"{path}.{copy}",
                     kind=KINDS[model.lower()],
                     drain=net(nodes[0]), gate=net(nodes[1]), source=net(nodes[2]), bulk=net(nodes[3]),
-                    w=value(params["w"]) * 1e6, l=value(params["l"]) * 1e6, ng=int(value(params.get("ng", "1"))),
+                    w=size(params, "w", path), l=size(params, "l", path), ng=int(value(params.get("ng", "1"))),
+                ))
+        elif model.lower() in RESISTORS:
+            if len(nodes) != 3:
+                raise NetlistError(f"{path}: a resistor needs two terminals and a bulk node")
+            if nodes[0] == nodes[1]:
+                raise NetlistError(f"{path}: both terminals are on {nodes[0]}")
+            extra = sorted(set(params) - {"w", "l", "m"})
+            if extra:
+                raise NetlistError(f"{path}: a resistor takes only w, l and m, not {' '.join(extra)}")
+            multiplier = copies(params, path)
+            for copy in range(multiplier):
+                devices.append(Resistor(
+                    name=path if multiplier == 1 else f"{path}.{copy}",
+                    kind=RESISTORS[model.lower()],
+                    plus=net(nodes[0]), minus=net(nodes[1]), bulk=net(nodes[2]),
+                    w=size(params, "w", path), l=size(params, "l", path),
                 ))
         elif model in subckts:
             flatten(subckts, model, [net(node) for node in nodes], f"{path}/", devices, depth + 1)
