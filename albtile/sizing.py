@@ -20,10 +20,10 @@ FMAX_SLOW_GHZ = 2.7
 # Two pseudo-differential stages give four rails in quadrature
 STAGES = 2
 
-# Stage delay model t = K_DELAY * C * (vdd / 2) * (1 / I_down + 1 / I_up) / 2, wiring included in K_DELAY.
-# K_DELAY is fitted to the extracted ring_tuning fmax at tt, slow and fast (see EXTRACTED_FMAX_GHZ).
-K_DELAY = 1.00
-EXTRACTED_FMAX_GHZ = {}
+# Stage delay model t = k * C * (vdd / 2) * (1 / I_down + 1 / I_up) / 2, with wiring folded into k.
+# k is fitted to the extracted ring_tuning fmax at tt and fast; the slow figure checks the fit.
+EXTRACTED_FMAX_GHZ = {"tt": 3.985, "slow": 2.499, "fast": 6.057}
+FIT_CORNERS = ("tt", "fast")
 
 # Pre-buffer swing at each doubler base, near 3 VT, and the bounds that the bench holds it to
 SWING_TARGET_MV = 80.0
@@ -49,7 +49,7 @@ def rppd_ohm(unit):
     return kit.RPPD_OHM_PER_SQUARE * unit["l"] / width + 2 * kit.RPPD_HEAD_OHM_UM / unit["w"]
 
 
-def ring_devices(unit_n=2.0, unit_p=4.0, cross=0.65, footer=16.0, header=20.0, force=0.5, cross_share=1.0):
+def ring_devices(unit_n=3.0, unit_p=6.0, cross=0.65, footer=24.0, header=30.0, force=0.5, cross_share=1.0, switch=1.5):
     """Devices of one ring stage: two inverters and the cross-coupled pair, each pair of devices with
     its own footer, header and floor."""
     return {
@@ -60,8 +60,8 @@ def ring_devices(unit_n=2.0, unit_p=4.0, cross=0.65, footer=16.0, header=20.0, f
         "footer": device("nmos", footer, finger=2.0),
         "header": device("pmos", header, finger=2.0),
         "cross_footer": device("nmos", cross_share * footer, finger=2.0),
-        "switch": device("nmos", 2 * footer, finger=2.0),
-        "cross_switch": device("nmos", 2 * cross_share * footer, finger=2.0),
+        "switch": device("nmos", switch * footer, finger=2.0),
+        "cross_switch": device("nmos", switch * cross_share * footer, finger=2.0),
         "cross_header": device("pmos", cross_share * header, finger=2.0),
         "floor": device("nmos", 0.3, length=1.0, finger=0.3),
         "force": device("nmos", force),
@@ -85,12 +85,12 @@ def buffer_devices(pair=1.5, tail=4.0):
 def enable_devices():
     """Three inverters: enb drives the pre-buffer bias, eni the footer switches and enh the headers."""
     return {
-        "inv1_n": device("nmos", 4.0),
-        "inv1_p": device("pmos", 8.0),
-        "inv2_n": device("nmos", 16.0, finger=2.0),
-        "inv2_p": device("pmos", 32.0, finger=2.0),
-        "inv3_n": device("nmos", 10.0, finger=2.0),
-        "inv3_p": device("pmos", 20.0, finger=2.0),
+        "inv1_n": device("nmos", 6.0),
+        "inv1_p": device("pmos", 12.0),
+        "inv2_n": device("nmos", 24.0, finger=2.0),
+        "inv2_p": device("pmos", 48.0, finger=2.0),
+        "inv3_n": device("nmos", 14.0, finger=2.0),
+        "inv3_p": device("pmos", 28.0, finger=2.0),
     }
 
 
@@ -107,16 +107,28 @@ def series_ua(per_um, *widths):
     return per_um / sum(1 / w for w in widths)
 
 
-def stage_delay_ps(ring, buffer, corner, vdd):
+def stage_delay_ps(ring, buffer, corner, vdd, k=1.0):
     down = series_ua(kit.ION_N_UA_PER_UM[corner], ring["inv_n"]["w"], ring["footer"]["w"], ring["switch"]["w"])
     up = series_ua(kit.ION_P_UA_PER_UM[corner], ring["inv_p"]["w"], ring["header"]["w"])
     charge = node_capacitance_ff(ring, buffer, corner) * vdd / 2
-    return K_DELAY * charge * (1 / down + 1 / up) / 2 * 1e3
+    return k * charge * (1 / down + 1 / up) / 2 * 1e3
 
 
-def ring_ghz(ring, buffer, corner, vdd):
-    delay = stage_delay_ps(ring, buffer, corner, vdd)
+def ring_ghz(ring, buffer, corner, vdd, k=1.0):
+    delay = stage_delay_ps(ring, buffer, corner, vdd, k)
     return 1e3 / (2 * STAGES * delay), delay
+
+
+def fit_delay_constant(ring, buffer, vdds, measured_ghz, corners=FIT_CORNERS):
+    """Least-squares k over the named corners, in delay, from measured fmax in GHz."""
+    model, actual = [], []
+    for corner in corners:
+        figure = measured_ghz.get(corner)
+        if figure is None or not figure > 0:
+            raise spec.SpecError(f"no measured fmax at corner {corner!r} to fit the delay model to")
+        model.append(stage_delay_ps(ring, buffer, corner, vdds[corner]))
+        actual.append(1e3 / (2 * STAGES * figure))
+    return sum(m * a for m, a in zip(model, actual)) / sum(m * m for m in model)
 
 
 def swing_mv(buffer, corner, vdd):
@@ -138,10 +150,12 @@ def size(limits):
 
     ring = ring_devices()
     buffer = buffer_devices()
+    vdds = {name: float(entry["vdd"]) for name, entry in corners.items()}
+    k = fit_delay_constant(ring, buffer, vdds, EXTRACTED_FMAX_GHZ)
     predicted = {}
     for name, entry in corners.items():
-        vdd = float(entry["vdd"])
-        fmax, delay = ring_ghz(ring, buffer, name, vdd)
+        vdd = vdds[name]
+        fmax, delay = ring_ghz(ring, buffer, name, vdd, k)
         predicted[name] = {
             "fmax_ghz": round(fmax, 2),
             "stage_delay_ps": round(delay, 1),
@@ -169,6 +183,7 @@ def size(limits):
             "buffer": buffer,
             "enable": enable_devices(),
             "load_ohm": round(rppd_ohm(LOAD_UNIT), 1),
+            "delay_constant": round(k, 3),
             "predicted": predicted,
         }
     }

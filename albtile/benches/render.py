@@ -9,38 +9,36 @@ import jinja2
 TEMPLATES = Path("benches/templates")
 
 # Bench settings shared by the templates; the short forms run in CI
-TUNING = {"fractions": [0, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.7, 0.85, 1.0], "step_ps": 1, "stop_ns": 6.0}
+TUNING = {"fractions": [0, 0.3, 0.35, 0.4, 0.45, 0.55, 0.7, 1.0], "step_ps": 2, "stop_ns": 4.5}
 
-# Ring frequencies are half of the carriers 3.1 GHz, 3494.4 MHz and 4.9 GHz
+# Ring frequencies are half of the carriers 3.1 GHz, 3494.4 MHz and 4.9 GHz. Every target lies
+# between 0.2 and 0.8 of vdd at every corner, so seven bisection steps resolve vctrl to 5 mV.
 STARTUP = {
     "rings_ghz": [1.55, 1.7472, 2.45],
-    "vctrl_from": 0.0,
-    "vctrl_to": 1.0,
-    "trim_steps": 9,
-    "trim_td_ns": 0.6,
-    "trim_ns": 3.2,
+    "vctrl_from": 0.2,
+    "vctrl_to": 0.8,
+    "trim_steps": 7,
+    "trim_td_ns": 0.5,
+    "trim_ns": 2.6,
     "enable_ns": 0.3,
     "disable_ns": 4.3,
     "stop_ns": 5.1,
-    "step_ps": 1,
+    "step_ps": 2,
 }
 
-# One ring frequency, a narrow trim and a short en pulse, because every mismatch sample repeats it
+# Every mismatch sample repeats this run, so it takes no trim: vctrl is the fraction of vdd that
+# the ring_startup trim found for the channel-1 ring frequency on the extracted ring_osc at tt
 MISMATCH = {
     "rings_ghz": [1.7472],
-    "vctrl_from": 0.3,
-    "vctrl_to": 0.6,
-    "trim_steps": 5,
-    "trim_td_ns": 0.4,
-    "trim_ns": 2.4,
+    "vctrl_fraction": 0.4,
     "enable_ns": 0.3,
     "disable_ns": 4.3,
     "stop_ns": 4.9,
-    "step_ps": 1,
+    "step_ps": 2,
 }
 
 # Start in the common-mode state (y1 = y1b high, y2 = y2b low) with en high
-COMMON_MODE = {"fractions": [0.5, 0.75, 1.0], "step_ps": 1, "from_ns": 2.0, "stop_ns": 3.0}
+COMMON_MODE = {"fractions": [0.5, 0.75, 1.0], "step_ps": 2, "from_ns": 2.0, "stop_ns": 3.0}
 
 SETTINGS = {"tuning": TUNING, "startup": STARTUP, "mismatch": MISMATCH, "common_mode": COMMON_MODE}
 

@@ -11,8 +11,8 @@ from albtile.layout import rows, spice
 
 CELL = "ring_osc"
 
-# Ring rails and the footer gate line, kept short and apart
-RAILS = ("y1", "y1b", "y2", "y2b", "vfoot")
+# Ring rails, kept short and apart
+RAILS = ("y1", "y1b", "y2", "y2b")
 
 
 def build(netlist, out):
