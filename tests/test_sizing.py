@@ -86,3 +86,40 @@ def test_schematic_is_whole(tmp_path):
 def test_schematic_refuses_a_missing_sizing_file(tmp_path, capsys):
     assert netlist.main(["--sizing", str(tmp_path / "none.yaml"), "--out", str(tmp_path / "x.spice")]) == 1
     assert "missing" in capsys.readouterr().err
+
+
+def corner_vdds():
+    limits = spec.load(LIMITS)
+    return {name: float(spec.corner(limits, name)["vdd"]) for name in ("tt", "slow", "fast")}
+
+
+def test_delay_model_predicts_the_extracted_slow_figure():
+    # Fitted on tt and fast only, so the slow corner checks the model
+    ring, buffer = sizing.ring_devices(), sizing.buffer_devices()
+    vdds = corner_vdds()
+    k = sizing.fit_delay_constant(ring, buffer, vdds, sizing.EXTRACTED_FMAX_GHZ)
+    predicted, _ = sizing.ring_ghz(ring, buffer, "slow", vdds["slow"], k)
+    measured = sizing.EXTRACTED_FMAX_GHZ["slow"]
+    print(f"k {k:.3f}: slow fmax predicted {predicted:.3f} GHz, extracted {measured:.3f} GHz")
+    assert abs(predicted - measured) / measured < 0.10
+
+
+def test_delay_fit_recovers_a_known_constant():
+    # Figures made by the model itself with k = 2.5 must give back 2.5
+    ring, buffer = sizing.ring_devices(), sizing.buffer_devices()
+    vdds = corner_vdds()
+    made = {name: sizing.ring_ghz(ring, buffer, name, vdd, 2.5)[0] for name, vdd in vdds.items()}
+    assert sizing.fit_delay_constant(ring, buffer, vdds, made) == pytest.approx(2.5, rel=1e-9)
+
+    # A slower ring needs a larger constant, in either corner
+    for corner in sizing.FIT_CORNERS:
+        slower = dict(made, **{corner: made[corner] / 2})
+        assert sizing.fit_delay_constant(ring, buffer, vdds, slower) > 2.5
+
+
+@pytest.mark.parametrize("value", [None, 0.0, -1.0])
+def test_delay_fit_refuses_a_missing_figure(value):
+    ring, buffer = sizing.ring_devices(), sizing.buffer_devices()
+    figures = dict(sizing.EXTRACTED_FMAX_GHZ, tt=value)
+    with pytest.raises(spec.SpecError, match="'tt'"):
+        sizing.fit_delay_constant(ring, buffer, corner_vdds(), figures)
