@@ -47,7 +47,8 @@ def ring_stage(stage):
 
 def cml_buffer(buffer):
     # The switch sits above the tail, so the common source stays small while en is low and the tail
-    # drain, held at vss, pulls it down when en rises
+    # drain, held at vss, pulls it down when en rises. The equalizer shorts the outputs while en is low,
+    # so nothing that the ring does on its way to the rest state reaches them.
     return [
         ".subckt ring_buffer inp inn outp outn eni vbn vdd vss",
         resistor("LP", "vdd", "outp", buffer["load"]),
@@ -56,6 +57,7 @@ def cml_buffer(buffer):
         transistor("A2", "outp", "inn", "t", buffer["pair"]),
         transistor("S", "t", "eni", "s", buffer["switch"]),
         transistor("T", "s", "vbn", "vss", buffer["tail"]),
+        transistor("E", "outp", "eni", "outn", buffer["equalizer"]),
         ".ends",
     ]
 

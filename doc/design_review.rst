@@ -29,7 +29,7 @@ Architecture review
      - The tuning budget missed both rows on its own arithmetic (3.12 GHz fmin at fast, 4.875 GHz fmax at slow) before extraction.
      - serious
      - Sub-block targets after extraction of 2.8 GHz at fast and 5.4 GHz at slow, an identical load on every stage.
-     - Rows ring_tuning_low and ring_tuning_high on the extracted ring_osc at three corners, and the oversized_stage fault. Both stages drive an identical pre-buffer input (one real, one dummy).
+     - Rows ring_tuning_low and ring_tuning_high on the extracted ring_osc at three corners, and the oversized_stage fault. Both stages drive an identical pre-buffer, I and Q.
    * - R4
      - A hard-switched carrier's third harmonic at 10.48 GHz is -9.5 dBc, inside the mask beyond 0.8/Tp.
      - serious
@@ -38,13 +38,13 @@ Architecture review
    * - R5
      - With en low the output held a full-scale DC level, and the stop time at the lowest carrier was about 270 ps at tt.
      - serious
-     - en switches the pre-buffer tail, so both outputs rise to vdd and the bases rest balanced. Start and stop are timed on the oscillation envelope at 3.1 GHz, 3494.4 MHz and 4.9 GHz.
+     - en switches the pre-buffer tails, so both outputs rise to vdd and the bases rest balanced. Start and stop are timed on the I and Q outputs at ring frequencies of 1.55, 1.7472 and 2.45 GHz.
      - Rows ring_start and ring_stop on the extracted ring_osc.
    * - R6
      - The level-shift buffer put sg13_lv devices across vcc (1.65 V to the substrate at fast).
      - serious
-     - The pre-buffer sits on vdd and drives the bases through cmim capacitors. Only rppd, cmim and npn13G2 devices touch vcc.
-     - The ring_osc schematic has no vcc port. The stress check is not built yet.
+     - The pre-buffers sit on vdd and drive the bases through cmim capacitors. Only rppd, cmim and npn13G2 devices touch vcc.
+     - The ring_osc schematic has no vcc port. The stress check is not built yet (see C5).
    * - R7
      - Dropping one of several parallel load units raises R_L and the amplitude, so a minimum-only row cannot fail.
      - serious
@@ -59,7 +59,7 @@ Architecture review
      - Always-on CML and sleep cycling broke the energy budget (about 10 mW between pulses).
      - serious
      - en switches the ring footers and the pre-buffer tail, and energy and static power are reported apart.
-     - Not built yet (pulse and standby benches). See C5 below for the static current that ring_osc still draws with en low.
+     - Row ring_standby holds ring_osc to 1 uA with en low. The pulse and standby benches of the emitter are not built yet.
    * - M1
      - A grid-only patch fails LVS before the spec row that it is meant to fail.
      - minor
@@ -111,8 +111,8 @@ Second review cases
    * - S1
      - A ring whose tails are all off rests balanced, so its start depends on chance asymmetry (about 1 ns to grow from 5 mV to 200 mV at 3.1 GHz).
      - serious
-     - Fixed in the changed ring. While en is low a force device holds stage 1 in its stopped state (y1 high, y1b low), so the ring starts from a full-swing logic state. No mismatch samples are run on the start row yet.
-     - Row ring_start. Mismatch samples on the start row are not run yet.
+     - Fixed. While en is low four force devices hold all four rails in the stopped state (y1 high, y1b low, y2 low, y2b high), so the ring starts from a full-swing logic state.
+     - Rows ring_start and ring_start_mismatch (20 fixed-seed samples at tt).
    * - S2
      - A start and stop taken on one-period windows read 230 ps for an output that stays silent until 300 ps after en.
      - serious
@@ -122,7 +122,7 @@ Second review cases
 Oscillator change
 -----------------
 
-The architecture's CML NAND ring was replaced by a ring of two pseudo-differential CMOS stages, because no CML ring that was tried reached the slow corner's target (see doc/ring_osc.md). The change was read against the specification by a reviewer who had no part in it. The findings and their state are listed below.
+The architecture's CML NAND ring was replaced by a ring of two pseudo-differential CMOS stages, because no CML ring that was tried reached the slow corner's target. The change was read against the specification by a reviewer who had no part in it. The table gives each finding's state after the ring moved to half the carrier (doc/ring_osc.md).
 
 .. list-table::
    :header-rows: 1
@@ -134,32 +134,77 @@ The architecture's CML NAND ring was replaced by a ring of two pseudo-differenti
      - fix or reason
      - covered by
    * - C1
-     - The two-stage inverter ring tops out below the row. Without load or wiring it reaches 4.09 GHz at slow (6.41 at tt), whatever the widths, and 2.96 GHz with the DCA input stand-in. After extraction it reaches 2.53 GHz at slow.
+     - The two-stage inverter ring tops out below the row: 2.53 GHz at slow after extraction against 4.9 GHz.
      - serious
-     - Still open. Resizing cannot reach 4.9 GHz. Running the ring at half the carrier and doubling in the pre-buffer is the suggested way, and a study of ten variants reached 5.34 GHz at slow with a split footer (doc/ring_osc.md).
-     - Row ring_tuning_high, pending with its best figure.
+     - Fixed. The ring runs at half the carrier and an npn13G2 stage is to double it. The gated quadrature ring reaches 2.84 GHz at slow after extraction against its 2.7 GHz target.
+     - Row ring_tuning_high on the extracted ring_osc at three corners, and the oversized_stage fault.
    * - C2
-     - The loop y1, y2, y1b, y2b has four inversions, so a common-mode state (y1 = y1b low, y2 = y2b high) is stable. With half-size cross-coupling the rest state fell into it at en for vctrl above 0.62 to 1.02 V, depending on the corner, and a latched ring draws 1.7 to 2.8 mA with no carrier. The bisection trim then reads f = 0 and runs to the top.
+     - The loop has four inversions, so a common-mode state (y1 = y1b, y2 = y2b) is stable, and a latched ring draws current with no carrier.
      - serious
-     - Partly fixed. The cross-coupled pair is now 0.75 of the inverter, and the extracted tuning sweep at tt oscillates up to vctrl = 1.2 V. The trim result is now checked against its target, and a missed trim fails the start and stop rows instead of timing another carrier. Common-mode suppression is still open.
-     - Rows ring_tuning_low, ring_tuning_high, ring_start and ring_stop.
+     - Fixed. The cross-coupled pair has a footer, switch and header as strong as the inverters'. With half-size ones the common-mode state held at fast and at tt, and the row caught it.
+     - Row ring_common_mode: started in the common-mode state at 0.5, 0.75 and 1.0 of vdd, the rails swing at least 1 V by the third ns.
    * - C3
-     - Starting from the rest state, stage 1 first collapses into the common-mode state, and the start takes 403 to 694 ps (tt and fast, 3.1 and 4.9 GHz).
+     - Starting from the rest state, stage 1 first collapses into the common-mode state, and the start takes 403 to 694 ps.
      - serious
-     - Still open. The suggested fix is a rest state that drives all four rails directly (y1 = 1, y1b = 0, y2 = 0, y2b = 1), for example with a NAND2 stage 1 on en.
-     - Row ring_start, pending.
+     - Partly fixed. en low drives all four rails (y1 high, y1b low, y2 low, y2b high), the tails start on the rest state, and the Q output holds 90 % from its first half cycle where the ring edges allow. The I output's first ring-driven half cycles stay under 90 %, because only the footers are tuned.
+     - Rows ring_start and ring_start_mismatch, pending with their figures.
    * - C4
-     - With en low, the force device pulls y1 down through the floating shared footer node against the cross-coupled PMOS (123 to 579 uA), and the pre-buffer bias branch draws 86 to 265 uA. Standby leakage misses its 1 uA stretch row by over 100 times.
+     - With en low, the force device fights the footer path and the pre-buffer bias draws current: 0.1 to 0.6 mA.
      - serious
-     - Still open. The fix for C3 removes the footer path, and the bias branch is to be switched with en or sleep.
-     - Not benched yet (standby bench). Listed in signoff/pending.
+     - Fixed. Separate footers and headers for the inverters and the cross-coupled pair leave no path in the rest state, and en switches the bias.
+     - Row ring_standby: 23 nA at most after extraction.
    * - C5
-     - At fast, ring rails reach 1.350 V at the en fall and pre-buffer outputs 1.389 V at the en rise, above the 1.32 V that an sg13_lv device may see.
+     - At fast, nodes rise above 1.32 V at the en edges.
      - minor
-     - Still open. The stress check must state whether it judges transients, and a pre-buffer whose tail is steered into a dummy load keeps its output common mode constant across en.
-     - Not built yet (stress check).
+     - Still open. In one extracted en pulse at fast, a pre-buffer common source reached 1.51 V and a tail node -0.24 V, and the header nodes 1.41 V. The stress check is not written yet.
+     - Listed in signoff/pending (checks).
    * - C6
-     - The product request asks for a NAND-gated ring, and the changed ring gates with footers and a force device.
+     - The product request asks for a NAND-gated ring.
      - minor
-     - Still open. A NAND2 stage 1 on en is also the fix for C3 and C4.
+     - Fixed. Each rail is a NAND2 or NOR2 of en and the loop, whose series devices are the shared footer switch and header.
+     - The schematic, LVS.
+
+Carrier change review
+---------------------
+
+The plan moved the ring to half the carrier with an npn13G2 doubler, and a reviewer read the change. Only ring_osc is built so far.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - D1
+     - Driven hard, the doubler switches the DCA pair and the third harmonic returns at -10.3 dBc.
+     - serious
+     - The pre-buffers drive the bases softly, through a replica-biased swing near 80 mV. The swing follows vdd minus a VGS, so it spans 66 to 123 mV over the corners. The doubler and the third-harmonic row are not built yet.
+     - Rows ring_swing_low and ring_swing_high (40 to 140 mV). The h3 row is pending with the DCA.
+   * - D2
+     - A NAND2/NOR2 stage may keep the ring under its slow target (a projected 1.97 to 2.21 GHz).
+     - serious
+     - Fixed with a 1.5 times larger ring core after a first layout reached 2.50 GHz. The attempts are listed in doc/ring_osc.md.
+     - Row ring_tuning_high: 2.84 GHz at slow after extraction.
+   * - D3
+     - en opening both switches of every DAC unit kicks the gate line.
+     - serious
+     - Not built yet (DAC).
+     - Listed in signoff/pending.
+   * - D4
+     - The doubler tail has no headroom at start at slow and cold, because the pre-buffer common mode falls by half its swing when its tail turns on.
+     - serious
+     - The swing is near 80 mV, so the step is about 40 mV. The doubler's headroom budget is not written yet.
+     - Rows ring_swing_low and ring_swing_high. The doubler is not built yet.
+   * - D5
+     - DAC headroom dips at each doubler crossing.
+     - minor
+     - Not built yet (DCA).
+     - Listed in signoff/pending.
+   * - D6
+     - The amplitude row cannot see a carrier that collapses into edge pulses.
+     - minor
+     - Not built yet (amplitude bench).
      - Listed in signoff/pending.

@@ -352,3 +352,42 @@ def test_start_waits_for_a_weak_polarity(weak, holding):
     print(f"weak polarity {weak}: start {start * 1e12:.1f} ps, expected {analytic * 1e12:.1f} ps")
     assert start == pytest.approx(analytic, abs=3e-12)
     assert not measure.within(start, LIMIT)
+
+
+def collapse(t, residue_ns):
+    # A carrier that collapses with a 20 ps time constant at DISABLE onto a small residue of the other
+    # sign, which crosses zero residue_ns after DISABLE
+    carrier = 0.3 * np.cos(OMEGA * (t - ENABLE))
+    at_disable = 0.3 * math.cos(OMEGA * (DISABLE - ENABLE))
+    tail = at_disable * np.exp(-(t - DISABLE) / 20e-12) - 0.003 * np.sign(at_disable) * np.where(
+        t - DISABLE < residue_ns * 1e-9, 1.0, -1.0)
+    return np.where(t < DISABLE, carrier, tail)
+
+
+@pytest.mark.parametrize("residue_ns", [0.5, 0.8])
+def test_collapse_reads_the_fall_itself(residue_ns):
+    t = times(5e-9)
+    v = collapse(t, residue_ns)
+    half = 0.5 / F_LOW
+    start = abs(0.3 * math.cos(OMEGA * (DISABLE - ENABLE)))
+    analytic = 20e-12 * math.log(start / (0.03 + 0.003))
+    without = measure.stop_time(t, v, DISABLE, 0.3)
+    stop = measure.stop_time(t, v, DISABLE, 0.3, half)
+    print(f"residue {residue_ns} ns: stop {stop * 1e12:.1f} ps, envelope alone {without * 1e12:.1f} ps, "
+          f"expected {analytic * 1e12:.1f} ps")
+    assert stop == pytest.approx(analytic, abs=1e-12)
+    assert without > stop + 50e-12
+
+
+@pytest.mark.parametrize("scale, collapsed", [(1.9, False), (2.1, True)])
+def test_collapse_gap_just_past_two_half_cycles(scale, collapsed):
+    # A decaying sine whose half period is scale times the stated steady one
+    t = times(6e-9)
+    decay = 100e-12
+    v = pulse(t, lambda x: 0.3 * np.sin(OMEGA * x), decay=decay)
+    half = 0.5 / F_LOW / scale
+    stop = measure.stop_time(t, v, DISABLE, 0.3, half)
+    instant_only = measure.stop_time(t, v, DISABLE, 0.3, 0.5 / F_LOW / 10)
+    envelope = measure.stop_time(t, v, DISABLE, 0.3)
+    print(f"scale {scale}: stop {stop * 1e12:.1f} ps, envelope {envelope * 1e12:.1f} ps, |v| {instant_only * 1e12:.1f} ps")
+    assert stop == pytest.approx(instant_only if collapsed else envelope, abs=1e-15)

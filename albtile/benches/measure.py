@@ -10,6 +10,7 @@ MIN_ROWS = 20
 START_LEVEL = 0.9
 STOP_LEVEL = 0.1
 STEADY_SHARE = 0.4
+COLLAPSE_GAP = 2.0
 
 
 class MeasureError(ValueError):
@@ -264,11 +265,13 @@ def start_time(t, v, t_enable, t_disable, share=STEADY_SHARE):
     return float(instant - t_enable)
 
 
-def stop_time(t, v, t_disable, amplitude):
+def stop_time(t, v, t_disable, amplitude, half_period=None):
     """Time from t_disable to the last fall of the oscillation through 0.1 A.
 
     The fall is the later of the last instant of |v| > 0.1 A and the crossing of the envelope drawn
     through the half-cycle extrema; on a sine the first alone reads early by up to a half period.
+    Where the next extremum lies more than two steady half cycles (half_period) away, the output
+    has collapsed rather than decayed, and the envelope is |v| itself.
     A DC level that stays above 0.1 A is not a stopped oscillation: the stop then has not happened
     within the record and the figure cannot be decided, so this raises.
     """
@@ -301,7 +304,10 @@ def stop_time(t, v, t_disable, amplitude):
     if high and high[-1] + 1 < len(cycles):
         upper, lower = cycles[high[-1]], cycles[high[-1] + 1]
         gap = lower.peak_time - upper.peak_time
-        if lower.peak > 0:
+        if half_period is not None and gap > COLLAPSE_GAP * half_period:
+            # A half cycle this long is no oscillation: the output collapsed, and |v| is its envelope
+            envelope = instant
+        elif lower.peak > 0:
             # A decaying sine peaks below its envelope by cos(atan(rate / omega))
             rate = math.log(upper.peak / lower.peak) / gap
             omega = math.pi / gap
@@ -321,10 +327,10 @@ def startup(t, v, t_enable, t_disable, share=STEADY_SHARE):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     _check_edges(t, t_enable, t_disable)
-    amplitude, _, frequency = _steady(t, v, t_enable, t_disable, share)
+    amplitude, duration, frequency = _steady(t, v, t_enable, t_disable, share)
     return Startup(
         start_time(t, v, t_enable, t_disable, share),
-        stop_time(t, v, t_disable, amplitude),
+        stop_time(t, v, t_disable, amplitude, duration),
         amplitude,
         frequency,
     )

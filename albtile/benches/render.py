@@ -9,7 +9,7 @@ import jinja2
 TEMPLATES = Path("benches/templates")
 
 # Bench settings shared by the templates; the short forms run in CI
-TUNING = {"fractions": [0, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.75, 1.0], "step_ps": 2, "stop_ns": 4.5}
+TUNING = {"fractions": [0, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.75, 1.0], "step_ps": 2, "stop_ns": 4.5}
 
 # Ring frequencies are half of the carriers 3.1 GHz, 3494.4 MHz and 4.9 GHz. Every target lies
 # between 0.3 and 0.7 of vdd at every corner, so seven bisection steps resolve vctrl to 4 mV.

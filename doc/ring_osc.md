@@ -1,46 +1,51 @@
-# ring_osc: gated ring oscillator
+# ring_osc: gated quadrature ring oscillator
 
-ring_osc sets the emitter's carrier. It is a ring of two pseudo-differential CMOS stages followed by a CML pre-buffer that drives the DCA's HBT bases through coupling capacitors. Every device is an sg13_lv_nmos or sg13_lv_pmos on vdd.
+ring_osc sets the emitter's carrier at half its frequency. It is a ring of two pseudo-differential CMOS stages whose four rails (y1, y1b, y2, y2b) are in quadrature, and two CML pre-buffers that drive the doubler's bases through coupling capacitors: I from stage 1 and Q from stage 2. Every device is an sg13_lv_nmos, an sg13_lv_pmos or an rppd resistor on vdd.
 
-Each stage is two inverters (rails y and yb) with a cross-coupled inverter pair between the rails. The NMOS sources of a stage share a footer whose gate line carries vctrl while en is high, so vctrl tunes the carrier. The ring closes with one crossing. Stage 2 drives the pre-buffer and stage 1 drives an identical dummy input, so both stages see the same load. The pre-buffer is a CML pair with triode PMOS loads and a tail biased from a PMOS of the load's type, so its swing follows the load resistance.
+Each stage is two inverters with a cross-coupled inverter pair between its rails. The inverters share one footer, footer switch and header, and the cross-coupled pair has its own set of the same size. vctrl sits on the footer gates for good, and en switches the sources of the footers, so tuning has no node to settle when en rises. A long floor device beside each footer keeps the ring running at vctrl = 0, so the tuning range has no dead end at the bottom.
 
-While en is low, the footer gate line is clamped to vss and a force device holds stage 1 at y1 high and y1b low. The pre-buffer tail is switched off, so both outputs rise to vdd and the HBT bases rest balanced.
+While en is low, every header and footer switch is off and four small force devices hold y1 high, y1b low, y2 low and y2b high. Each rail is therefore a NAND2 or NOR2 of en and the loop. Because the inverters and the cross-coupled pair have separate footers and headers, the forced state leaves no path between the rails, and the block draws no static current.
 
-You build the block with `make netlist gds`. The sizing is in albtile/sizing.py and is written to build/sizing/emitter.yaml. The schematic is written by albtile/netlist.py, and the layout by albtile/layout/ring_osc.py, which places and routes the schematic's devices from the SG13_dev PCells inside a ptap guard ring.
+Each pre-buffer is an NMOS pair with rppd loads. Its tail mirrors a diode fed from vdd through four units of the load resistor, so the swing follows vdd minus the diode's VGS and not the rppd corner. en itself switches the tails and the bias, one inverter stage ahead of the footer switches and two ahead of the headers, so the pre-buffers show the rest state at full swing before the first ring edge. While en is low the tail gates rest at vdd, so the common sources are pulled down at once when en rises.
+
+## Build and check
+
+You build the block with `make netlist gds`. The sizing is in albtile/sizing.py and is written to build/sizing/emitter.yaml. The schematic is written by albtile/netlist.py, and the layout by albtile/layout/ring_osc.py, which places and routes the schematic's devices and resistors from the SG13_dev PCells inside a ptap guard ring. `signoff run signoff/emitter.toml` checks it.
 
 ## Ports
 
 | port | direction | level | function |
 |---|---|---|---|
-| en | in | CMOS | high runs the ring and the pre-buffer, low stops both |
-| vctrl | in | 0 to vdd | carrier tuning, higher is faster |
-| outp, outn | out | CML, near vdd | differential carrier to the DCA bases |
+| en | in | CMOS | high runs the ring and the pre-buffers, low stops both |
+| vctrl | in | 0 to vdd | ring frequency, higher is faster |
+| ip, in | out | CML, near vdd | I carrier to the doubler bases |
+| qp, qn | out | CML, near vdd | Q carrier to the doubler bases |
 | vdd, vss | supply | | |
+
+The en input carries the two pre-buffer tail switches and the bias switch as well as the first enable inverter, about 30 um of NMOS gate.
 
 ## Figures
 
-The figures below are from the CI trial run of commit "Place ring_osc by its rail nets and keep rail tracks apart" in a clean clone, on the extracted netlist, with the DCA input stand-in of benches/templates/_load.sp.j2 as load. The cell is 413 um2 and clean in DRC and LVS.
+The benches drive a stand-in for the doubler's input: each output goes through an 8 x 8 um cmim to a base that a 20 kohm rppd biases from vcc - 0.35 V, and four npn13G2 share one 1.5 mA tail. Start and stop are timed on the pre-buffer outputs, and the swing is taken at the bases.
 
-| row | limit | tt | slow | fast | state |
-|---|---|---|---|---|---|
-| ring_tuning_low (GHz) | at most 2.8 | 1.77 | 1.08 | 1.25 | met |
-| ring_tuning_high (GHz) | at least 5.4 | 4.01 | 2.53 | 6.01 | missed |
-| ring_start (ps) | at most 250 | 456, 415, trim missed | trim missed | 320, 310, 271 | missed |
-| ring_stop (ps) | at most 250 | 195, 202, trim missed | trim missed | 210, 133, 136 | not timed at slow |
+RESULTS
 
-Each start and stop entry lists the carriers 3.1 GHz, 3494.4 MHz and 4.9 GHz in that order. At tt the range ends at 4.01 GHz, and at slow the whole range lies below 3.1 GHz. Where a carrier is out of reach, the startup bench reports that its trim missed instead of timing another carrier, so the row has no value at that corner.
+## Start and stop
+
+Only the footers are tuned. At low vctrl a falling rail is therefore starved while a rising rail is not, and a stage's rails overlap high for part of each transition. The pre-buffer output has a sharp peak at each ring edge and sags in between. The first transition of stage 1 comes from the headers turning on, not from a rising input, so the first one or two ring-driven half cycles of the I output peak at 75 to 88 % of the steady swing. The start criterion holds every later half cycle at 90 %, so the start reads late. The Q output starts on the rest state and reads 20 to 50 ps where its first half cycles hold.
+
+After en falls, the tails stop at once, but the last partial half cycle leaves a residue on the coupling capacitors. It decays through the stand-in's base network and holds the outputs near 10 % of the swing for 100 to 300 ps.
+
+A ring whose headers are tuned with the footers would give symmetric rail edges. That needs a tracking PMOS bias that settles within the en window, and it has not been built.
 
 ## Design history
 
-The architecture's first CML NAND ring was replaced because no CML ring that was tried reached the slow corner. At ss, 85 C and 1.08 V the sg13_lv NMOS carries only 222 uA/um at Vgs = Vds = 1.08 V (studies/device_table.py), so a two-level stack does not fit and a single-level CML stage does not reach a loop gain of 2. The table lists the attempts, all before extraction at the slow corner with about 50 fF on each output. They were exploration decks, which are not kept in the project, except the extracted figure of this design, which is from the CI trial run named above.
-
-| attempt | highest carrier at slow | why it was left |
+| attempt | ring fmax at slow after extraction | change |
 |---|---|---|
-| three-stage CML NAND2 ring, triode PMOS loads with a replica | no oscillation | loop gain under 2 |
-| three-stage CML ring, latch steering for tuning | 3.0 to 4.0 GHz | too slow |
-| two-stage NAND2/NOR2 CMOS ring | 2.8 GHz | stacked devices too slow |
-| two-stage ring at half the carrier with an XOR doubler | 5 to 6 GHz | subharmonic only 1 to 12 dB under the carrier, because the rails' duty cycle is not 50 % |
-| two-stage inverter ring with a force device (this design) | 3.6 GHz (2.53 GHz extracted) | kept for the first sign-off |
-| the same with split footers, an enable switch and presets | 5.34 GHz | start of 640 ps, 210 mVpp output |
+| inverter ring at the carrier (previous ring_osc) | 2.53 GHz as a carrier | replaced, because no sg13_lv ring reached 4.9 GHz at slow |
+| 1: gated quadrature ring, inverters 2/4 um | 2.50 GHz | the wiring cost 40 %: the same extracted netlist without its wiring capacitors ran at 4.15 GHz |
+| 2: the ring core scaled by 1.5 against the wiring | 2.84 GHz | kept |
 
-The independent review of this change (doc/design_review.rst, C1 to C6) shows that the inverter ring cannot reach 4.9 GHz at slow by resizing. It also shows that its rest state can fall into a common-mode latch, and that it draws current while en is low. Those items stand in signoff/pending. The next step is a ring at half the carrier with a doubler whose crossings follow the differential crossings, and a stage 1 that drives all four rails to a stopped state.
+Both attempts were run with `signoff run` on this branch. Attempt 1 is commit "Place and route rppd resistors in the row layout", and attempt 2 is commit "Scale the ring core by 1.5 against the wiring".
+
+The schematic alone reaches 3.40 GHz at slow with the 2/4 um core. The rails carry 11 to 15 fF of wiring each in the extracted layout, much of it coupling to the neighbouring rail, against about 25 fF of device load. The layout is the generic two-row placer of albtile/layout/rows.py, which is not mirror-symmetric. The rails of a stage differ by up to 4 fF, so the duty cycle and the quadrature are not as exact as the schematic's.
