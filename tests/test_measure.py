@@ -379,8 +379,8 @@ def test_collapse_reads_the_fall_itself(residue_ns):
     assert without > stop + 50e-12
 
 
-@pytest.mark.parametrize("scale, collapsed", [(1.9, False), (2.1, True)])
-def test_collapse_gap_just_past_two_half_cycles(scale, collapsed):
+@pytest.mark.parametrize("scale, collapsed", [(1.4, False), (1.6, True)])
+def test_collapse_gap_just_past_its_limit(scale, collapsed):
     # A decaying sine whose half period is scale times the stated steady one
     t = times(6e-9)
     decay = 100e-12

@@ -10,7 +10,7 @@ MIN_ROWS = 20
 START_LEVEL = 0.9
 STOP_LEVEL = 0.1
 STEADY_SHARE = 0.4
-COLLAPSE_GAP = 2.0
+COLLAPSE_GAP = 1.5
 
 
 class MeasureError(ValueError):
@@ -270,7 +270,7 @@ def stop_time(t, v, t_disable, amplitude, half_period=None):
 
     The fall is the later of the last instant of |v| > 0.1 A and the crossing of the envelope drawn
     through the half-cycle extrema; on a sine the first alone reads early by up to a half period.
-    Where the next extremum lies more than two steady half cycles (half_period) away, the output
+    Where the next extremum lies more than 1.5 steady half cycles (half_period) away, the output
     has collapsed rather than decayed, and the envelope is |v| itself.
     A DC level that stays above 0.1 A is not a stopped oscillation: the stop then has not happened
     within the record and the figure cannot be decided, so this raises.
