@@ -76,7 +76,7 @@ def buffer_devices(pair=1.5, tail=4.0):
         "pair": device("nmos", pair, finger=1.5),
         "tail": device("nmos", tail),
         "switch": device("nmos", 2 * tail),
-        "equalizer": device("pmos", 2.0),
+        "equalizer": device("pmos", 6.0),
         "diode": device("nmos", DIODE_PER_TAIL * tail),
         "diode_switch": device("nmos", DIODE_PER_TAIL * 2 * tail),
         "load": dict(LOAD_UNIT),

@@ -2,7 +2,7 @@
 
 albtile is a Python library of IHP SG13G2 layout primitives and an array compiler, and the blocks of a low-band IR-UWB pulse emitter (3.1 to 4.9 GHz) built from them. Layouts are drawn with the kit's SG13_dev PCells under `klayout -zz -r`, schematics are written from the same sizing file, and ngspice benches are rendered from Jinja2 templates.
 
-The first block is `ring_osc`, the gated ring oscillator with its CML pre-buffer. Its design, figures and open items are described in doc/ring_osc.md.
+The first block is `ring_osc`, the gated quadrature ring oscillator at half the carrier with its I and Q pre-buffers. Its design, figures and open items are described in doc/ring_osc.md.
 
 ## Set-up and build
 
