@@ -8,8 +8,9 @@ import jinja2
 
 TEMPLATES = Path("benches/templates")
 
-# Bench settings shared by the templates; the short forms run in CI
-TUNING = {"fractions": [0, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.75, 1.0], "step_ps": 2, "stop_ns": 4.5}
+# Bench settings shared by the templates; the short forms run in CI. Searches and sweeps take up to
+# 4 ps a step and the timed runs 2 ps, because only the start and stop times need the finer step.
+TUNING = {"fractions": [0, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.75, 1.0], "step_ps": 4, "stop_ns": 4.5}
 
 # Ring frequencies are half of the carriers 3.1 GHz, 3494.4 MHz and 4.9 GHz. Every target lies
 # between 0.3 and 0.7 of vdd at every corner, so seven bisection steps resolve vctrl to 4 mV.
@@ -20,6 +21,7 @@ STARTUP = {
     "trim_steps": 7,
     "trim_td_ns": 0.5,
     "trim_ns": 2.6,
+    "trim_step_ps": 4,
     "enable_ns": 0.3,
     "disable_ns": 4.3,
     "stop_ns": 5.1,
@@ -38,7 +40,7 @@ MISMATCH = {
 }
 
 # Start in the common-mode state (y1 = y1b high, y2 = y2b low) with en high
-COMMON_MODE = {"fractions": [0.5, 0.75, 1.0], "step_ps": 2, "from_ns": 2.0, "stop_ns": 3.0}
+COMMON_MODE = {"fractions": [0.5, 0.75, 1.0], "step_ps": 4, "from_ns": 2.0, "stop_ns": 3.0}
 
 SETTINGS = {"tuning": TUNING, "startup": STARTUP, "mismatch": MISMATCH, "common_mode": COMMON_MODE}
 

@@ -14,7 +14,7 @@ alter @Ven[pwl] = [ 0 0 100p 0 120p $&supply ]
 repeat {{ run.trim_steps }}
   let middle = (low + high) / 2
   alter vctrl = $&middle
-  tran {{ run.step_ps }}p {{ run.trim_ns }}n
+  tran {{ run.trim_step_ps }}p {{ run.trim_ns }}n
   let first = 0
   let last = 0
   let difference = v(ip) - v(in)
