@@ -50,7 +50,7 @@ def rppd_ohm(unit):
     return kit.RPPD_OHM_PER_SQUARE * unit["l"] / width + 2 * kit.RPPD_HEAD_OHM_UM / unit["w"]
 
 
-def ring_devices(unit_n=3.0, unit_p=6.0, cross=0.65, footer=24.0, header=30.0, force=0.5, cross_share=1.0, switch=1.5):
+def ring_devices(unit_n=3.4, unit_p=6.8, cross=0.65, footer=28.0, header=34.0, force=0.5, cross_share=1.0, switch=1.5):
     """Devices of one ring stage: two inverters and the cross-coupled pair, each pair of devices with
     its own footer, header and floor."""
     return {

@@ -1,6 +1,7 @@
 """Sizing and schematic tests."""
 
 import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -123,3 +124,13 @@ def test_delay_fit_refuses_a_missing_figure(value):
     figures = dict(sizing.EXTRACTED_FMAX_GHZ, tt=value)
     with pytest.raises(spec.SpecError, match="'tt'"):
         sizing.fit_delay_constant(ring, buffer, corner_vdds(), figures)
+
+
+def test_own_rows_hold_the_sizing_targets():
+    # The ring rows in signoff/emitter.toml are written from these constants, so hold the two together
+    rows = {row["name"]: row for row in tomllib.loads(Path("signoff/emitter.toml").read_text())["spec"]}
+    print({name: rows[name].get("min", rows[name].get("max")) for name in rows if name.startswith("ring_")})
+    assert rows["ring_tuning_low"]["max"] == sizing.FMIN_FAST_GHZ
+    assert rows["ring_tuning_high"]["min"] == sizing.FMAX_SLOW_GHZ
+    assert rows["ring_swing_low"]["min"] == sizing.SWING_MIN_MV
+    assert rows["ring_swing_high"]["max"] == sizing.SWING_MAX_MV

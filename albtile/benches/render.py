@@ -10,7 +10,8 @@ TEMPLATES = Path("benches/templates")
 
 # Bench settings shared by the templates; the short forms run in CI. Searches and sweeps take up to
 # 4 ps a step and the timed runs 2 ps, because only the start and stop times need the finer step.
-TUNING = {"fractions": [0, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.75, 1.0], "step_ps": 4, "stop_ns": 4.5}
+# The tuning post measures from 1 ns, so a 6 ns run resolves rings down to 0.6 GHz
+TUNING = {"fractions": [0, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.7, 1.0], "step_ps": 4, "stop_ns": 6.0}
 
 # Ring frequencies are half of the carriers 3.1 GHz, 3494.4 MHz and 4.9 GHz. Every target lies
 # between 0.3 and 0.7 of vdd at every corner, so seven bisection steps resolve vctrl to 4 mV.
