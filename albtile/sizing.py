@@ -85,16 +85,14 @@ def buffer_devices(pair=1.5, tail=4.0):
 
 
 def enable_devices():
-    """Three inverters: enb drives the pre-buffer bias, eni the footer switches and enh the headers.
-    inv3 is weak on purpose: it turns the headers on over about a quarter period, so the first rising
-    rail of stage 1 ramps like a steady one instead of jumping ahead of the starved falling rail."""
+    """Three inverters: enb drives the pre-buffer bias, eni the footer switches and enh the headers."""
     return {
         "inv1_n": device("nmos", 6.0),
         "inv1_p": device("pmos", 12.0),
         "inv2_n": device("nmos", 24.0, finger=2.0),
         "inv2_p": device("pmos", 48.0, finger=2.0),
-        "inv3_n": device("nmos", 1.5),
-        "inv3_p": device("pmos", 3.0),
+        "inv3_n": device("nmos", 14.0, finger=2.0),
+        "inv3_p": device("pmos", 28.0, finger=2.0),
     }
 
 
