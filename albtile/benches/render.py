@@ -14,14 +14,15 @@ TEMPLATES = Path("benches/templates")
 TUNING = {"fractions": [0, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.7, 1.0], "step_ps": 4, "stop_ns": 6.0}
 
 # Ring frequencies are half of the carriers 3.1 GHz, 3494.4 MHz and 4.9 GHz. Every target lies
-# between 0.3 and 0.7 of vdd at every corner, so seven bisection steps resolve vctrl to 4 mV.
+# between 0.3 and 0.7 of vdd at every corner, so seven bisection steps resolve vctrl to 4 mV. The
+# trim counts two periods from 1 ns, because the first period after en runs short.
 STARTUP = {
     "rings_ghz": [1.55, 1.7472, 2.45],
     "vctrl_from": 0.3,
     "vctrl_to": 0.7,
     "trim_steps": 7,
-    "trim_td_ns": 0.5,
-    "trim_ns": 2.6,
+    "trim_td_ns": 1.0,
+    "trim_ns": 3.0,
     "trim_step_ps": 4,
     "enable_ns": 0.3,
     "disable_ns": 4.3,
@@ -33,7 +34,7 @@ STARTUP = {
 # the ring_startup trim found for the channel-1 ring frequency on the extracted ring_osc at tt
 MISMATCH = {
     "rings_ghz": [1.7472],
-    "vctrl_fraction": 0.4367,
+    "vctrl_fraction": 0.439,
     "enable_ns": 0.3,
     "disable_ns": 4.3,
     "stop_ns": 4.9,
