@@ -136,7 +136,7 @@ The architecture's CML NAND ring was replaced by a ring of two pseudo-differenti
    * - C1
      - The two-stage inverter ring tops out below the row: 2.53 GHz at slow after extraction against 4.9 GHz.
      - serious
-     - Fixed. The ring runs at half the carrier and an npn13G2 stage is to double it. The gated quadrature ring reaches 2.84 GHz at slow after extraction against its 2.7 GHz target.
+     - Fixed. The ring runs at half the carrier and an npn13G2 stage is to double it. The gated quadrature ring reaches 2.81 GHz at slow after extraction against its 2.7 GHz target.
      - Row ring_tuning_high on the extracted ring_osc at three corners, and the oversized_stage fault.
    * - C2
      - The loop has four inversions, so a common-mode state (y1 = y1b, y2 = y2b) is stable, and a latched ring draws current with no carrier.
@@ -152,7 +152,7 @@ The architecture's CML NAND ring was replaced by a ring of two pseudo-differenti
      - With en low, the force device fights the footer path and the pre-buffer bias draws current: 0.1 to 0.6 mA.
      - serious
      - Fixed. Separate footers and headers for the inverters and the cross-coupled pair leave no path in the rest state, and en switches the bias.
-     - Row ring_standby: 23 nA at most after extraction.
+     - Row ring_standby: 26 nA at most after extraction.
    * - C5
      - At fast, nodes rise above 1.32 V at the en edges.
      - minor
@@ -181,13 +181,13 @@ The plan moved the ring to half the carrier with an npn13G2 doubler, and a revie
    * - D1
      - Driven hard, the doubler switches the DCA pair and the third harmonic returns at -10.3 dBc.
      - serious
-     - The pre-buffers drive the bases softly, through a replica-biased swing near 80 mV. The swing follows vdd minus a VGS, so it spans 66 to 123 mV over the corners. The doubler and the third-harmonic row are not built yet.
+     - The pre-buffers drive the bases softly, through a replica-biased swing near 80 mV. The swing follows vdd minus a VGS, so it spans 68 to 112 mV over the corners. The doubler and the third-harmonic row are not built yet.
      - Rows ring_swing_low and ring_swing_high (40 to 140 mV). The h3 row is pending with the DCA.
    * - D2
      - A NAND2/NOR2 stage may keep the ring under its slow target (a projected 1.97 to 2.21 GHz).
      - serious
-     - Fixed with a 1.5 times larger ring core after a first layout reached 2.50 GHz. The attempts are listed in doc/ring_osc.md.
-     - Row ring_tuning_high: 2.84 GHz at slow after extraction.
+     - Fixed with a 1.7 times larger ring core after a first layout reached 2.50 GHz. The attempts are listed in doc/ring_osc.md.
+     - Row ring_tuning_high: 2.81 GHz at slow after extraction.
    * - D3
      - en opening both switches of every DAC unit kicks the gate line.
      - serious

@@ -1,32 +1,36 @@
 # CI budget
 
-CI must end within 60 minutes on a 2-core machine. The times below come from one CI trial run, `bash .ci/run` in a clean clone of commit "Place ring_osc by its rail nets and keep rail tracks apart" with an empty HOME, on an 8-core machine. signoff runs the benches of all corners at once, so on 8 cores the spec step takes as long as its slowest run.
+CI must end within 60 minutes on a 2-core machine, and ring_osc may take at most 20 of them. The times below come from one run of `taskset -c 0,1 bash .ci/run` in a clean clone of commit "Count the trim's two periods from 1 ns", with an empty HOME and a read-only copy of shared/ beside the clone. For its first 4.5 minutes a second, mistaken CI run shared the same two cores, so the figures are an upper bound.
 
 ## Measured
 
-| step | wall time on 8 cores | work |
+| step | wall time on 2 cores | processor time |
 |---|---|---|
-| `make test` (set-up, sizing, schematic, layout, benches, 117 tests) | about 30 s | one core |
-| drc, lvs, pex of ring_osc | 5 s | one core each |
-| spec: ring_tuning at 3 corners | up to 114 s each, in parallel | 13 vctrl points of 5 ns on the extracted netlist |
-| spec: ring_startup at 3 corners | up to 114 s each, in parallel | 3 carriers, 7 trim steps of 2.8 ns and one 3.2 ns run each |
-| faults: oversized_stage | 215 s | rebuild of a patched copy and ring_tuning at 3 corners |
-| whole run | 5 min 58 s | 21 min of processor time |
+| `make test` (set-up, sizing, schematic, layout, benches, 166 tests) | 1 min 12 s | |
+| drc, lvs, pex of ring_osc | 25 s | |
+| spec: ring_tuning at 3 corners | | 499 s |
+| spec: ring_startup at 3 corners | | 474 s |
+| spec: ring_start_mismatch, 20 samples at tt | | 320 s |
+| spec: ring_common_mode and ring_standby at 3 corners | | 49 s |
+| spec, all of it | 11 min 17 s | 1342 s |
+| faults: oversized_stage (rebuild and ring_tuning at 3 corners) | 6 min 52 s | 582 s of ngspice |
+| whole run | 19 min 22 s | 30 min 33 s |
 
-One extracted tuning run therefore takes about 100 s of one core, or about 8 s a vctrl point.
+The whole CI is ring_osc's today, so its share is the 19 min 22 s of this run, under the 20 minutes that it may take. Note that the fault in this run was the earlier form of oversized_stage, which widened every device of stage 2 and did not fail the row. The present form rebuilds and simulates the same way.
 
-## Projection on 2 cores
+## Short forms
 
-The 21 minutes of processor time of the trial split over 2 cores give about 11 minutes for this issue's CI.
+Every bench runs on the extracted ring_osc, one ngspice thread a run. The short forms trade resolution for time as follows.
 
-The full emitter adds seven benches at three corners, 30 mismatch samples on the codes and pair benches, and seven faults that each rerun one row at three corners. The projection assumes that an emitter bench run on the extracted emitter costs three times a ring run (300 s), that a mismatch sample costs 30 s, and that a fault costs its row's runs plus a 20 s rebuild.
+| bench | short form |
+|---|---|
+| ring_tuning | 9 vctrl points of 6 ns at up to 4 ps a step |
+| ring_startup | 3 ring frequencies, each trimmed in 7 bisection steps of 3 ns, then one 5.1 ns en pulse at up to 2 ps a step |
+| ring_start_mismatch | 20 samples at tt, each one 4.9 ns en pulse at a fixed vctrl, with no trim |
+| ring_common_mode | 3 vctrl points of 3 ns |
+| ring_standby | one operating point |
+| fault oversized_stage | a rebuild of the patched copy and ring_tuning at 3 corners |
 
-| part | runs | processor time |
-|---|---|---|
-| benches, 7 at 3 corners | 21 at 300 s | 105 min |
-| mismatch, 2 benches of 30 samples | 60 at 30 s | 30 min |
-| faults, 7 | 21 at 300 s and 7 rebuilds | 108 min |
-| build and tests | | 2 min |
-| total | | about 245 min, or about 123 min on 2 cores |
+## Projection for the emitter
 
-That is twice the limit. The short forms of the emitter benches must therefore cost no more than about a third of a full ring run each. The levers are fewer vctrl points, trims shared by the benches that need them, windows of a few carrier periods, and faults that rerun only the corner at which they fail. The first emitter-level bench must be timed against this table before the others are written.
+The emitter adds the doubler, the DCA and their benches. ring_osc alone uses about two thirds of the 2-core hour's third, so the emitter benches must run on the carrier and DCA cells rather than on the emitter top wherever a row allows, and their faults must rerun only the row that they break.

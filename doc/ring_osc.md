@@ -6,7 +6,7 @@ Each stage is two inverters with a cross-coupled inverter pair between its rails
 
 While en is low, every header and footer switch is off and four small force devices hold y1 high, y1b low, y2 low and y2b high. Each rail is therefore a NAND2 or NOR2 of en and the loop. Because the inverters and the cross-coupled pair have separate footers and headers, the forced state leaves no path between the rails, and the block draws no static current.
 
-Each pre-buffer is an NMOS pair with rppd loads. Its tail mirrors a diode fed from vdd through four units of the load resistor, so the swing follows vdd minus the diode's VGS and not the rppd corner. en itself switches the tails and the bias, one inverter stage ahead of the footer switches and two ahead of the headers, so the pre-buffers show the rest state at full swing before the first ring edge. While en is low the tail gates rest at vdd, so the common sources are pulled down at once when en rises.
+Each pre-buffer is an NMOS pair with rppd loads and a PMOS equalizer across its outputs that en turns off. Its tail mirrors a diode fed from vdd through four units of the load resistor, so the swing follows vdd minus the diode's VGS and not the rppd corner. en itself switches the tails and the bias, one inverter stage ahead of the footer switches and two ahead of the headers, so the pre-buffers show the rest state at full swing before the first ring edge. While en is low the tail gates rest at vdd, so the common sources are pulled down at once when en rises.
 
 ## Build and check
 
@@ -28,15 +28,31 @@ The en input carries the two pre-buffer tail switches and the bias switch as wel
 
 The benches drive a stand-in for the doubler's input: each output goes through an 8 x 8 um cmim to a base that a 20 kohm rppd biases from vcc - 0.35 V, and four npn13G2 share one 1.5 mA tail. Start and stop are timed on the pre-buffer outputs, and the swing is taken at the bases.
 
-RESULTS
+The figures below are from the 2-core CI run of commit "Count the trim's two periods from 1 ns" (doc/ci_budget.md), on the extracted netlist. The cell is 1667 um2, clean in DRC and LVS, with 381 fF of wiring.
+
+| row | limit | tt | slow | fast | state |
+|---|---|---|---|---|---|
+| ring_tuning_low (GHz) | at most 1.4 | 0.66 | 0.74 | 0.87 | met |
+| ring_tuning_high (GHz) | at least 2.7 | 4.47 | 2.81 | 6.76 | met |
+| ring_start (ps) | at most 250 | 669 | 771 | 639 | missed |
+| ring_stop (ps) | at most 250 | 199 | 297 | 133 | missed at slow |
+| ring_swing_low (mV) | at least 40 | 88 | 68 | 95 | met |
+| ring_swing_high (mV) | at most 140 | 95 | 74 | 112 | met |
+| ring_standby (uA) | at most 1 | 0.012 | 0.010 | 0.026 | met |
+| ring_common_mode (V) | at least 1 | 2.29 | 2.02 | 2.51 | met |
+| ring_start_mismatch (ps), 20 samples | at most 250 | 608 to 632 | | | missed |
+
+The trimmed vctrl at tt is 0.516, 0.527 and 0.564 V for ring frequencies of 1.55, 1.7472 and 2.45 GHz. The mismatch samples run at 0.439 of vdd, the fraction of the 1.7472 GHz trim. The sizing code's delay model, fitted to the tt and fast fmax above, predicts 3.05 GHz at slow against the 2.81 GHz extracted.
+
+The I and Q outputs differ by up to 20 % in amplitude at one frequency (for example 107 and 94 mV at 2.45 GHz at tt), because the generic layout loads the two pre-buffers and the four rails unequally. When en falls, the outputs carry a spike of up to 150 mV for about 30 ps before the equalizer shorts them.
 
 ## Start and stop
 
 Only the footers are tuned. At low vctrl a falling rail is therefore starved while a rising rail is not, and a stage's rails overlap high for part of each transition. The pre-buffer output has a sharp peak at each ring edge and sags in between. The first transition of stage 1 comes from the headers turning on, not from a rising input, so the first one or two ring-driven half cycles of the I output peak at 75 to 88 % of the steady swing. The start criterion holds every later half cycle at 90 %, so the start reads late. The Q output starts on the rest state and reads 20 to 50 ps where its first half cycles hold.
 
-After en falls, the tails stop at once, but the last partial half cycle leaves a residue on the coupling capacitors. It decays through the stand-in's base network and holds the outputs near 10 % of the swing for 100 to 300 ps.
+After en falls, the tails stop at once and a PMOS equalizer shorts each output pair. The en edge itself leaves a spike on the outputs, and while the ring goes to its rest state the pre-buffer inputs kick the outputs again. At tt and fast the equalizer removes both within 200 ps, but at slow it is weaker and the stop reads 297 ps.
 
-A ring whose headers are tuned with the footers would give symmetric rail edges. That needs a tracking PMOS bias that settles within the en window, and it has not been built.
+A ring whose headers are tuned with the footers would give symmetric rail edges. That needs a tracking PMOS bias that settles within the en window, and it has not been built. A weak inverter that turned the headers on over about a quarter period brought the schematic's start under 50 ps at tt and fast, but not the extracted ring's, so it was taken out again.
 
 ## Design history
 
@@ -44,8 +60,9 @@ A ring whose headers are tuned with the footers would give symmetric rail edges.
 |---|---|---|
 | inverter ring at the carrier (previous ring_osc) | 2.53 GHz as a carrier | replaced, because no sg13_lv ring reached 4.9 GHz at slow |
 | 1: gated quadrature ring, inverters 2/4 um | 2.50 GHz | the wiring cost 40 %: the same extracted netlist without its wiring capacitors ran at 4.15 GHz |
-| 2: the ring core scaled by 1.5 against the wiring | 2.84 GHz | kept |
+| 2: the ring core scaled by 1.5 against the wiring | 2.84 GHz | 2.77 GHz once the output equalizer moved the placement |
+| 3: the ring core scaled by 1.7 | 2.81 GHz | kept |
 
-Both attempts were run with `signoff run` on this branch. Attempt 1 is commit "Place and route rppd resistors in the row layout", and attempt 2 is commit "Scale the ring core by 1.5 against the wiring".
+The attempts were run with `signoff run` on this branch: attempt 1 on commit "Place and route rppd resistors in the row layout", attempt 2 on commit "Scale the ring core by 1.5 against the wiring", and attempt 3 in the CI run above. The placement annealer's seed alone moves the slow fmax by about 4 % (2.68 to 2.88 GHz over four seeds with the 1.5 core), so the margin of 4 % is thin.
 
 The schematic alone reaches 3.40 GHz at slow with the 2/4 um core. The rails carry 11 to 15 fF of wiring each in the extracted layout, much of it coupling to the neighbouring rail, against about 25 fF of device load. The layout is the generic two-row placer of albtile/layout/rows.py, which is not mirror-symmetric. The rails of a stage differ by up to 4 fF, so the duty cycle and the quadrature are not as exact as the schematic's.
