@@ -167,7 +167,7 @@ The architecture's CML NAND ring was replaced by a ring of two pseudo-differenti
 Carrier change review
 ---------------------
 
-The plan moved the ring to half the carrier with an npn13G2 doubler, and a reviewer read the change. Only ring_osc is built so far.
+The architecture moved the ring to half the carrier with an npn13G2 doubler, and a reviewer read the change. Only ring_osc is built so far.
 
 .. list-table::
    :header-rows: 1

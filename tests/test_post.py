@@ -249,6 +249,13 @@ def test_startup_missing_ring(tmp_path, capsys, monkeypatch):
     assert status == 1 and figures == {} and "startup_2.txt is missing" in error
 
 
+def test_startup_refuses_a_file_without_a_ring(tmp_path, capsys, monkeypatch):
+    folder = startup_folder(tmp_path, RINGS)
+    two = ",".join(TARGETS.split(",")[:2])
+    status, figures, _, error = run(capsys, monkeypatch, folder, "startup", *EDGES, "--rings", two)
+    assert status == 1 and figures == {} and "startup_2.txt has no ring frequency" in error
+
+
 @pytest.mark.parametrize(
     "kept, message",
     [([0, 1], "has 2 columns, at least 8 needed"), ([0, 1, 2, 3, 4, 5], "has 6 columns, at least 8 needed"),

@@ -95,6 +95,11 @@ def startup(directory, t_enable, t_disable, rings, tolerance=CARRIER_TOLERANCE):
     frequencies, and the least and greatest steady swing at the four doubler bases. A ring that the
     trim did not bring within the tolerance is an error, because its start and stop times would stand
     for another frequency."""
+    expected = {directory / f"startup_{number}.txt" for number in range(len(rings))}
+    stray = sorted(set(directory.glob("startup_*.txt")) - expected)
+    if stray:
+        raise measure.MeasureError(f"{stray[0]} has no ring frequency among the {len(rings)} given")
+
     results = []
     swings = []
     missed = []
