@@ -36,7 +36,6 @@ GATE_FF_PER_UM = {"tt": 1.45, "slow": 1.35, "fast": 1.57}
 
 # Gate-source voltage of a diode-connected NMOS at 25 uA/um, from the same study
 VGS_DIODE_V = {"tt": 0.630, "slow": 0.661, "fast": 0.604}
-DIODE_UA_PER_UM = 25.0
 
 # rppd sheet and head resistance (the kit's resistors_mod.lib, typical)
 RPPD_OHM_PER_SQUARE = 260.0

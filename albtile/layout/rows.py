@@ -474,13 +474,17 @@ class RowLayout:
     # Join the heads that abutted resistors share on one level with a Metal1 bar, and keep
     # only the leftmost head of each joined group as a terminal
     def join_resistors(self):
+        for a, b, distance in self.neighbours():
+            for role_a, role_b in self.shared_heads(a.device, b.device, distance):
+                self.bridges.append((a, role_a, distance))
+                self.bridged.add((b.device.name, role_b))
+
+    # Walk each row left to right, pair by pair
+    def neighbours(self):
         for row in ("bottom", "top"):
             line = sorted((p for p in self.placed if p.row == row), key=lambda p: p.trans.disp.x)
             for a, b in zip(line, line[1:]):
-                distance = b.trans.disp.x - a.trans.disp.x
-                for role_a, role_b in self.shared_heads(a.device, b.device, distance):
-                    self.bridges.append((a, role_a, distance))
-                    self.bridged.add((b.device.name, role_b))
+                yield a, b, b.trans.disp.x - a.trans.disp.x
 
     # Name the supply band each source may join on Metal1: the ring below the bottom row,
     # the well tap strip above the PMOS row and the ring above the NMOS overflow
@@ -708,18 +712,15 @@ class RowLayout:
 
     # Close the implant gaps between abutted resistors, which would break the space rules
     def fill_implants(self):
-        for row in ("bottom", "top"):
-            line = sorted((p for p in self.placed if p.row == row), key=lambda p: p.trans.disp.x)
-            for a, b in zip(line, line[1:]):
-                distance = b.trans.disp.x - a.trans.disp.x
-                if a.device.kind != "rppd" or b.device.kind != "rppd" or distance != a.template.abut_pitch:
-                    continue
-                for name, extent in a.template.implants.items():
-                    inner = a.template.cell.shapes(self.layer[name])
-                    right = min(s.bbox().transformed(a.template.offset).right for s in inner.each())
-                    left = max(s.bbox().transformed(a.template.offset).left for s in inner.each())
-                    gap = box(right, extent.bottom, distance + left, extent.top)
-                    self.insert(name, gap.transformed(a.trans))
+        for a, b, distance in self.neighbours():
+            if a.device.kind != "rppd" or b.device.kind != "rppd" or distance != a.template.abut_pitch:
+                continue
+            for name, extent in a.template.implants.items():
+                inner = a.template.cell.shapes(self.layer[name])
+                right = min(s.bbox().transformed(a.template.offset).right for s in inner.each())
+                left = max(s.bbox().transformed(a.template.offset).left for s in inner.each())
+                gap = box(right, extent.bottom, distance + left, extent.top)
+                self.insert(name, gap.transformed(a.trans))
 
     def draw_wells(self):
         top = [p for p in self.placed if p.row == "top" and p.device.kind == "pmos"]
