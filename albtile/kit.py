@@ -27,6 +27,18 @@ SUBSTRATE = (40, 0)
 EXTBLOCK = (111, 0)
 TEXT = (63, 0)
 PR_BOUNDARY = (189, 4)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
+TOPVIA2 = (133, 0)
+TOPMETAL2 = (134, 0)
+
+# HBT recognition layers of the npn13G2 PCell
+ACTIV_MASK = (1, 20)
+NSD_BLOCK = (7, 21)
+TRANS = (26, 0)
+EMWIND = (33, 0)
 
 # Device figures per um of width at |Vgs| = |Vds| = vdd, L = 0.13 um, 10 fingers of 1 um.
 # Made by studies/device_table.py with ngspice 45 and the kit's cornerMOSlv.lib.

@@ -1,4 +1,4 @@
-"""Ring oscillator sizing."""
+"""Emitter sizing."""
 
 import argparse
 import sys
@@ -6,7 +6,7 @@ from pathlib import Path
 
 import yaml
 
-from albtile import kit, spec
+from albtile import dca, kit, spec
 
 OUTPUT = Path("build/sizing/emitter.yaml")
 
@@ -187,7 +187,8 @@ def size(limits):
             "load_ohm": round(rppd_ohm(LOAD_UNIT), 1),
             "delay_constant": round(k, 3),
             "predicted": predicted,
-        }
+        },
+        "dca": dca.size(limits),
     }
 
 
@@ -204,6 +205,7 @@ def summary(sizing):
     for name, figures in block["predicted"].items():
         if not targets["swing_min_mv"] <= figures["swing_mv"] <= targets["swing_max_mv"]:
             lines.append(f"{name} swing {figures['swing_mv']} mV is OUTSIDE {targets['swing_min_mv']} to {targets['swing_max_mv']} mV")
+    lines.append(dca.summary(sizing["dca"]))
     return "\n".join(lines)
 
 

@@ -18,8 +18,8 @@ Architecture review
    * - R1
      - With R_L = 200 ohm and 6 mA at tt the conducting collector sat at 0.78 V under a base near 1.38 V, so VCE was 0.27 V and the base-collector junction 0.6 V forward.
      - serious
-     - R_L = 50 ohm and I_FS = 7.5 mA for 375 mVpp. The sizing code is to report VCE, forward VBC and DAC headroom at every corner and crossing.
-     - Not built yet (DCA sizing, amplitude and codes benches).
+     - R_L = 50 ohm, and I_FS = 10.863 mA for 375 mVpp with a soft 2 VT drive. The sizing code reports VCE, forward VBC and DAC headroom at tt, slow, fast and the slow-and-cold crossing, with the base bias in the middle of the window that closes them (doc/dca_sizing.md).
+     - The budget tests in tests/test_dca.py, with a case just past each limit and one whose budget does not close. The amplitude and codes benches are not built yet.
    * - R2
      - A vdd-referenced DAC reference spread I_FS 2 to 1 (4.1 mA at slow, 8.3 mA at fast), and 3.4 mA at slow and cold reads 275 mVpp.
      - serious
@@ -83,8 +83,8 @@ Architecture review
    * - M5
      - The pair's 3 sigma offset with two instances a side is about 7.8 mV.
      - minor
-     - The stretch row asks 10 mV.
-     - Not built yet (pair bench).
+     - The stretch row asks 10 mV. The estimate leaves out the emitter resistance, which the kit's area mismatch scales too, and two instances of Nx=3 a side give 15.5 mV by hand and 17.4 mV in 60 runs. The pair has four instances of Nx=3 a side (doc/dca_sizing.md).
+     - Row pair_offset on the extracted hbt_pair, 30 samples at tt. The hand calculation is tested in tests/test_dca.py and the bench's sign and scale in tests/test_pair_bench.py.
    * - M6
      - The pulse's own -3 dB width is about 325 MHz, not the 499 MHz channel bandwidth of Table I.
      - minor

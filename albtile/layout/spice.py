@@ -6,6 +6,7 @@ from albtile.units import parse_value
 
 KINDS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 RESISTORS = {"rppd": "rppd"}
+BIPOLARS = {"npn13g2": "npn13G2"}
 
 
 class NetlistError(Exception):
@@ -46,6 +47,21 @@ class Resistor:
     @property
     def terminals(self):
         return {"plus": self.plus, "minus": self.minus}
+
+
+@dataclass
+class Bipolar:
+    name: str
+    kind: str
+    collector: str
+    base: str
+    emitter: str
+    bulk: str
+    nx: int
+
+    @property
+    def terminals(self):
+        return {"collector": self.collector, "base": self.base, "emitter": self.emitter}
 
 
 @dataclass
@@ -129,7 +145,15 @@ def split_element(words):
     return nodes[:-1], nodes[-1], params
 
 
-def flatten(subckts, name, nets, prefix, devices, depth=0):
+def whole(params, key, path):
+    text = params.get(key, "1")
+    number = value(text)
+    if number < 1 or number != int(number):
+        raise NetlistError(f"{path}: {key}={text} is not a whole count")
+    return int(number)
+
+
+def flatten(subckts, name, nets, prefix, devices, depth=0, bipolar=False):
     if depth > 32:
         raise NetlistError(f"subcircuit nesting too deep at {prefix}")
     subckt = subckts[name]
@@ -176,13 +200,29 @@ def flatten(subckts, name, nets, prefix, devices, depth=0):
                     plus=net(nodes[0]), minus=net(nodes[1]), bulk=net(nodes[2]),
                     w=size(params, "w", path), l=size(params, "l", path),
                 ))
+        elif bipolar and model.lower() in BIPOLARS:
+            if len(nodes) != 4:
+                raise NetlistError(f"{path}: a bipolar transistor needs collector, base, emitter and bulk nodes")
+            extra = sorted(set(params) - {"nx", "m"})
+            if extra:
+                raise NetlistError(f"{path}: an {model} takes only Nx and m, not {' '.join(extra)}")
+            multiplier = copies(params, path)
+            for copy in range(multiplier):
+                devices.append(Bipolar(
+                    name=path if multiplier == 1 else f"{path}.{copy}",
+                    kind=BIPOLARS[model.lower()],
+                    collector=net(nodes[0]), base=net(nodes[1]), emitter=net(nodes[2]), bulk=net(nodes[3]),
+                    nx=whole(params, "nx", path),
+                ))
         elif model in subckts:
-            flatten(subckts, model, [net(node) for node in nodes], f"{path}/", devices, depth + 1)
+            flatten(subckts, model, [net(node) for node in nodes], f"{path}/", devices, depth + 1, bipolar)
         else:
             raise NetlistError(f"{path}: unknown device kind or subcircuit {model}")
 
 
-def read(path, top=None):
+# Bipolar instances are read only for generators that draw them, so that a row generator
+# still refuses an npn13G2 as an unknown device.
+def read(path, top=None, bipolar=False):
     with open(path) as handle:
         text = handle.read()
     subckts = read_subckts(text)
@@ -192,5 +232,5 @@ def read(path, top=None):
     if top not in subckts:
         raise NetlistError(f"{path}: no subcircuit {top}")
     devices = []
-    flatten(subckts, top, list(subckts[top].ports), "", devices)
+    flatten(subckts, top, list(subckts[top].ports), "", devices, bipolar=bipolar)
     return subckts[top].ports, devices

@@ -9,6 +9,9 @@ CONT_SIZE = 160
 CONT_SPACE = 180
 PSD_OVER_ACTIV = 30
 NWELL_OVER_ACTIV = 240
+PSD_SPACE = 310
+PSD_ENCLOSED_AREA = 250000
+NWELL_SPACE = 620
 
 
 def sides(outer, width):
@@ -50,6 +53,16 @@ def draw(layout, cell, inner, width=400, kind="ptap"):
         raise ValueError(f"unknown tap kind {kind}")
     if width < CONT_SIZE + 140:
         raise ValueError(f"ring width {width} leaves no room for a contact")
+
+    # Refuse a hole too small for the implant or well ring's own space rule
+    if kind == "ptap":
+        grown, space, area = PSD_OVER_ACTIV, PSD_SPACE, PSD_ENCLOSED_AREA
+    else:
+        grown, space, area = NWELL_OVER_ACTIV, NWELL_SPACE, 0
+    hole = inner.enlarged(-grown, -grown)
+    if hole.empty() or min(hole.width(), hole.height()) < space or hole.area() < area:
+        raise ValueError(f"a {kind} ring cannot close around a box of {inner.width()} x {inner.height()} dbu")
+
     outer = inner.enlarged(width, width)
     layer = {name: layout.layer(*number) for name, number in
              (("activ", kit.ACTIV), ("cont", kit.CONT), ("metal1", kit.METAL1), ("psd", kit.PSD), ("nwell", kit.NWELL))}
@@ -63,13 +76,7 @@ def draw(layout, cell, inner, width=400, kind="ptap"):
         for box in contacts(band, name in ("bottom", "top"), keep_out):
             cell.shapes(layer["cont"]).insert(box)
 
-    # Draw the implant or the well
-    if kind == "ptap":
-        grown = PSD_OVER_ACTIV
-        implant = layer["psd"]
-    else:
-        grown = NWELL_OVER_ACTIV
-        implant = layer["nwell"]
-    ring = db.Region(outer.enlarged(grown, grown)) - db.Region(inner.enlarged(-grown, -grown))
-    cell.shapes(implant).insert(ring)
+    # Draw the implant or the well. An ntap needs no nSD: Activ outside pSD is N+ in this kit.
+    ring = db.Region(outer.enlarged(grown, grown)) - db.Region(hole)
+    cell.shapes(layer["psd" if kind == "ptap" else "nwell"]).insert(ring)
     return bands

@@ -1,0 +1,325 @@
+"""DCA sizing and budgets."""
+
+import math
+
+from albtile import hbt_table, spec
+
+# Output: rppd loads to vcc, rated into 100 ohm across outp and outn
+LOAD_OHM = 50.0
+RATED_LOAD_OHM = 100.0
+AMPLITUDE_MARGIN = 1.25
+
+# The doubler drives each pair base at about 2 VT peak, differentially, from a replica bias
+DRIVE_VT = 2.0
+
+# Tail: 8-bit binary DAC of unit cells, fed from a reference voltage across an rppd of the load's kind.
+# The reference circuit is allotted +-5 % over corners and supplies.
+BITS = 8
+REFERENCE_V = 0.4
+REFERENCE_UNITS = 8
+REFERENCE_SPREAD = 0.05
+
+# Budgets at every corner and crossing
+VCE_MIN_V = 0.5
+VBC_MAX_V = 0.3
+HEADROOM_MIN_V = 0.25
+
+# Pair mismatch: a sample sets the area of each npn13G2 instance with a 10 % sigma, whatever its Nx,
+# and the area scales the emitter resistance (re = 7.13 ohm x 4 / Nx) with the saturation current
+# (the kit's sg13g2_hbt_mod_mismatch.lib). The first-order offset below leaves out high injection and
+# self-heating, which added 5 to 16 % in 60-seed runs, so it must meet the row with 15 % to spare.
+AREA_SIGMA = 0.1
+EMITTER_OHM_NX4 = 7.13
+IDEALITY = 1.018
+OFFSET_SHARE = 0.85
+NX_MAX = 10
+INSTANCES_MAX = 16
+
+# Doubler: its load drop sets the pair's base bias, so the bias follows the reference as I_FS R_L does.
+# The doubler's own figures come with the carrier cell.
+DOUBLER_TAIL_MA = 1.5
+DOUBLER_BASE_C_SHARE = 0.9
+DOUBLER_BIAS_DROP_MAX_V = 0.02
+COUPLING_TAU_MAX_NS = 2.0
+CMIM_FF_PER_UM2 = 1.5
+CMIM_SPREAD = 0.1
+
+# The slow and cold crossing: slow process and rails at -40 C
+CROSSINGS = {"slow_cold": ("slow", -40)}
+
+BOLTZMANN_OVER_Q = 8.617333e-5
+
+
+def thermal_voltage(temp_c):
+    return BOLTZMANN_OVER_Q * (temp_c + 273.15)
+
+
+def parallel(*ohms):
+    return 1 / sum(1 / r for r in ohms)
+
+
+def table(corner):
+    if corner not in hbt_table.NPN_NX1:
+        raise spec.SpecError(f"no npn13G2 figures for corner {corner!r}")
+    return hbt_table.NPN_NX1[corner]
+
+
+def vbe_v(corner, ic_ma):
+    """VBE of one Nx=1 emitter at ic_ma, interpolated in log IC between the table's points."""
+    rows = table(corner)
+    currents = [row[1] for row in rows]
+    if not currents[0] <= ic_ma <= currents[-1]:
+        raise spec.SpecError(f"{ic_ma:.4g} mA per emitter is outside the npn13G2 table at {corner} "
+                             f"({currents[0]:.4g} to {currents[-1]:.4g} mA)")
+    for low, high in zip(rows, rows[1:]):
+        if low[1] <= ic_ma <= high[1]:
+            share = math.log(ic_ma / low[1]) / math.log(high[1] / low[1])
+            return low[0] + share * (high[0] - low[0])
+    raise spec.SpecError(f"npn13G2 table at {corner} is not sorted by current")
+
+
+def beta(corner, ic_ma):
+    rows = table(corner)
+    nearest = min(rows, key=lambda row: abs(math.log(row[1] / ic_ma)))
+    return nearest[2]
+
+
+def peak_ft_ma(corner):
+    """Current of one Nx=1 emitter at its highest fT."""
+    return max(table(corner), key=lambda row: row[3])[1]
+
+
+def input_ff(corner, ic_ma, temp_c):
+    """Small-signal base capacitance of one emitter, gm over 2 pi fT, at the fT nearest ic_ma."""
+    rows = table(corner)
+    nearest = min(rows, key=lambda row: abs(math.log(row[1] / ic_ma)))
+    gm = ic_ma * 1e-3 / thermal_voltage(temp_c)
+    return gm / (2 * math.pi * nearest[3] * 1e9) * 1e15
+
+
+def conditions(limits):
+    """Rails, temperature and the rppd scale of every corner and crossing."""
+    entries = {}
+    for name in ("tt", "slow", "fast"):
+        entry = spec.corner(limits, name)
+        vcc = entry.get("params", {}).get("vcc")
+        if isinstance(vcc, bool) or not isinstance(vcc, (int, float)):
+            raise spec.SpecError(f"corner {name!r} has no vcc")
+        entries[name] = {"vdd": float(entry["vdd"]), "vcc": float(vcc), "temp": float(entry["temp"])}
+    for name, (base, temp) in CROSSINGS.items():
+        entries[name] = dict(entries[base], temp=float(temp))
+    for name, entry in entries.items():
+        if name not in hbt_table.RPPD_SCALE or hbt_table.TEMPERATURE_C.get(name) != entry["temp"]:
+            raise spec.SpecError(f"the npn13G2 table does not hold corner {name!r} at {entry['temp']:g} C")
+        entry["rppd_scale"] = hbt_table.RPPD_SCALE[name]
+    return entries
+
+
+def full_scale_ma(target_mvpp, entries):
+    """Least I_FS at tt that keeps the target swing at every corner with the reference at its low end."""
+    needed = 0.0
+    for entry in entries.values():
+        load = LOAD_OHM * entry["rppd_scale"]
+        share = (1 - REFERENCE_SPREAD) / entry["rppd_scale"]
+        swing_per_ma = 2 * share * parallel(load, RATED_LOAD_OHM / 2) * math.tanh(DRIVE_VT / 2)
+        needed = max(needed, target_mvpp / swing_per_ma)
+    return needed
+
+
+def offset_sigma_mv(count, nx, side_ma, temp_c):
+    """Input offset sigma of a pair with count instances of Nx emitters a side, each side at side_ma:
+    VBE moves by (n VT + I RE) times the relative area error, and a side averages count instances."""
+    instance_ma = side_ma / count
+    emitter_ohm = EMITTER_OHM_NX4 * 4 / nx
+    per_instance_mv = IDEALITY * thermal_voltage(temp_c) * 1e3 + instance_ma * emitter_ohm
+    return AREA_SIGMA * math.sqrt(2 / count) * per_instance_mv
+
+
+def pair_shape(full_scale_ma, offset_max_mv, temp_c, closes):
+    """Fewest instances a side, then fewest emitters, from the peak-fT count up, whose offset meets the
+    row with margin and whose budgets close. Where no shape closes the budgets, the first that meets the
+    offset is returned with closed False, so the misses are printed. None where no shape meets the offset."""
+    start = max(1, math.ceil(full_scale_ma / peak_ft_ma("tt")))
+    fallback = None
+    for count in range(2, INSTANCES_MAX + 1, 2):
+        for nx in range(max(1, math.ceil(start / count)), NX_MAX + 1):
+            if 3 * offset_sigma_mv(count, nx, full_scale_ma / 2, temp_c) > OFFSET_SHARE * offset_max_mv:
+                continue
+            if closes(count * nx):
+                return count, nx, True
+            fallback = fallback or (count, nx, False)
+    return fallback
+
+
+def operating_point(entry, corner, full_scale_ma, emitters, base_drop_v, reference):
+    """Pair figures at one corner with the reference at the given share of nominal."""
+    vt = thermal_voltage(entry["temp"])
+    load = LOAD_OHM * entry["rppd_scale"]
+    current = full_scale_ma * reference / entry["rppd_scale"]
+    drop = base_drop_v * reference
+    base = entry["vcc"] - drop
+    drive = DRIVE_VT * vt
+
+    # Fully switched, base at its peak
+    collector = entry["vcc"] - current * 1e-3 * parallel(load, load + RATED_LOAD_OHM)
+    peak_base = base + drive / 2
+    emitter_peak = peak_base - vbe_v(corner, current / emitters)
+
+    # Crossing, both sides at half the current and the bases level
+    emitter_cross = base - vbe_v(corner, current / 2 / emitters)
+    return {
+        "i_fs_ma": current,
+        "base_v": base,
+        "collector_v": collector,
+        "vce_v": collector - emitter_peak,
+        "vbc_v": peak_base - collector,
+        "headroom_v": emitter_cross,
+        "vpp_mv": 2 * current * parallel(load, RATED_LOAD_OHM / 2) * math.tanh(drive / (2 * vt)),
+    }
+
+
+def budget(entry, corner, full_scale_ma, emitters, base_drop_v):
+    """Worst of each figure over the reference's spread."""
+    low = operating_point(entry, corner, full_scale_ma, emitters, base_drop_v, 1 - REFERENCE_SPREAD)
+    high = operating_point(entry, corner, full_scale_ma, emitters, base_drop_v, 1 + REFERENCE_SPREAD)
+    return {
+        "vcc_v": entry["vcc"],
+        "temp_c": entry["temp"],
+        "i_fs_ma": [round(low["i_fs_ma"], 3), round(high["i_fs_ma"], 3)],
+        "vce_v": round(min(low["vce_v"], high["vce_v"]), 4),
+        "vbc_v": round(max(low["vbc_v"], high["vbc_v"]), 4),
+        "headroom_v": round(min(low["headroom_v"], high["headroom_v"]), 4),
+        "vpp_mv": round(min(low["vpp_mv"], high["vpp_mv"]), 1),
+    }
+
+
+def misses(figures, target_mvpp):
+    """Budget lines that do not close, worded for the summary."""
+    found = []
+    if figures["vce_v"] < VCE_MIN_V:
+        found.append(f"VCE {figures['vce_v']:.3f} V is under {VCE_MIN_V} V")
+    if figures["vbc_v"] > VBC_MAX_V:
+        found.append(f"forward VBC {figures['vbc_v']:.3f} V is over {VBC_MAX_V} V")
+    if figures["headroom_v"] < HEADROOM_MIN_V:
+        found.append(f"DAC headroom {figures['headroom_v']:.3f} V is under {HEADROOM_MIN_V} V")
+    if figures["vpp_mv"] < target_mvpp:
+        found.append(f"amplitude {figures['vpp_mv']:.1f} mVpp is under {target_mvpp:g} mVpp")
+    return found
+
+
+def base_drop_window(entries, full_scale_ma, emitters):
+    """Base drops below vcc (at the nominal reference) that meet VBC and the headroom at every corner."""
+    least, most = 0.0, math.inf
+    for corner, entry in entries.items():
+        high = operating_point(entry, corner, full_scale_ma, emitters, 0.0, 1 + REFERENCE_SPREAD)
+        reference = 1 + REFERENCE_SPREAD
+        least = max(least, (high["vbc_v"] - VBC_MAX_V) / reference)
+        most = min(most, (high["headroom_v"] - HEADROOM_MIN_V) / reference)
+    return least, most
+
+
+def coupling(entries, emitters_per_device=1):
+    """Pre-buffer to doubler coupling: cmim against the doubler base, and the rppd bias resistor."""
+    largest_ff = 0.0
+    least_beta = math.inf
+    for corner, entry in entries.items():
+        tail = DOUBLER_TAIL_MA / entry["rppd_scale"]
+        per_emitter = tail / 2 / emitters_per_device
+        largest_ff = max(largest_ff, input_ff(corner, per_emitter, entry["temp"]))
+        least_beta = min(least_beta, beta(corner, per_emitter))
+    # Size the cmim at the low end of its spread
+    density = CMIM_FF_PER_UM2 * (1 - CMIM_SPREAD)
+    capacitor_ff = largest_ff * DOUBLER_BASE_C_SHARE / (1 - DOUBLER_BASE_C_SHARE)
+    side = math.ceil(math.sqrt(capacitor_ff / density) * 10) / 10
+    capacitor_ff = side * side * CMIM_FF_PER_UM2
+    least_ff = side * side * density
+    base_current_ua = DOUBLER_TAIL_MA * 1e3 / 4 / least_beta
+    resistor_kohm = min(DOUBLER_BIAS_DROP_MAX_V / base_current_ua * 1e3, COUPLING_TAU_MAX_NS / capacitor_ff * 1e3)
+    return {
+        "doubler_base_ff": round(largest_ff, 2),
+        "cmim_side_um": side,
+        "cmim_ff": round(capacitor_ff, 1),
+        "bias_kohm": round(resistor_kohm, 2),
+        "tau_ns": round(resistor_kohm * capacitor_ff * 1e-3, 3),
+        "divider": round(least_ff / (least_ff + largest_ff), 3),
+        "bias_drop_mv": round(base_current_ua * resistor_kohm, 1),
+    }
+
+
+def size(limits):
+    """Size the DCA from the specification and budget it at every corner and crossing."""
+    target = spec.bound(limits, "amplitude", "min") * AMPLITUDE_MARGIN
+    offset_max = spec.bound(limits, "pair_offset", "max")
+    entries = conditions(limits)
+    full_scale = full_scale_ma(target, entries)
+    units = 2 ** BITS - 1
+    unit_ua = math.ceil(full_scale / units * 1e4) / 10
+    full_scale = unit_ua * units * 1e-3
+
+    # Pair shape, then the base drop in the middle of its window
+    def closes(emitters):
+        least, most = base_drop_window(entries, full_scale, emitters)
+        return least <= most
+
+    temp = entries["tt"]["temp"]
+    shape = pair_shape(full_scale, offset_max, temp, closes)
+    if shape is None:
+        raise spec.SpecError(f"no pair of up to {INSTANCES_MAX} instances of Nx up to {NX_MAX} a side meets "
+                             f"the offset row {offset_max:g} mV with margin")
+    count, nx, _ = shape
+    emitters = count * nx
+    least, most = base_drop_window(entries, full_scale, emitters)
+    base_drop = (least + most) / 2
+    budgets = {corner: budget(entry, corner, full_scale, emitters, base_drop) for corner, entry in entries.items()}
+    missed = {corner: misses(figures, target) for corner, figures in budgets.items()}
+    return {
+        "targets": {
+            "vpp_mv": target,
+            "vce_min_v": VCE_MIN_V,
+            "vbc_max_v": VBC_MAX_V,
+            "headroom_min_v": HEADROOM_MIN_V,
+            "offset_3sigma_max_mv": offset_max,
+        },
+        "load_ohm": LOAD_OHM,
+        "i_fs_ma": round(full_scale, 4),
+        "dac": {"bits": BITS, "units": units, "unit_ua": unit_ua},
+        "reference": {
+            "v": REFERENCE_V,
+            "spread": REFERENCE_SPREAD,
+            "units": REFERENCE_UNITS,
+            "ohm": round(REFERENCE_V / (REFERENCE_UNITS * unit_ua * 1e-6), 1),
+        },
+        "pair": {
+            "instances_per_side": count,
+            "nx": nx,
+            "emitters_per_side": emitters,
+            "peak_ft_ma_per_emitter": peak_ft_ma("tt"),
+            "offset_sigma_mv": round(offset_sigma_mv(count, nx, full_scale / 2, temp), 3),
+        },
+        "base_bias": {
+            "drop_v": round(base_drop, 4),
+            "window_v": [round(least, 4), round(most, 4)],
+            "doubler_tail_ma": DOUBLER_TAIL_MA,
+            "doubler_load_ohm": round(2 * base_drop / (DOUBLER_TAIL_MA * 1e-3), 1),
+        },
+        "coupling": coupling(entries),
+        "budgets": budgets,
+        "misses": {corner: lines for corner, lines in missed.items() if lines},
+    }
+
+
+def summary(block):
+    pair = block["pair"]
+    lines = [f"dca: I_FS {block['i_fs_ma']} mA ({block['dac']['units']} units of {block['dac']['unit_ua']} uA), "
+             f"R_L {block['load_ohm']} ohm, {pair['emitters_per_side']} emitters a side "
+             f"({pair['instances_per_side']} x Nx={pair['nx']}), base {block['base_bias']['drop_v']} V under vcc"]
+    lines.append("corner     vcc_v  vce_v  vbc_v  headroom_v  vpp_mv")
+    for corner, figures in block["budgets"].items():
+        lines.append(f"{corner:10} {figures['vcc_v']:5.2f}  {figures['vce_v']:5.3f}  {figures['vbc_v']:5.3f}"
+                     f"  {figures['headroom_v']:10.3f}  {figures['vpp_mv']:6.1f}")
+    for corner, found in block["misses"].items():
+        for line in found:
+            lines.append(f"{corner}: budget MISSED: {line}")
+    if not block["misses"]:
+        lines.append("every DCA budget closes at every corner and crossing")
+    return "\n".join(lines)

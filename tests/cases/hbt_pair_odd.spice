@@ -1,0 +1,11 @@
+* hbt_pair with three devices a side, which has no common centroid in one row
+.subckt hbt_pair c1 c2 b1 b2 e vss
+XA1 c1 b1 e vss npn13G2 Nx=3
+XB1 c2 b2 e vss npn13G2 Nx=3
+XB2 c2 b2 e vss npn13G2 Nx=3
+XA2 c1 b1 e vss npn13G2 Nx=3
+XA3 c1 b1 e vss npn13G2 Nx=3
+XB3 c2 b2 e vss npn13G2 Nx=3
+XD1 vss vss vss vss npn13G2 Nx=3
+XD2 vss vss vss vss npn13G2 Nx=3
+.ends

@@ -4,6 +4,8 @@ albtile is a Python library of IHP SG13G2 layout primitives and an array compile
 
 The first block is `ring_osc`, the gated quadrature ring oscillator at half the carrier with its I and Q pre-buffers. Its design, figures and open items are described in doc/ring_osc.md.
 
+The DCA's first parts are sized and drawn. `python -m albtile.sizing` sizes the DCA and checks its VCE, forward VBC, DAC headroom and swing at every corner and the slow-and-cold crossing (doc/dca_sizing.md). `hbt_pair` is the common-centroid npn13G2 pair with a dummy at each row end inside a ptap guard ring (doc/hbt_pair.md).
+
 The pulse model (`python -m albtile.pulse CHANNEL`) gives the sample-and-hold envelope of an IEEE 802.15.4 or 802.15.6 channel and checks its spectrum against the channel's mask. It is described, with Table I as it reproduces it, in doc/pulse_model.md.
 
 ## Set-up and build
@@ -15,7 +17,7 @@ You need the tools of this machine kind on your PATH (ngspice 45, KLayout 0.30, 
 | `make` | installs the Python packages, then builds the sizing file, every schematic, every layout and every bench, and runs `signoff run signoff/emitter.toml` |
 | `make test` | installs the Python packages, builds what the tests read, and runs the pytest suite |
 
-Built files go to build/ and are never committed. `make sizing`, `make netlist`, `make gds` and `make benches` build one stage each.
+Built files go to build/ and are never committed. `make sizing`, `make netlist`, `make gds` and `make benches` build one stage each. `make structure` runs the project's structure check (`python -m albtile.checks.structure`) on every built HBT pair, and `make` and `make test` run it too.
 
 ## Sign-off
 
