@@ -83,7 +83,7 @@ Architecture review
    * - M5
      - The pair's 3 sigma offset with two instances a side is about 7.8 mV.
      - minor
-     - The stretch row asks 10 mV. The estimate leaves out the emitter resistance, which the kit's area mismatch scales too, and two instances of Nx=3 a side give 15.5 mV by hand and 17.4 mV in 60 runs. The pair has four instances of Nx=3 a side (doc/dca_sizing.md).
+     - The stretch row asks 10 mV. The estimate leaves out the emitter resistance, which the kit's area mismatch scales too, and two instances of Nx=3 a side give 15.5 mV in the hand calculation and 17.4 mV in 60 runs. The pair has four instances of Nx=3 a side (doc/dca_sizing.md).
      - Row pair_offset on the extracted hbt_pair, 30 samples at tt. The hand calculation is tested in tests/test_dca.py and the bench's sign and scale in tests/test_pair_bench.py.
    * - M6
      - The pulse's own -3 dB width is about 325 MHz, not the 499 MHz channel bandwidth of Table I.

@@ -18,6 +18,18 @@ CI must end within 60 minutes on a 2-core machine, and ring_osc may take at most
 
 The whole CI is ring_osc's today, so its share is the 19 min 22 s of this run, under the 20 minutes that it may take. Note that the fault in this run was the earlier form of oversized_stage, which widened every device of stage 2 and did not fail the row. The present form rebuilds and simulates the same way.
 
+## With hbt_pair
+
+A second run of `taskset -c 0,1 bash .ci/run`, in a clean clone of commit "Size the DCA with per-corner budgets, draw the common-centroid HBT pair ...", with an empty HOME and a read-only copy of shared/ beside the clone, had the two cores to itself. It added the hbt_pair cell, its 30-sample pair bench and the two structure faults.
+
+| step | wall time on 2 cores |
+|---|---|
+| `make test` (set-up, sizing, schematics, layouts, structure check, benches, 339 tests) | 1 min 35 s |
+| drc, lvs, pex of ring_osc and hbt_pair | 18 s |
+| spec, all of it | 10 min 8 s |
+| faults: oversized_stage, guard_ring_missing, dummies_missing | 6 min 9 s |
+| whole run | 17 min 52 s, 28 min 21 s of user time |
+
 ## Short forms
 
 Every bench runs on the extracted ring_osc, one ngspice thread a run. The short forms trade resolution for time as follows.
