@@ -9,8 +9,10 @@ LOAD_OHM = 50.0
 RATED_LOAD_OHM = 100.0
 AMPLITUDE_MARGIN = 1.25
 
-# The doubler drives each pair base at about 2 VT peak, differentially, from a replica bias
-DRIVE_VT = 2.0
+# At the peak of the carrier the pair steers tanh(1) of the tail to one side, as an ideal pair does
+# with a 2 VT drive. The emitter resistance of the real pair needs more drive for the same share, and
+# the doubler is to be sized to give it.
+STEERING = math.tanh(1.0)
 
 # Tail: 8-bit binary DAC of unit cells, fed from a reference voltage across an rppd of the load's kind.
 # The reference circuit is allotted +-5 % over corners and supplies.
@@ -121,7 +123,7 @@ def full_scale_ma(target_mvpp, entries):
     for entry in entries.values():
         load = LOAD_OHM * entry["rppd_scale"]
         share = (1 - REFERENCE_SPREAD) / entry["rppd_scale"]
-        swing_per_ma = 2 * share * parallel(load, RATED_LOAD_OHM / 2) * math.tanh(DRIVE_VT / 2)
+        swing_per_ma = 2 * share * parallel(load, RATED_LOAD_OHM / 2) * STEERING
         needed = max(needed, target_mvpp / swing_per_ma)
     return needed
 
@@ -135,6 +137,15 @@ def offset_sigma_mv(count, nx, side_ma, temp_c):
     return AREA_SIGMA * math.sqrt(2 / count) * per_instance_mv
 
 
+def drive_v(current_ma, shape, corner):
+    """Peak differential base drive that steers STEERING of the tail: the difference of the two sides' VBE
+    in the device table, which holds the emitter resistance and high injection of each corner."""
+    emitters = shape[0] * shape[1]
+    high = current_ma * (1 + STEERING) / 2 / emitters
+    low = current_ma * (1 - STEERING) / 2 / emitters
+    return vbe_v(corner, high) - vbe_v(corner, low)
+
+
 def pair_shape(full_scale_ma, offset_max_mv, temp_c, closes):
     """Fewest instances a side, then fewest emitters, from the peak-fT count up, whose offset meets the
     row with margin and whose budgets close. Where no shape closes the budgets, the first that meets the
@@ -145,20 +156,20 @@ def pair_shape(full_scale_ma, offset_max_mv, temp_c, closes):
         for nx in range(max(1, math.ceil(start / count)), NX_MAX + 1):
             if 3 * offset_sigma_mv(count, nx, full_scale_ma / 2, temp_c) > OFFSET_SHARE * offset_max_mv:
                 continue
-            if closes(count * nx):
+            if closes((count, nx)):
                 return count, nx, True
             fallback = fallback or (count, nx, False)
     return fallback
 
 
-def operating_point(entry, corner, full_scale_ma, emitters, base_drop_v, reference):
+def operating_point(entry, corner, full_scale_ma, shape, base_drop_v, reference):
     """Pair figures at one corner with the reference at the given share of nominal."""
-    vt = thermal_voltage(entry["temp"])
+    emitters = shape[0] * shape[1]
     load = LOAD_OHM * entry["rppd_scale"]
     current = full_scale_ma * reference / entry["rppd_scale"]
     drop = base_drop_v * reference
     base = entry["vcc"] - drop
-    drive = DRIVE_VT * vt
+    drive = drive_v(current, shape, corner)
 
     # Fully switched, base at its peak
     collector = entry["vcc"] - current * 1e-3 * parallel(load, load + RATED_LOAD_OHM)
@@ -174,44 +185,56 @@ def operating_point(entry, corner, full_scale_ma, emitters, base_drop_v, referen
         "vce_v": collector - emitter_peak,
         "vbc_v": peak_base - collector,
         "headroom_v": emitter_cross,
-        "vpp_mv": 2 * current * parallel(load, RATED_LOAD_OHM / 2) * math.tanh(drive / (2 * vt)),
+        "drive_mv": drive * 1e3,
+        "vpp_mv": 2 * current * parallel(load, RATED_LOAD_OHM / 2) * STEERING,
     }
 
 
-def budget(entry, corner, full_scale_ma, emitters, base_drop_v):
+def budget(entry, corner, full_scale_ma, shape, base_drop_v):
     """Worst of each figure over the reference's spread."""
-    low = operating_point(entry, corner, full_scale_ma, emitters, base_drop_v, 1 - REFERENCE_SPREAD)
-    high = operating_point(entry, corner, full_scale_ma, emitters, base_drop_v, 1 + REFERENCE_SPREAD)
+    low = operating_point(entry, corner, full_scale_ma, shape, base_drop_v, 1 - REFERENCE_SPREAD)
+    high = operating_point(entry, corner, full_scale_ma, shape, base_drop_v, 1 + REFERENCE_SPREAD)
     return {
         "vcc_v": entry["vcc"],
         "temp_c": entry["temp"],
-        "i_fs_ma": [round(low["i_fs_ma"], 3), round(high["i_fs_ma"], 3)],
-        "vce_v": round(min(low["vce_v"], high["vce_v"]), 4),
-        "vbc_v": round(max(low["vbc_v"], high["vbc_v"]), 4),
-        "headroom_v": round(min(low["headroom_v"], high["headroom_v"]), 4),
-        "vpp_mv": round(min(low["vpp_mv"], high["vpp_mv"]), 1),
+        "i_fs_ma": [low["i_fs_ma"], high["i_fs_ma"]],
+        "drive_mv": [low["drive_mv"], high["drive_mv"]],
+        "vce_v": min(low["vce_v"], high["vce_v"]),
+        "vbc_v": max(low["vbc_v"], high["vbc_v"]),
+        "headroom_v": min(low["headroom_v"], high["headroom_v"]),
+        "vpp_mv": min(low["vpp_mv"], high["vpp_mv"]),
     }
+
+
+def rounded(figures):
+    """Figures as written to the sizing file, after the misses are judged on the exact values."""
+    digits = {"i_fs_ma": 3, "drive_mv": 1, "vce_v": 4, "vbc_v": 4, "headroom_v": 4, "vpp_mv": 1}
+    out = dict(figures)
+    for name, places in digits.items():
+        value = figures[name]
+        out[name] = [round(v, places) for v in value] if isinstance(value, list) else round(value, places)
+    return out
 
 
 def misses(figures, target_mvpp):
     """Budget lines that do not close, worded for the summary."""
     found = []
     if figures["vce_v"] < VCE_MIN_V:
-        found.append(f"VCE {figures['vce_v']:.3f} V is under {VCE_MIN_V} V")
+        found.append(f"VCE {figures['vce_v']:.4f} V is under {VCE_MIN_V} V")
     if figures["vbc_v"] > VBC_MAX_V:
-        found.append(f"forward VBC {figures['vbc_v']:.3f} V is over {VBC_MAX_V} V")
+        found.append(f"forward VBC {figures['vbc_v']:.4f} V is over {VBC_MAX_V} V")
     if figures["headroom_v"] < HEADROOM_MIN_V:
-        found.append(f"DAC headroom {figures['headroom_v']:.3f} V is under {HEADROOM_MIN_V} V")
+        found.append(f"DAC headroom {figures['headroom_v']:.4f} V is under {HEADROOM_MIN_V} V")
     if figures["vpp_mv"] < target_mvpp:
-        found.append(f"amplitude {figures['vpp_mv']:.1f} mVpp is under {target_mvpp:g} mVpp")
+        found.append(f"amplitude {figures['vpp_mv']:.2f} mVpp is under {target_mvpp:g} mVpp")
     return found
 
 
-def base_drop_window(entries, full_scale_ma, emitters):
+def base_drop_window(entries, full_scale_ma, shape):
     """Base drops below vcc (at the nominal reference) that meet VBC and the headroom at every corner."""
     least, most = 0.0, math.inf
     for corner, entry in entries.items():
-        high = operating_point(entry, corner, full_scale_ma, emitters, 0.0, 1 + REFERENCE_SPREAD)
+        high = operating_point(entry, corner, full_scale_ma, shape, 0.0, 1 + REFERENCE_SPREAD)
         reference = 1 + REFERENCE_SPREAD
         least = max(least, (high["vbc_v"] - VBC_MAX_V) / reference)
         most = min(most, (high["headroom_v"] - HEADROOM_MIN_V) / reference)
@@ -257,8 +280,8 @@ def size(limits):
     full_scale = unit_ua * units * 1e-3
 
     # Pair shape, then the base drop in the middle of its window
-    def closes(emitters):
-        least, most = base_drop_window(entries, full_scale, emitters)
+    def closes(shape):
+        least, most = base_drop_window(entries, full_scale, shape)
         return least <= most
 
     temp = entries["tt"]["temp"]
@@ -267,10 +290,9 @@ def size(limits):
         raise spec.SpecError(f"no pair of up to {INSTANCES_MAX} instances of Nx up to {NX_MAX} a side meets "
                              f"the offset row {offset_max:g} mV with margin")
     count, nx, _ = shape
-    emitters = count * nx
-    least, most = base_drop_window(entries, full_scale, emitters)
+    least, most = base_drop_window(entries, full_scale, (count, nx))
     base_drop = (least + most) / 2
-    budgets = {corner: budget(entry, corner, full_scale, emitters, base_drop) for corner, entry in entries.items()}
+    budgets = {corner: budget(entry, corner, full_scale, (count, nx), base_drop) for corner, entry in entries.items()}
     missed = {corner: misses(figures, target) for corner, figures in budgets.items()}
     return {
         "targets": {
@@ -292,7 +314,7 @@ def size(limits):
         "pair": {
             "instances_per_side": count,
             "nx": nx,
-            "emitters_per_side": emitters,
+            "emitters_per_side": count * nx,
             "peak_ft_ma_per_emitter": peak_ft_ma("tt"),
             "offset_sigma_mv": round(offset_sigma_mv(count, nx, full_scale / 2, temp), 3),
         },
@@ -303,7 +325,7 @@ def size(limits):
             "doubler_load_ohm": round(2 * base_drop / (DOUBLER_TAIL_MA * 1e-3), 1),
         },
         "coupling": coupling(entries),
-        "budgets": budgets,
+        "budgets": {corner: rounded(figures) for corner, figures in budgets.items()},
         "misses": {corner: lines for corner, lines in missed.items() if lines},
     }
 
@@ -313,10 +335,10 @@ def summary(block):
     lines = [f"dca: I_FS {block['i_fs_ma']} mA ({block['dac']['units']} units of {block['dac']['unit_ua']} uA), "
              f"R_L {block['load_ohm']} ohm, {pair['emitters_per_side']} emitters a side "
              f"({pair['instances_per_side']} x Nx={pair['nx']}), base {block['base_bias']['drop_v']} V under vcc"]
-    lines.append("corner     vcc_v  vce_v  vbc_v  headroom_v  vpp_mv")
+    lines.append("corner     vcc_v  drive_mv  vce_v  vbc_v  headroom_v  vpp_mv")
     for corner, figures in block["budgets"].items():
-        lines.append(f"{corner:10} {figures['vcc_v']:5.2f}  {figures['vce_v']:5.3f}  {figures['vbc_v']:5.3f}"
-                     f"  {figures['headroom_v']:10.3f}  {figures['vpp_mv']:6.1f}")
+        lines.append(f"{corner:10} {figures['vcc_v']:5.2f}  {max(figures['drive_mv']):8.1f}  {figures['vce_v']:5.3f}"
+                     f"  {figures['vbc_v']:5.3f}  {figures['headroom_v']:10.3f}  {figures['vpp_mv']:6.1f}")
     for corner, found in block["misses"].items():
         for line in found:
             lines.append(f"{corner}: budget MISSED: {line}")

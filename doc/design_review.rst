@@ -181,8 +181,8 @@ The architecture moved the ring to half the carrier with an npn13G2 doubler, and
    * - D1
      - Driven hard, the doubler switches the DCA pair and the third harmonic returns at -10.3 dBc.
      - serious
-     - The pre-buffers drive the bases softly, through a replica-biased swing near 80 mV. The swing follows vdd minus a VGS, so it spans 68 to 112 mV over the corners. The doubler and the third-harmonic row are not built yet.
-     - Rows ring_swing_low and ring_swing_high (40 to 140 mV). The h3 row is pending with the DCA.
+     - The pre-buffers drive the bases softly, through a replica-biased swing near 80 mV. The swing follows vdd minus a VGS, so it spans 68 to 112 mV over the corners. The DCA pair is sized to steer tanh(1) of its tail at the carrier's peak, as an ideal pair does at 2 VT. Its emitter resistance raises the drive that this takes to 56 to 88 mV peak over the corners (doc/dca_sizing.md), which the doubler must give. The doubler and the third-harmonic row are not built yet.
+     - Rows ring_swing_low and ring_swing_high (40 to 140 mV). The pair's drive and swing are compared with ngspice in tests/test_dca_simulation.py. The h3 row is pending with the DCA.
    * - D2
      - A NAND2/NOR2 stage may keep the ring under its slow target (a projected 1.97 to 2.21 GHz).
      - serious

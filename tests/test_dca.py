@@ -53,13 +53,13 @@ def test_full_scale_by_hand():
 
 
 def test_budget_takes_the_worse_reference_end(monkeypatch):
-    good = {"i_fs_ma": 10.0, "vce_v": 0.7, "vbc_v": 0.1, "headroom_v": 0.5, "vpp_mv": 420.0}
-    bad = {"i_fs_ma": 11.0, "vce_v": 0.55, "vbc_v": 0.28, "headroom_v": 0.26, "vpp_mv": 380.0}
+    good = {"i_fs_ma": 10.0, "drive_mv": 70.0, "vce_v": 0.7, "vbc_v": 0.1, "headroom_v": 0.5, "vpp_mv": 420.0}
+    bad = {"i_fs_ma": 11.0, "drive_mv": 72.0, "vce_v": 0.55, "vbc_v": 0.28, "headroom_v": 0.26, "vpp_mv": 380.0}
     entry = {"vcc": 1.5, "temp": 27.0}
     for low, high in ((good, bad), (bad, good)):
         monkeypatch.setattr(dca, "operating_point",
                             lambda entry, corner, full, emitters, drop, reference: low if reference < 1 else high)
-        figures = dca.budget(entry, "tt", 10.0, 12, 0.16)
+        figures = dca.budget(entry, "tt", 10.0, (4, 3), 0.16)
         print(figures)
         assert figures["vce_v"] == 0.55
         assert figures["vbc_v"] == 0.28
@@ -71,7 +71,7 @@ def test_base_drop_window_takes_the_tightest_corner(monkeypatch):
     points = {"a": {"vbc_v": 0.45, "headroom_v": 0.45}, "b": {"vbc_v": 0.40, "headroom_v": 0.40}}
     monkeypatch.setattr(dca, "operating_point", lambda entry, corner, *rest: points[corner])
     for order in (["a", "b"], ["b", "a"]):
-        least, most = dca.base_drop_window({name: {} for name in order}, 10.0, 12)
+        least, most = dca.base_drop_window({name: {} for name in order}, 10.0, (4, 3))
         assert least == pytest.approx(0.15 / 1.05)
         assert most == pytest.approx(0.15 / 1.05)
 
@@ -97,12 +97,12 @@ def test_offset_sigma_by_hand():
 
 
 def test_pair_shape_takes_fewest_instances():
-    always = lambda emitters: True  # noqa: E731
+    always = lambda shape: True  # noqa: E731
     assert dca.pair_shape(10.863, 100.0, 27.0, always) == (2, 3, True)
     assert dca.pair_shape(10.863, 10.0, 27.0, always) == (4, 3, True)
     assert dca.pair_shape(10.863, 0.1, 27.0, always) is None
-    assert dca.pair_shape(10.863, 100.0, 27.0, lambda emitters: False) == (2, 3, False)
-    assert dca.pair_shape(10.863, 100.0, 27.0, lambda emitters: emitters >= 8) == (2, 4, True)
+    assert dca.pair_shape(10.863, 100.0, 27.0, lambda shape: False) == (2, 3, False)
+    assert dca.pair_shape(10.863, 100.0, 27.0, lambda shape: shape[0] * shape[1] >= 8) == (2, 4, True)
 
 
 @pytest.mark.parametrize("old, new, name", [
@@ -165,3 +165,26 @@ def test_coupling_by_hand():
     assert figures["cmim_side_um"] == side
     assert figures["divider"] >= 0.9
     assert figures["tau_ns"] <= dca.COUPLING_TAU_MAX_NS + 1e-3
+
+
+def test_a_miss_smaller_than_the_written_digits_still_misses(monkeypatch):
+    point = {"i_fs_ma": 10.0, "drive_mv": 70.0, "vce_v": 0.49996, "vbc_v": 0.30004, "headroom_v": 0.24996,
+             "vpp_mv": 374.96}
+    monkeypatch.setattr(dca, "operating_point", lambda *arguments: point)
+    figures = dca.budget({"vcc": 1.5, "temp": 27.0}, "tt", 10.0, (4, 3), 0.16)
+    found = dca.misses(figures, 375.0)
+    print(dca.rounded(figures), found)
+    assert len(found) == 4
+    assert dca.rounded(figures)["vce_v"] == 0.5
+
+
+def test_drive_by_hand():
+    # Four Nx=3 instances a side at 10.32 mA, tt: 2 n VT atanh(0.7616) plus 0.7616 I times re / 12
+    vt = 8.617333e-5 * 300.15
+    hand = 2 * 1.018 * vt * math.atanh(math.tanh(1.0)) + math.tanh(1.0) * 10.32e-3 * 7.13 * 4 / 12
+    drive = dca.drive_v(10.32, (4, 3), "tt")
+    print(f"drive {drive * 1e3:.2f} mV, hand calculation {hand * 1e3:.2f} mV")
+    assert drive == pytest.approx(hand, rel=0.05)
+
+    # More emitters need less drive, fewer need more
+    assert dca.drive_v(10.32, (4, 4), "tt") < drive < dca.drive_v(10.32, (2, 3), "tt")

@@ -1,5 +1,6 @@
 """Bench renderer tests."""
 
+import re
 import shlex
 import tomllib
 from pathlib import Path
@@ -54,3 +55,21 @@ def test_startup_rings_are_half_the_carriers():
     print("sizing", targets, "bench", render.SETTINGS["startup"]["rings_ghz"])
     assert render.SETTINGS["startup"]["rings_ghz"] == pytest.approx(targets)
     assert render.SETTINGS["mismatch"]["rings_ghz"][0] == pytest.approx(targets[1])
+
+
+def test_pair_bench_takes_the_sized_operating_point(tmp_path):
+    # Balanced collectors sit I_FS/2 R_L under vcc: 10.863 mA / 2 x 50 ohm = 0.2716 V
+    render.render(out_dir=tmp_path)
+    deck = (tmp_path / "pair.sp").read_text()
+    block = sizing.size(spec.load())["dca"]
+    print(block["i_fs_ma"], block["base_bias"]["drop_v"])
+    drop = parse_value(re.search(r"^Vc1 vcc c1 (\S+)$", deck, re.M).group(1))
+    assert drop == pytest.approx(block["i_fs_ma"] / 2 * 50e-3, abs=1e-4)
+    assert re.search(rf"^Itail e 0 {block['i_fs_ma']}m$", deck, re.M)
+    assert re.search(rf"^Vbias vb vcc -{block['base_bias']['drop_v']}$", deck, re.M)
+
+
+def test_render_refuses_a_missing_specification(tmp_path, capsys):
+    assert render.main(["--out", str(tmp_path), "--limits", str(tmp_path / "none.toml")]) == 1
+    assert "missing" in capsys.readouterr().err
+    assert not (tmp_path / "pair.sp").exists()

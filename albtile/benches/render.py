@@ -103,9 +103,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Render the ngspice benches from their templates.")
     parser.add_argument("--templates", default=str(TEMPLATES))
     parser.add_argument("--out", default="benches")
+    parser.add_argument("--limits", default=str(spec.LIMITS))
     args = parser.parse_args(argv)
     try:
-        for path in render(args.templates, args.out):
+        for path in render(args.templates, args.out, args.limits):
             print(f"wrote {path}")
     except (FileNotFoundError, jinja2.TemplateError, spec.SpecError) as error:
         print(f"render: {error}", file=sys.stderr)
