@@ -4,7 +4,7 @@ KLAYOUT ?= klayout
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 SETUP = build/.setup
 
-CELLS = ring_osc hbt_pair
+CELLS = ring_osc hbt_pair guard_rings
 SIZING = build/sizing/emitter.yaml
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
@@ -27,6 +27,10 @@ $(SIZING): $(SIZING_CODE) signoff/emitter.limits.toml $(SETUP)
 	$(PYTHON) -m albtile.sizing --out $@
 
 netlist: $(NETLISTS)
+build/netlist/guard_rings.spice: albtile/primitives/ring_sheet.py
+	@mkdir -p build/netlist
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r albtile/primitives/ring_sheet.py -rd netlist=$@
+
 build/netlist/%.spice: $(SIZING) albtile/netlist.py
 	$(PYTHON) -m albtile.netlist --sizing $(SIZING) --cell $* --out $@
 
@@ -38,6 +42,10 @@ build/gds/ring_osc.gds: build/netlist/ring_osc.spice $(wildcard albtile/layout/*
 build/gds/hbt_pair.gds: build/netlist/hbt_pair.spice albtile/primitives/hbt_pair.py albtile/primitives/guard_ring.py albtile/layout/spice.py albtile/kit.py
 	@mkdir -p build/gds
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r albtile/primitives/hbt_pair.py -rd netlist=$< -rd out=$@
+
+build/gds/guard_rings.gds: albtile/primitives/ring_sheet.py albtile/primitives/guard_ring.py albtile/kit.py
+	@mkdir -p build/gds
+	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r albtile/primitives/ring_sheet.py -rd gds=$@
 
 # Guard ring and dummies on every built HBT pair
 structure: build/gds/hbt_pair.gds

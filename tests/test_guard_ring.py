@@ -1,5 +1,8 @@
 """Guard ring closure, contacts and implants."""
 
+import os
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -11,17 +14,13 @@ sys.path.insert(0, str(ROOT))
 
 from albtile import kit
 from albtile.primitives import guard_ring
+from albtile.primitives.ring_sheet import PORTS, RESISTOR_PINS, SIZES, draw_rings
 
-# Inner box width, height and ring width in nm. The sheet that this file writes when run holds each
-# of them, and it was clean in signoff's DRC in a run outside CI. Add a size only after running the
-# sheet through DRC again.
-SIZES = {
-    "ptap": [(1000, 1000, 400), (4000, 2000, 400), (12000, 1500, 500), (3000, 8000, 600)],
-    "ntap": [(1500, 1500, 400), (4000, 2000, 400), (12000, 1500, 500), (3000, 8000, 600)],
-}
+SHEET = ROOT / "albtile" / "primitives" / "ring_sheet.py"
+KLAYOUT = shutil.which(os.environ.get("KLAYOUT", "klayout"))
+PDK_ROOT = os.environ.get("PDK_ROOT", "")
+
 CASES = [(kind, *size) for kind, sizes in SIZES.items() for size in sizes]
-SHEET_GAP = 5000
-SHEET_CELL = "guard_rings"
 
 
 def new_layout():
@@ -40,20 +39,6 @@ def draw_one(kind, width, height, ring):
     inner = db.Box(0, 0, width, height)
     bands = guard_ring.draw(layout, cell, inner, ring, kind)
     return layout, cell, inner, bands
-
-
-def draw_sheet():
-    """Draw every test size side by side, ptap in one row and ntap above it."""
-    layout = new_layout()
-    cell = layout.create_cell(SHEET_CELL)
-    y = 0
-    for kind, sizes in SIZES.items():
-        x = 0
-        for width, height, ring in sizes:
-            guard_ring.draw(layout, cell, db.Box(x, y, x + width, y + height), ring, kind)
-            x += width + 2 * ring + SHEET_GAP
-        y += max(height + 2 * ring for _, height, ring in sizes) + SHEET_GAP
-    return layout
 
 
 @pytest.mark.parametrize("kind,width,height,ring", CASES)
@@ -111,17 +96,60 @@ def test_refuses_unknown_kind():
         draw_one("nwell", 2000, 2000, 400)
 
 
+def ring_sheet():
+    layout = new_layout()
+    cell = layout.create_cell("guard_rings")
+    draw_rings(layout, cell)
+    return layout, cell
+
+
 def test_sheet_holds_every_size():
-    layout = draw_sheet()
-    cell = layout.top_cell()
-    rings = list(region(layout, cell, kit.ACTIV).each())
+    layout, cell = ring_sheet()
+    activ = list(region(layout, cell, kit.ACTIV).each())
+    rings = [polygon for polygon in activ if polygon.holes() == 1]
     print(f"sheet: {len(rings)} rings for {len(CASES)} sizes")
-    assert len(rings) == len(CASES)
-    assert all(polygon.holes() == 1 for polygon in rings)
+    assert len(rings) == len(CASES) == len(activ)
+    for kind, width, height, ring in CASES:
+        assert any(polygon.bbox().width() == width + 2 * ring and polygon.bbox().height() == height + 2 * ring
+                   for polygon in rings), (kind, width, height, ring)
 
 
-if __name__ == "__main__":
-    out = Path(sys.argv[1] if len(sys.argv) > 1 else ROOT / "build" / "gds" / f"{SHEET_CELL}.gds")
-    out.parent.mkdir(parents=True, exist_ok=True)
-    draw_sheet().write(str(out))
-    print(f"{SHEET_CELL}: wrote {out}, {len(CASES)} rings")
+def labels(layout, cell):
+    return [shape for shape in cell.shapes(layout.layer(*kit.METAL1_TEXT)).each() if shape.is_text()]
+
+
+def test_sheet_labels_every_ring():
+    layout, cell = ring_sheet()
+    metal = region(layout, cell, kit.METAL1)
+    texts = labels(layout, cell)
+    names = sorted({shape.text_string for shape in texts})
+    print(f"sheet labels: {' '.join(names)}")
+    assert names == sorted(set(PORTS) - set(RESISTOR_PINS))
+    assert all(metal.interacting(db.Region(shape.bbox().enlarged(1, 1))).count() for shape in texts)
+
+
+@pytest.mark.skipif(not KLAYOUT or not PDK_ROOT, reason="needs klayout and PDK_ROOT")
+def test_built_sheet_labels_every_port(tmp_path):
+    gds, netlist = tmp_path / "guard_rings.gds", tmp_path / "guard_rings.spice"
+    command = [KLAYOUT, "-zz", "-r", str(SHEET), "-rd", f"gds={gds}", "-rd", f"netlist={netlist}"]
+    print("running", " ".join(command))
+    run = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=300,
+                         env=dict(os.environ, KLAYOUT_PATH=f"{PDK_ROOT}/ihp-sg13g2/libs.tech/klayout"))
+    print(run.stdout, run.stderr)
+    assert run.returncode == 0
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.top_cell()
+    metal = region(layout, cell, kit.METAL1)
+    texts = labels(layout, cell)
+    assert sorted({shape.text_string for shape in texts}) == sorted(PORTS)
+    assert all(metal.interacting(db.Region(shape.bbox().enlarged(1, 1))).count() for shape in texts)
+    assert f".subckt guard_rings {' '.join(PORTS)}" in netlist.read_text()
+
+
+@pytest.mark.skipif(not KLAYOUT, reason="needs klayout")
+def test_sheet_refuses_no_output():
+    run = subprocess.run([KLAYOUT, "-zz", "-r", str(SHEET)], cwd=ROOT, capture_output=True, text=True, timeout=120)
+    print(run.stdout, run.stderr)
+    assert run.returncode == 1
+    assert "give -rd gds" in run.stderr

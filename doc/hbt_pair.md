@@ -24,6 +24,15 @@ The size is what `make gds` printed for this release.
 | e | common emitter, to the DAC tail |
 | vss | guard ring and dummies |
 
+## Guard ring
+
+albtile/primitives/guard_ring.py draws a closed ptap (substrate) or ntap (n-well) ring of a given width around any box, with klayout.db, and refuses a box too small for the implant or the well to close. The sizes that tests/test_guard_ring.py draws are listed once, in albtile/primitives/ring_sheet.py, which draws every one of them on the test structure guard_rings with one rppd for LVS. guard_rings is a cell of signoff/emitter.toml, so every sign-off run holds each test size to the kit's DRC.
+
+| kind | inner box and ring width (um) |
+|---|---|
+| ptap | 1.0 x 1.0, 0.4; 4.0 x 2.0, 0.4; 12.0 x 1.5, 0.5; 3.0 x 8.0, 0.6 |
+| ntap | 1.5 x 1.5, 0.4; 4.0 x 2.0, 0.4; 12.0 x 1.5, 0.5; 3.0 x 8.0, 0.6 |
+
 ## Structure check
 
 `python3 -m albtile.checks.structure GDS --cell hbt_pair` reads a built GDS with klayout.db. It finds each HBT as a TRANS shape holding an emitter window, and its terminals as the kit's LVS rules define them. It then fails the cell, with one line each, where:
@@ -43,7 +52,7 @@ The pair bench (benches/pair.sp) holds both collectors at the balanced drop belo
 | source | 3 sigma offset (mV) |
 |---|---|
 | hand calculation (doc/dca_sizing.md) | 8.33 |
-| `signoff sim signoff/emitter.toml pair --schematic`, 30 samples at tt | 9.12 |
-| `signoff run signoff/emitter.toml`, extracted cell, 30 samples at tt | 8.04 |
+| `signoff sim signoff/emitter.toml pair --schematic`, 30 samples at tt | 9.10 |
+| `signoff run signoff/emitter.toml`, extracted cell, 30 samples at tt | 8.03 |
 
-The stretch row asks 10 mV. The schematic and extracted figures differ by 1.1 mV. The extraction holds capacitance only, which does not move a DC offset, so the samples themselves must differ between the two netlists. The cause was not traced. tests/test_pair_bench.py runs the deck on a pair with three instances on one side and four on the other, in both orders. It checks the sign and that the offset lies within 20 % of the hand calculation (11.9 mV).
+The stretch row asks 10 mV. The schematic and extracted figures differ by 1.07 mV. The extraction holds capacitance only, which does not move a DC offset, so the samples themselves must differ between the two netlists. The cause was not traced. tests/test_pair_bench.py runs the deck on a pair with three instances on one side and four on the other, in both orders. It checks the sign and that the offset lies within 20 % of the hand calculation (11.9 mV).
