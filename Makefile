@@ -39,11 +39,11 @@ build/gds/ring_osc.gds: build/netlist/ring_osc.spice $(wildcard albtile/layout/*
 	@mkdir -p build/gds
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r albtile/layout/ring_osc.py -rd netlist=$< -rd out=$@
 
-build/gds/hbt_pair.gds: build/netlist/hbt_pair.spice albtile/primitives/hbt_pair.py albtile/primitives/guard_ring.py albtile/layout/spice.py albtile/kit.py
+build/gds/hbt_pair.gds: build/netlist/hbt_pair.spice albtile/primitives/hbt_pair.py albtile/primitives/guard_ring.py albtile/layout/spice.py albtile/layout/geometry.py albtile/kit.py
 	@mkdir -p build/gds
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r albtile/primitives/hbt_pair.py -rd netlist=$< -rd out=$@
 
-build/gds/guard_rings.gds: albtile/primitives/ring_sheet.py albtile/primitives/guard_ring.py albtile/kit.py
+build/gds/guard_rings.gds: albtile/primitives/ring_sheet.py albtile/primitives/guard_ring.py albtile/layout/geometry.py albtile/kit.py
 	@mkdir -p build/gds
 	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r albtile/primitives/ring_sheet.py -rd gds=$@
 

@@ -40,6 +40,14 @@ NSD_BLOCK = (7, 21)
 TRANS = (26, 0)
 EMWIND = (33, 0)
 
+# Routing rules in nm shared by the generators: manufacturing grid, Via1 and Via2 cut, metal
+# enclosure of a via along a strap, strap width and track pitch
+GRID = 5
+VIA = 190
+VIA_PAD = 145
+STRAP = 200
+TRACK_PITCH = 410
+
 # Device figures per um of width at |Vgs| = |Vds| = vdd, L = 0.13 um, 10 fingers of 1 um.
 # Made by studies/device_table.py with ngspice 45 and the kit's cornerMOSlv.lib.
 ION_N_UA_PER_UM = {"tt": 400.5, "slow": 222.2, "fast": 663.5}

@@ -7,16 +7,18 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from albtile import kit
+from albtile.layout.geometry import box, snap, via_box
 from albtile.primitives import guard_ring
 
 # Design rules in nm
-VIA = 190
+VIA = kit.VIA
 VIA_HALF = VIA // 2
-VIA_PAD = 145
+VIA_PAD = kit.VIA_PAD
 VIA_SIDE = 105
-STRAP = 200
+STRAP = kit.STRAP
 STRAP_HALF = STRAP // 2
-TRACK_PITCH = 410
+TRACK_PITCH = kit.TRACK_PITCH
+LABEL_GRID = 10
 SEGMENT_GAP = 210
 METAL_AREA_LENGTH = 740
 BAR = 290
@@ -56,18 +58,6 @@ TRACK_COST = 0.2
 
 class LayoutError(Exception):
     pass
-
-
-def box(x0, y0, x1, y1):
-    return db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
-
-
-def snap(point):
-    return db.Point(point.x - point.x % 10, point.y - point.y % 10)
-
-
-def via_box(x, y):
-    return box(x - VIA_HALF, y - VIA_HALF, x + VIA_HALF, y + VIA_HALF)
 
 
 @dataclass
@@ -833,10 +823,10 @@ class RowLayout:
         for port in self.ports:
             if port == self.substrate:
                 band = self.ring["bottom"]
-                self.cell.shapes(self.layer["metal1_text"]).insert(db.Text(port, db.Trans(snap(band.center()))))
+                self.cell.shapes(self.layer["metal1_text"]).insert(db.Text(port, db.Trans(snap(band.center(), LABEL_GRID))))
                 continue
             if port == self.well and self.has_pmos:
-                self.cell.shapes(self.layer["metal1_text"]).insert(db.Text(port, db.Trans(snap(self.tap_metal.center()))))
+                self.cell.shapes(self.layer["metal1_text"]).insert(db.Text(port, db.Trans(snap(self.tap_metal.center(), LABEL_GRID))))
                 continue
             net = self.nets.get(port)
             spots = [t for t in (net.terminals if net else []) if hasattr(t, "label_at")]

@@ -4,7 +4,6 @@ import klayout.db as db
 
 from albtile import kit
 
-GRID = 5
 CONT_SIZE = 160
 CONT_SPACE = 180
 PSD_OVER_ACTIV = 30
@@ -25,7 +24,7 @@ def sides(outer, width):
 
 
 def snap(value):
-    return value - value % GRID
+    return value - value % kit.GRID
 
 
 def contacts(band, along_x, keep_out):

@@ -10,6 +10,7 @@ import klayout.db as db
 
 from albtile import kit
 from albtile.layout import spice
+from albtile.layout.geometry import box, snap, via_box
 from albtile.primitives import guard_ring
 
 CELL = "hbt_pair"
@@ -17,14 +18,12 @@ MODEL = "npn13G2"
 NX_MAX = 10
 
 # Design rules in nm
-VIA_HALF = 95
-VIA_PAD = 145
+VIA_PAD = kit.VIA_PAD
 VIA_PITCH = 410
-STRAP_HALF = 100
-TRACK_PITCH = 410
+STRAP_HALF = kit.STRAP // 2
+TRACK_PITCH = kit.TRACK_PITCH
 TRACK_CLEARANCE = 310
 TIE_HALF = 150
-GRID = 5
 
 
 class PairError(Exception):
@@ -55,18 +54,6 @@ class Drawing:
     outline: db.Box
     row: list
     nx: int
-
-
-def box(x0, y0, x1, y1):
-    return db.Box(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1))
-
-
-def via_box(x, y):
-    return box(x - VIA_HALF, y - VIA_HALF, x + VIA_HALF, y + VIA_HALF)
-
-
-def snap(point):
-    return db.Point(point.x - point.x % GRID, point.y - point.y % GRID)
 
 
 def make_template(layout, nx, layers):

@@ -8,6 +8,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 import klayout.db as db
 
 from albtile import kit
+from albtile.layout.geometry import snap
 from albtile.primitives import guard_ring
 
 CELL = "guard_rings"
@@ -33,7 +34,7 @@ PORTS = [*RESISTOR_PINS, SUBSTRATE] + [well_port(k) for k in range(len(SIZES["nt
 
 
 def label(cell, layer, name, point):
-    cell.shapes(layer).insert(db.Text(name, db.Trans(point.x - point.x % 10, point.y - point.y % 10)))
+    cell.shapes(layer).insert(db.Text(name, db.Trans(snap(point))))
 
 
 def draw_rings(layout, cell):
