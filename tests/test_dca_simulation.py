@@ -12,7 +12,7 @@ from albtile import dca, netlist, sizing, spec
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "")
 NGSPICE = shutil.which("ngspice")
-pytestmark = pytest.mark.skipif(not NGSPICE or not PDK_ROOT, reason="needs ngspice and PDK_ROOT")
+pytestmark = pytest.mark.usefixtures("ngspice_and_kit")
 
 # Kit model sections of each corner and crossing
 SECTIONS = {"tt": "typ", "slow": "wcs", "fast": "bcs", "slow_cold": "wcs"}

@@ -128,7 +128,7 @@ def test_sheet_labels_every_ring():
     assert all(metal.interacting(db.Region(shape.bbox().enlarged(1, 1))).count() for shape in texts)
 
 
-@pytest.mark.skipif(not KLAYOUT or not PDK_ROOT, reason="needs klayout and PDK_ROOT")
+@pytest.mark.usefixtures("klayout_and_kit")
 def test_built_sheet_labels_every_port(tmp_path):
     gds, netlist = tmp_path / "guard_rings.gds", tmp_path / "guard_rings.spice"
     command = [KLAYOUT, "-zz", "-r", str(SHEET), "-rd", f"gds={gds}", "-rd", f"netlist={netlist}"]
@@ -147,7 +147,7 @@ def test_built_sheet_labels_every_port(tmp_path):
     assert f".subckt guard_rings {' '.join(PORTS)}" in netlist.read_text()
 
 
-@pytest.mark.skipif(not KLAYOUT, reason="needs klayout")
+@pytest.mark.usefixtures("klayout_and_kit")
 def test_sheet_refuses_no_output():
     run = subprocess.run([KLAYOUT, "-zz", "-r", str(SHEET)], cwd=ROOT, capture_output=True, text=True, timeout=120)
     print(run.stdout, run.stderr)

@@ -24,7 +24,7 @@ TEXT_OF = {kit.METAL1: kit.METAL1_TEXT, kit.METAL2: kit.METAL2_TEXT, kit.METAL3:
 
 KLAYOUT = shutil.which(os.environ.get("KLAYOUT", "klayout"))
 PDK_ROOT = os.environ.get("PDK_ROOT", "")
-needs_klayout = pytest.mark.skipif(not KLAYOUT or not PDK_ROOT, reason="needs klayout and PDK_ROOT")
+needs_klayout = pytest.mark.usefixtures("klayout_and_kit")
 
 
 def generate(netlist, out):

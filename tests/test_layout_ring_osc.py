@@ -18,7 +18,7 @@ PIN_TEXT = {(8, 25), (10, 25)}
 
 KLAYOUT = shutil.which(os.environ.get("KLAYOUT", "klayout"))
 PDK_ROOT = os.environ.get("PDK_ROOT", "")
-pytestmark = pytest.mark.skipif(not KLAYOUT or not PDK_ROOT, reason="needs klayout and PDK_ROOT")
+pytestmark = pytest.mark.usefixtures("klayout_and_kit")
 
 
 def generate(netlist, out):
@@ -29,7 +29,7 @@ def generate(netlist, out):
 
 
 def labels(gds):
-    db = pytest.importorskip("klayout.db")
+    import klayout.db as db
     layout = db.Layout()
     layout.read(str(gds))
     top = layout.top_cell()

@@ -16,7 +16,7 @@ DECK = ROOT / "benches" / "pair.sp"
 UNEVEN = ROOT / "tests" / "cases" / "hbt_pair_uneven.spice"
 PDK_ROOT = os.environ.get("PDK_ROOT", "")
 NGSPICE = shutil.which("ngspice")
-pytestmark = pytest.mark.skipif(not NGSPICE or not PDK_ROOT, reason="needs ngspice and PDK_ROOT")
+pytestmark = pytest.mark.usefixtures("ngspice_and_kit")
 
 
 def offset_mv(tmp_path, pair_text):

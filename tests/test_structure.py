@@ -307,7 +307,7 @@ def test_wrong_cell_name_fails(tmp_path):
 @pytest.fixture(scope="module")
 def npn13g2(tmp_path_factory):
     if not KLAYOUT or not PDK_ROOT:
-        pytest.skip("needs klayout and PDK_ROOT")
+        pytest.fail("klayout or PDK_ROOT is missing, so this test cannot run")
     out = tmp_path_factory.mktemp("pcell") / "npn13G2.gds"
     environment = dict(os.environ, KLAYOUT_PATH=f"{PDK_ROOT}/ihp-sg13g2/libs.tech/klayout")
     command = [KLAYOUT, "-zz", "-r", str(PCELL_SCRIPT), "-rd", f"out={out}"]
@@ -343,7 +343,7 @@ def test_pcell_pair(tmp_path, npn13g2, dummies, message):
 
 def test_built_hbt_pair():
     if not BUILT.exists():
-        pytest.skip(f"{BUILT.relative_to(ROOT)} has not been built")
+        pytest.fail(f"{BUILT.relative_to(ROOT)} has not been built; run make gds first")
     result = check(BUILT)
     assert result.returncode == 0
     assert PASS in result.stdout
