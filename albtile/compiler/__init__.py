@@ -1,0 +1,1 @@
+"""Array compiler: tile maps, planner, netlister and tiler."""

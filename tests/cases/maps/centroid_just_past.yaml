@@ -1,0 +1,16 @@
+# Segment A at 0.760 pitch (0.75 down, 0.125 right)
+name: just_past
+unit: current_cell
+substrate: vss
+ports: [tail, dump, bias, a, a_b, vss]
+legend:
+  "A": {nets: {tail: tail, dump: dump, gate: bias, select: a, select_bar: a_b, source: vss}}
+  "D": {dummy: true, nets: {tail: vss, dump: vss, gate: vss, select: vss, select_bar: vss, source: vss}}
+devices: {"A": 8, "D": 28}
+grid: |
+  D D D D D D
+  D D D D D D
+  D D D D D D
+  A A A A A A
+  D D A D A D
+  D D D D D D
