@@ -2,7 +2,7 @@
 
 import math
 
-from albtile import hbt_table, spec
+from albtile import dac, hbt_table, spec
 
 # Output: rppd loads to vcc, rated into 100 ohm across outp and outn
 LOAD_OHM = 50.0
@@ -294,6 +294,11 @@ def size(limits):
     base_drop = (least + most) / 2
     budgets = {corner: budget(entry, corner, full_scale, (count, nx), base_drop) for corner, entry in entries.items()}
     missed = {corner: misses(figures, target) for corner, figures in budgets.items()}
+
+    # Hand the DAC the pair's operating points at both ends of the reference spread
+    ends = {corner: [operating_point(entry, corner, full_scale, (count, nx), base_drop, 1 + sign * REFERENCE_SPREAD)
+                     for sign in (-1, 1)]
+            for corner, entry in entries.items()}
     return {
         "targets": {
             "vpp_mv": target,
@@ -304,7 +309,7 @@ def size(limits):
         },
         "load_ohm": LOAD_OHM,
         "i_fs_ma": round(full_scale, 4),
-        "dac": {"bits": BITS, "units": units, "unit_ua": unit_ua},
+        "dac": dac.size(limits, entries, BITS, unit_ua, ends),
         "reference": {
             "v": REFERENCE_V,
             "spread": REFERENCE_SPREAD,
@@ -343,5 +348,5 @@ def summary(block):
         for line in found:
             lines.append(f"{corner}: budget MISSED: {line}")
     if not block["misses"]:
-        lines.append("every DCA budget closes at every corner and crossing")
+        lines.append("every pair budget closes at every corner and crossing (VCE, VBC, DAC headroom, amplitude)")
     return "\n".join(lines)

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import yaml
 
-from albtile import dca, kit, spec
+from albtile import dac, dca, kit, spec
 
 OUTPUT = Path("build/sizing/emitter.yaml")
 
@@ -206,6 +206,8 @@ def summary(sizing):
         if not targets["swing_min_mv"] <= figures["swing_mv"] <= targets["swing_max_mv"]:
             lines.append(f"{name} swing {figures['swing_mv']} mV is OUTSIDE {targets['swing_min_mv']} to {targets['swing_max_mv']} mV")
     lines.append(dca.summary(sizing["dca"]))
+    lines.append(dac.summary(sizing["dca"]["dac"]))
+    lines.append(dac.verdict(sizing["dca"]["dac"]))
     return "\n".join(lines)
 
 

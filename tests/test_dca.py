@@ -127,7 +127,7 @@ def test_a_budget_that_does_not_close_is_printed(tmp_path, capsys):
     printed = capsys.readouterr().out
     print(printed)
     assert "slow: budget MISSED" in printed
-    assert "every DCA budget closes" not in printed
+    assert "every pair budget closes" not in printed
     assert yaml.safe_load(out.read_text())["dca"]["misses"]["slow"]
 
 

@@ -73,6 +73,62 @@ The emitter resistance term is as large as VT at the peak-fT density (2.467 mA a
 
 The runs were scratch ngspice runs of the pair bench on schematics of each shape, with seeds 1 to 60 and the kit's hbt_typ_mismatch models. Each sigma came out 4 to 16 % above the hand calculation.
 
+## DAC unit
+
+Each of the DAC's 255 units and each of the 8 reference units is a current_cell, an sg13_lv_nmos current source under two sg13_lv_nmos switches that steer its current to the tail or to the dump. The reference units are diodes through their own switch, so their sources run with the gate voltage less one switch drop on their drains. The DAC's units run with whatever headroom the pair leaves at the tail. `python -m albtile.sizing` sizes the unit in albtile/dac.py and writes it under `dca: dac:` in build/sizing/emitter.yaml. The device figures come from albtile/mos_table.py, which `python3 studies/mos_table.py` writes from ngspice runs of 17 sources (2 to 6.5 um2) and 5 switches at every corner and crossing. It ran its 340 decks in 83 s on 2 cores. After a change to the kit's models or to the candidates, you run the study again and commit the table with it.
+
+| device | w (um) | l (um) | ng |
+|---|---|---|---|
+| source | 4.0 | 1.0 | 2 |
+| each switch | 2.0 | 0.13 | 1 |
+
+The sizing takes the smallest source gate area whose unit sigma is at most 2 % and whose headroom budget closes at every corner and crossing, with the narrowest switch that closes it. Sources under 4 um2 either miss the sigma (the 0.8 um lengths) or leave saturation at slow and at the slow and cold crossing with every switch. The 4 x 1 um source leaves saturation there with a 1.5 um switch.
+
+### Matching
+
+The unit sigma is a hand calculation from the kit's sg13g2_moslv_mismatch.lib, with the source's gm/I at the corner's unit current:
+
+    sigma^2 = (gm/I x 3.9 mV um)^2 / WL + (0.5 % um)^2 / WL + (4 nm / W)^2 + (2 nm / L)^2
+
+The worst step is 127 to 128, whose error has a sigma of sqrt(255) times the unit sigma. The step is not monotonic when that error takes away more than 1 LSB. The gate line carries the gate capacitance of 263 sources (255 units and 8 reference units) at 10 MHz.
+
+| corner | gm/I (1/V) | unit sigma (%), at most 2 | 127 to 128 step sigma (LSB) | probability of a non-monotonic step | gate line (pF) |
+|---|---|---|---|---|---|
+| tt | 7.44 | 1.489 | 0.238 | 1.3e-5 | 8.665 |
+| slow | 6.41 | 1.294 | 0.207 | 6.5e-7 | 8.437 |
+| fast | 8.84 | 1.756 | 0.280 | 1.8e-4 | 9.082 |
+| slow and cold | 9.19 | 1.823 | 0.291 | 3.0e-4 | 8.579 |
+
+These are the figures that `python -m albtile.sizing` printed. `python3 -m pytest tests/test_dac_simulation.py -s -k monte_carlo` draws 40 sources on one gate line from the kit's mos_tt_mismatch models (seed 1) and gave a sigma of 1.495 % at tt, against 1.489 % by hand.
+
+### Headroom
+
+Every unit shares one gate line and sees one tail voltage, so a unit current that differs from the reference unit's scales every code alike. It leaves the linearity and the monotonicity alone and moves the full scale. The budget therefore holds the full-code amplitude to the amplitude row's 300 mVpp. At each end of the reference spread, the sizing takes the unit's current with the pair's headroom across it over the reference unit's current (the mirror error). It scales the pair's swing at that end by that ratio and keeps the lesser of the two ends. The headroom is taken at the crossing, the tail's lowest point.
+
+The unit must also keep its source in saturation at the headroom. The sizing takes the source's current slope against its own drain voltage with the headroom across the unit, and the budget misses where it is more than twice the bare source's slope with 0.5 V on its drain. The unit's slope against the tail voltage is not used, because near 0.5 V the switch cascodes the source at slow and flattens that slope whatever the source does.
+
+| corner | headroom (V), low / high end | mirror error (%), low / high end | amplitude at the headroom (mVpp), at least 300 | source drain at the headroom (V) | slope ratio, at most 2 | loss from 0.5 to 0.25 V (%), not a budget |
+|---|---|---|---|---|---|---|
+| tt | 0.498 / 0.477 | -0.01 / -0.68 | 392.9 | 0.420 | 1.10 | 8.08 |
+| slow | 0.390 / 0.368 | -1.94 / -2.61 | 368.3 | 0.305 | 1.81 | 9.22 |
+| fast | 0.599 / 0.579 | +3.42 / +2.53 | 425.1 | 0.527 | 0.97 | 8.38 |
+| slow and cold | 0.287 / 0.266 | -4.08 / -4.75 | 361.3 | 0.226 | 1.74 | 5.29 |
+
+These are the figures that `python -m albtile.sizing` printed, and every DAC budget closes. You find them under `dca: dac: budgets:` in the sizing file, and a budget that does not close is printed as `budget MISSED` like the pair's. The slope ratio at slow is the tightest margin. At slow and at the slow and cold crossing the amplitude falls under the pair's 375 mVpp target, which holds 25 % over the row, but it stays 20 % over the row itself.
+
+The last column is the loss of the unit's current from 0.5 to 0.25 V across it. The kit's lv NMOS keeps a steep output slope in saturation (the bare 4 x 1 um source gains 2.4 to 3.3 % of its current per 0.1 V on its drain at 0.5 V), so every source and switch in the table loses 4.5 % or more. This loss is printed for reference only. It changes the full scale and not the linearity, and the amplitude column already holds the full scale to the row.
+
+`python3 -m pytest tests/test_dac_simulation.py -s -k "mirror or compliance"` holds these figures to DC runs of the current_cell netlist in ngspice, with the eight reference units as the mirror.
+
+| corner | check | sizing | ngspice |
+|---|---|---|---|
+| slow and cold, high end | mirror error at 0.2656 V (%) | -4.75 | -4.67 |
+| fast, high end | mirror error at 0.579 V (%) | +2.53 | +2.55 |
+| tt | loss from 0.5 to 0.25 V (%) | 8.08 | 8.09 |
+| slow | loss from 0.5 to 0.25 V (%) | 9.22 | 9.21 |
+| fast | loss from 0.5 to 0.25 V (%) | 8.38 | 8.38 |
+| slow and cold | loss from 0.5 to 0.25 V (%) | 5.29 | 5.28 |
+
 ## What is not sized here
 
-The doubler's own drive, tail headroom and output swing come with the carrier cell. The DAC unit's devices and the reference circuit come with the DAC and the reference. The coupling values above are the doubler's inputs, and the ring_osc benches still use their own stand-in until the doubler is built.
+The doubler's own drive, tail headroom and output swing come with the carrier cell. The reference circuit comes with the reference. The coupling values above are the doubler's inputs, and the ring_osc benches still use their own stand-in until the doubler is built.
