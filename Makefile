@@ -4,13 +4,17 @@ KLAYOUT ?= klayout
 KIT_KLAYOUT = $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 SETUP = build/.setup
 
-CELLS = ring_osc hbt_pair guard_rings
+# Run a KLayout script with a temporary folder of its own. The kit's PCell library writes fixed
+# file names into the temporary folder, and parallel runs (signoff's fault builds) would collide.
+KLAYOUT_RUN = mkdir -p build/tmp/$(@F) && TMPDIR=$(CURDIR)/build/tmp/$(@F) KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r
+
+CELLS = ring_osc hbt_pair guard_rings dac mirror_array
 SIZING = build/sizing/emitter.yaml
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 TEMPLATES = $(wildcard benches/templates/*.sp.j2)
 
-.PHONY: all setup sizing netlist gds benches structure signoff test clean
+.PHONY: all setup sizing netlist gds maps benches structure centroid signoff test clean
 
 all: signoff
 
@@ -22,14 +26,27 @@ $(SETUP): pyproject.toml
 	@touch $@
 
 sizing: $(SIZING)
-SIZING_CODE = albtile/sizing.py albtile/dca.py albtile/hbt_table.py albtile/kit.py albtile/spec.py
+SIZING_CODE = albtile/sizing.py albtile/dca.py albtile/dac.py albtile/hbt_table.py albtile/mos_table.py albtile/kit.py albtile/spec.py
 $(SIZING): $(SIZING_CODE) signoff/emitter.limits.toml $(SETUP)
 	$(PYTHON) -m albtile.sizing --out $@
 
 netlist: $(NETLISTS)
+
+# Tile maps: the planners write them into build/maps, and signoff holds maps/ to those
+COMPILER = $(wildcard albtile/compiler/*.py)
+maps: build/maps/dac.yaml build/maps/mirror.yaml
+build/maps/dac.yaml: albtile/compiler/planner.py
+	$(PYTHON) -m albtile.compiler.planner --bits 8 --rows 16 --columns 16 --out $@
+build/maps/mirror.yaml: albtile/primitives/mirror_array.py
+	$(PYTHON) -m albtile.primitives.mirror_array --units 8 --out $@
+
+build/netlist/dac.spice: maps/dac.yaml $(SIZING) $(COMPILER)
+	$(PYTHON) -m albtile.compiler maps/dac.yaml --sizing $(SIZING) --spice $@
+build/netlist/mirror_array.spice: maps/mirror.yaml $(SIZING) $(COMPILER)
+	$(PYTHON) -m albtile.compiler maps/mirror.yaml --sizing $(SIZING) --spice $@
 build/netlist/guard_rings.spice: albtile/primitives/ring_sheet.py
 	@mkdir -p build/netlist
-	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r albtile/primitives/ring_sheet.py -rd netlist=$@
+	$(KLAYOUT_RUN) albtile/primitives/ring_sheet.py -rd netlist=$@
 
 build/netlist/%.spice: $(SIZING) albtile/netlist.py
 	$(PYTHON) -m albtile.netlist --sizing $(SIZING) --cell $* --out $@
@@ -37,19 +54,32 @@ build/netlist/%.spice: $(SIZING) albtile/netlist.py
 gds: $(LAYOUTS)
 build/gds/ring_osc.gds: build/netlist/ring_osc.spice $(wildcard albtile/layout/*.py albtile/primitives/*.py) albtile/kit.py
 	@mkdir -p build/gds
-	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r albtile/layout/ring_osc.py -rd netlist=$< -rd out=$@
+	$(KLAYOUT_RUN) albtile/layout/ring_osc.py -rd netlist=$< -rd out=$@
+
+TILER = $(COMPILER) albtile/primitives/current_cell.py albtile/primitives/guard_ring.py albtile/layout/geometry.py albtile/kit.py
+build/gds/dac.gds: maps/dac.yaml $(SIZING) $(TILER)
+	@mkdir -p build/gds build/compiler
+	$(PYTHON) -m albtile.compiler maps/dac.yaml --sizing $(SIZING) --spice build/compiler/dac.spice --gds $@
+build/gds/mirror_array.gds: maps/mirror.yaml $(SIZING) $(TILER)
+	@mkdir -p build/gds build/compiler
+	$(PYTHON) -m albtile.compiler maps/mirror.yaml --sizing $(SIZING) --spice build/compiler/mirror_array.spice --gds $@
 
 build/gds/hbt_pair.gds: build/netlist/hbt_pair.spice albtile/primitives/hbt_pair.py albtile/primitives/guard_ring.py albtile/layout/spice.py albtile/layout/geometry.py albtile/kit.py
 	@mkdir -p build/gds
-	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r albtile/primitives/hbt_pair.py -rd netlist=$< -rd out=$@
+	$(KLAYOUT_RUN) albtile/primitives/hbt_pair.py -rd netlist=$< -rd out=$@
 
 build/gds/guard_rings.gds: albtile/primitives/ring_sheet.py albtile/primitives/guard_ring.py albtile/layout/geometry.py albtile/kit.py
 	@mkdir -p build/gds
-	KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r albtile/primitives/ring_sheet.py -rd gds=$@
+	$(KLAYOUT_RUN) albtile/primitives/ring_sheet.py -rd gds=$@
 
 # Guard ring and dummies on every built HBT pair
 structure: build/gds/hbt_pair.gds
 	$(PYTHON) -m albtile.checks.structure build/gds/hbt_pair.gds --cell hbt_pair
+
+# Segment centroids of every map
+centroid: maps/dac.yaml maps/mirror.yaml
+	$(PYTHON) -m albtile.checks.centroid maps/dac.yaml
+	$(PYTHON) -m albtile.checks.centroid maps/mirror.yaml
 
 # Render the benches into build/benches; signoff holds benches/ to them
 benches: build/benches/.rendered
@@ -57,10 +87,10 @@ build/benches/.rendered: $(TEMPLATES) albtile/benches/render.py $(SIZING_CODE) s
 	$(PYTHON) -m albtile.benches.render --out build/benches
 	@touch $@
 
-signoff: netlist gds benches structure
+signoff: netlist gds maps benches structure centroid
 	signoff run signoff/emitter.toml
 
-test: $(SETUP) netlist gds benches structure
+test: $(SETUP) netlist gds maps benches structure centroid
 	$(PYTHON) -m pytest -v
 
 clean:

@@ -54,7 +54,7 @@ Architecture review
      - Switched-off DAC units kicked the shared 10 pF gate line by 17 to 85 mV at the channel-1 steps.
      - serious
      - Current-steering units whose source stays saturated, and a staircase run at 626 ps a step.
-     - Not built yet (DAC, codes bench).
+     - Row dac_step_error on the extracted dac (bench dac_staircase), which compares each settled channel-1 level with its DC value (doc/dac.md). The bit drivers and the stiff gate-line driver come with the DCA.
    * - R9
      - Always-on CML and sleep cycling broke the energy budget (about 10 mW between pulses).
      - serious
@@ -64,12 +64,12 @@ Architecture review
      - A grid-only patch fails LVS before the spec row that it is meant to fail.
      - minor
      - Spec entries patch grid and devices together where an LVS-failing extraction cannot be simulated.
-     - Not built yet (DAC and load faults).
+     - The msb_half fault patches the DAC map's grid and counts together and must fail dac_monotonic. The load faults are not built yet.
    * - M2
      - Common centroid was never checked.
      - minor
      - A centroid check on every map, with a case just off centre.
-     - Not built yet (compiler).
+     - albtile.checks.centroid on every map (`make centroid`), with maps just inside and just past its 0.75 pitch tolerance in tests/test_centroid.py (doc/compiler.md).
    * - M3
      - Waking from sleep was not benched.
      - minor

@@ -388,3 +388,170 @@ def tuning_range(points, min_vpp):
     run = longest_run(points, min_vpp)
     frequencies = [frequency for _, frequency, _ in run]
     return min(frequencies), max(frequencies), (run[0][0], run[-1][0])
+
+
+class Linearity(NamedTuple):
+    monotonic: bool
+    min_step_lsb: float
+    min_step_code: int
+    dnl_lsb: float
+    dnl_code: int
+    full_scale: float
+    lsb: float
+
+
+class Step(NamedTuple):
+    number: int
+    code: int
+    start: float
+    stop: float
+    dc: float
+
+
+def read_codes(path, count):
+    """Codes and values of a DC sweep over every code, as wrdata writes it: exactly count rows, codes 0 to
+    count - 1 in order."""
+    codes, values = read_wrdata(path, min_rows=1)
+    if len(codes) != count:
+        raise MeasureError(f"{path} has {len(codes)} codes, {count} needed")
+    stray = np.nonzero(np.abs(codes - np.arange(count)) > 1e-6)[0]
+    if len(stray):
+        raise MeasureError(f"{path} row {stray[0] + 1} is code {codes[stray[0]]:g}, not {stray[0]}")
+    return values
+
+
+def linearity(values):
+    """Monotonicity, least step and DNL of a DAC from its output at every code.
+
+    The LSB is the mean step, full scale minus code 0 over the steps. A step counts as rising only when
+    it is above zero. Of equal worst steps the lowest code is taken; each code is the upper code of a step.
+    """
+    values = np.asarray(values, dtype=float)
+    if len(values) < 2:
+        raise MeasureError(f"{len(values)} codes make no step")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a code's value is not finite")
+    full_scale = float(values[-1])
+    span = full_scale - float(values[0])
+    if not (full_scale > 0 and span > 0):
+        raise MeasureError(f"full scale {full_scale:.6g} over code 0 {values[0]:.6g} is not positive")
+
+    # Steps in LSB
+    lsb = span / (len(values) - 1)
+    steps = np.diff(values) / lsb
+    least = int(np.argmin(steps))
+    error = np.abs(steps - 1)
+    worst = int(np.argmax(error))
+    return Linearity(bool(np.all(steps > 0)), float(steps[least]), least + 1, float(error[worst]), worst + 1,
+                     full_scale, lsb)
+
+
+def read_steps(path, count):
+    """Rows of step number, code, start and stop time and DC value, exactly count steps in time order."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    steps = []
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path} line {number} is not numeric: {line.strip()[:60]!r}") from None
+        if len(values) != 5:
+            raise MeasureError(f"{path} line {number} has {len(values)} fields, 5 needed")
+        if not all(math.isfinite(value) for value in values):
+            raise MeasureError(f"{path} line {number} has a value that is not finite: {line.strip()[:60]!r}")
+        index, code, start, stop, dc = values
+        if index != len(steps) + 1 or code != round(code) or code < 0:
+            raise MeasureError(f"{path} line {number} is not step {len(steps) + 1} at a code: {line.strip()[:60]!r}")
+        if not start < stop or (steps and start < steps[-1].stop):
+            raise MeasureError(f"{path} line {number}: step {int(index)} does not follow the one before in time")
+        if not dc > 0:
+            raise MeasureError(f"{path} line {number}: the DC value {dc:.6g} of step {int(index)} is not positive")
+        steps.append(Step(int(index), int(code), start, stop, dc))
+    if len(steps) != count:
+        raise MeasureError(f"{path} has {len(steps)} steps, {count} needed")
+    return steps
+
+
+def settled_level(t, v, start, stop, share):
+    """Time mean of v over the last share of [start, stop]."""
+    times, values = clip(t, v, stop - share * (stop - start), stop)
+    return time_mean(times, values)
+
+
+def step_error(settled, dc):
+    """Largest |settled - DC| / DC in percent and the index of its step; of equal errors, the first."""
+    errors = [abs(level - reference) / reference * 100 for level, reference in zip(settled, dc, strict=True)]
+    if not errors:
+        raise MeasureError("no steps to compare")
+    worst = max(range(len(errors)), key=lambda index: (errors[index], -index))
+    return errors[worst], worst
+
+
+class Carries(NamedTuple):
+    monotonic: bool
+    min_step_lsb: float
+    min_step_code: int
+    steps: dict
+    full_scale: float
+    lsb: float
+
+
+def read_carries(path, codes):
+    """Values of a DC run at exactly the given rising codes, as wrdata writes code and value."""
+    found, values = read_wrdata(path, min_rows=1)
+
+    # Match the code set
+    whole = np.round(found)
+    stray = np.nonzero(np.abs(found - whole) > 1e-6)[0]
+    if len(stray):
+        raise MeasureError(f"{path} row {stray[0] + 1} holds code {found[stray[0]]:g}, which is not a whole code")
+    held = {int(code) for code in whole}
+    faults = []
+    extra = sorted(held - set(codes))
+    if extra:
+        faults.append(f"holds codes {_listing(extra)} outside the run")
+    missing = sorted(set(codes) - held)
+    if missing:
+        faults.append(f"lacks codes {_listing(missing)}")
+    if faults:
+        raise MeasureError(f"{path} " + " and ".join(faults))
+    return values
+
+
+def _listing(codes, shown=8):
+    return ", ".join(str(code) for code in codes[:shown]) + (", ..." if len(codes) > shown else "")
+
+
+def carry_steps(codes, values):
+    """Monotonicity and least step over the steps of one code among codes, in LSB of the mean step from the
+    first code to the last.
+
+    A step counts as rising only when it is above zero, and its code is the upper one. Of equal least steps
+    the lowest code is taken.
+    """
+    codes = [int(code) for code in codes]
+    values = np.asarray(values, dtype=float)
+    if len(values) != len(codes):
+        raise MeasureError(f"{len(values)} values for {len(codes)} codes")
+    if not np.all(np.isfinite(values)):
+        raise MeasureError("a code's value is not finite")
+    if any(upper <= lower for lower, upper in zip(codes, codes[1:])):
+        raise MeasureError(f"codes {codes} do not rise")
+    full_scale = float(values[-1])
+    span = full_scale - float(values[0])
+    if not (full_scale > 0 and span > 0):
+        raise MeasureError(f"full scale {full_scale:.6g} over code {codes[0]} {values[0]:.6g} is not positive")
+
+    # Unit steps in LSB
+    lsb = span / (codes[-1] - codes[0])
+    steps = {upper: float((values[index + 1] - values[index]) / lsb)
+             for index, (lower, upper) in enumerate(zip(codes, codes[1:])) if upper == lower + 1}
+    if not steps:
+        raise MeasureError(f"codes {codes} hold no step of one code")
+    least = min(steps, key=lambda code: (steps[code], code))
+    return Carries(all(step > 0 for step in steps.values()), steps[least], least, steps, full_scale, lsb)

@@ -8,11 +8,16 @@ from pathlib import Path
 
 import numpy as np
 
-from albtile.benches import measure
+from albtile.benches import measure, render
 from albtile.units import parse_value
 
 CARRIER_TOLERANCE = 0.05
 AGREEMENT = 0.05
+
+# DAC code benches
+CODES = 256
+SETTLED_SHARE = 0.1
+CODE_TOLERANCE = 0.05
 
 
 def time_option(text):
@@ -129,6 +134,78 @@ def startup(directory, t_enable, t_disable, rings, tolerance=CARRIER_TOLERANCE):
     ]
 
 
+def codes(directory):
+    """Figures of the DC sweep over every code in dac_codes.txt: monotonicity, least step, DNL and full scale."""
+    path = directory / "dac_codes.txt"
+    result = measure.linearity(measure.read_codes(path, CODES))
+    print(f"{path.name}: {CODES} codes, full scale {result.full_scale * 1e3:.4f} mA, LSB {result.lsb * 1e6:.4f} uA")
+    print(f"least step: code {result.min_step_code - 1} to {result.min_step_code}, {result.min_step_lsb:.4f} LSB")
+    print(f"worst step: code {result.dnl_code - 1} to {result.dnl_code}, DNL {result.dnl_lsb:.4f} LSB")
+    return [
+        ("monotonic", str(int(result.monotonic)), float(result.monotonic)),
+        ("min_step_lsb", f"{result.min_step_lsb:.4f}", result.min_step_lsb),
+        ("dnl_lsb", f"{result.dnl_lsb:.4f}", result.dnl_lsb),
+        ("dnl_code", str(result.dnl_code), float(result.dnl_code)),
+        ("full_scale_ma", f"{result.full_scale * 1e3:.4f}", result.full_scale * 1e3),
+    ]
+
+
+def carries(directory):
+    """Figures of the DC runs on both sides of every carry into bits 4 to 7 in dac_carries.txt: monotonicity,
+    least carry step and its upper code."""
+    codes = render.CARRIES["codes"]
+    path = directory / "dac_carries.txt"
+    result = measure.carry_steps(codes, measure.read_carries(path, codes))
+    print(f"{path.name}: {len(codes)} codes, full scale {result.full_scale * 1e3:.4f} mA, "
+          f"LSB {result.lsb * 1e6:.4f} uA")
+    for code, step in result.steps.items():
+        print(f"carry {code - 1} to {code}: {step:.4f} LSB")
+    print(f"least carry: code {result.min_step_code - 1} to {result.min_step_code}, {result.min_step_lsb:.4f} LSB")
+    return [
+        ("monotonic", str(int(result.monotonic)), float(result.monotonic)),
+        ("min_step_lsb", f"{result.min_step_lsb:.4f}", result.min_step_lsb),
+        ("min_step_code", str(result.min_step_code), float(result.min_step_code)),
+    ]
+
+
+def staircase(directory, count, share=SETTLED_SHARE):
+    """Figures of the staircase: each step's settled level, the mean over its last share, against its DC
+    value in dac_staircase_steps.txt, and the largest difference in percent of the DC value."""
+    steps = measure.read_steps(directory / "dac_staircase_steps.txt", count)
+    t, tail, code = measure.read_wrdata(directory / "dac_staircase.txt", columns=4)
+
+    # Settle each step at the code that the deck put there
+    settled = []
+    for step in steps:
+        # Leave out the window's end, where the next edge starts
+        _, carried = measure.clip(t, code, step.stop - share * (step.stop - step.start), step.stop)
+        carried = carried[:-1]
+        if np.max(np.abs(carried - step.code)) > CODE_TOLERANCE:
+            raise measure.MeasureError(f"step {step.number} should hold code {step.code}, but its bits carry "
+                                       f"{np.min(carried):.3f} to {np.max(carried):.3f}")
+        level = measure.settled_level(t, tail, step.start, step.stop, share)
+        settled.append(level)
+        print(f"step {step.number}: code {step.code}, settled {level * 1e3:.4f} mA, DC {step.dc * 1e3:.4f} mA, "
+              f"{(level - step.dc) / step.dc * 100:+.3f} %")
+
+    error, worst = measure.step_error(settled, [step.dc for step in steps])
+    print(f"worst step: {steps[worst].number}, code {steps[worst].code}")
+    return [
+        ("step_error_pct", f"{error:.3f}", error),
+        ("step_error_step", str(steps[worst].number), float(steps[worst].number)),
+    ]
+
+
+def step_count(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not a whole number") from None
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"at least one step is needed, not {text!r}")
+    return value
+
+
 def ring_list(text):
     try:
         values = [parse_value(part, "Hz") for part in text.split(",")]
@@ -164,6 +241,11 @@ def parser():
     pulse.add_argument("--disable", type=time_option, required=True, help="en falling edge at 50 %%")
     pulse.add_argument("--rings", type=ring_list, required=True, help="trim targets, comma separated, in file order")
     pulse.add_argument("--tolerance", type=share_option, default=CARRIER_TOLERANCE, help="share by which a trim may miss")
+
+    benches.add_parser("codes", parents=[common], help="DAC linearity from dac_codes.txt")
+    benches.add_parser("carries", parents=[common], help="DAC carry steps from dac_carries.txt")
+    stairs = benches.add_parser("staircase", parents=[common], help="DAC staircase settling from dac_staircase.txt")
+    stairs.add_argument("--steps", type=step_count, required=True, help="number of steps that the deck runs")
     return top
 
 
@@ -173,6 +255,12 @@ def main(argv=None):
         directory = folder(args.dir)
         if args.bench == "tuning":
             figures = tuning(directory, args.start, args.min_vpp)
+        elif args.bench == "codes":
+            figures = codes(directory)
+        elif args.bench == "carries":
+            figures = carries(directory)
+        elif args.bench == "staircase":
+            figures = staircase(directory, args.steps)
         else:
             figures = startup(directory, args.enable, args.disable, args.rings, args.tolerance)
         for name, _, value in figures:

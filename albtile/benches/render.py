@@ -1,6 +1,7 @@
 """Bench deck renderer."""
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -46,7 +47,30 @@ MISMATCH = {
 # Start in the common-mode state (y1 = y1b high, y2 = y2b low) with en high
 COMMON_MODE = {"fractions": [0.5, 0.75, 1.0], "step_ps": 4, "from_ns": 2.0, "stop_ns": 3.0}
 
-SETTINGS = {"tuning": TUNING, "startup": STARTUP, "mismatch": MISMATCH, "common_mode": COMMON_MODE}
+# DAC staircase through the channel-1 samples of 626 ps at 1/6, 1/2 and 5/6 of full code, rounded half
+# up. The transient opens on code 0 from its operating point and returns to code 0 after the last sample.
+STAIRCASE = {
+    "codes": [43, 128, 213, 213, 128, 43],
+    "sample_ps": 626,
+    "edge_ps": 20,
+    "lead_ps": 200,
+    "trail_ps": 200,
+    "step_ps": 5,
+}
+
+# DAC codes 0 and 255 and both codes of every carry into bits 4 to 7, in sweep order
+CARRIES = {"codes": [0] + [code for upper in range(16, 256, 16) for code in (upper - 1, upper)] + [255]}
+
+
+def code_sweep(codes):
+    """Start, stop and step of one DC sweep that passes through every code in codes."""
+    distinct = sorted(set(codes))
+    step = math.gcd(*(upper - lower for lower, upper in zip(distinct, distinct[1:]))) or 1
+    return {"start": distinct[0], "stop": distinct[-1], "step": step}
+
+
+SETTINGS = {"tuning": TUNING, "startup": STARTUP, "mismatch": MISMATCH, "common_mode": COMMON_MODE,
+            "staircase": dict(STAIRCASE, sweep=code_sweep(STAIRCASE["codes"])), "carries": CARRIES}
 
 # Doubler input stand-in: coupling cmim, rppd base bias from vcc - 0.35 V and four npn13G2 on one tail.
 # The 20 kohm base resistors give the coupling a 2 ns time constant, so a burst leaves little charge behind.
@@ -76,6 +100,22 @@ def pair_settings(limits):
     }
 
 
+def dac_settings(limits):
+    """DAC bench set-up from the sizing code: the mirror's reference current, the emitter resistance of
+    the pair's conducting side and the least headroom that the budgets allow the tail node."""
+    block = sizing.size(limits)["dca"]
+    pair = block["pair"]
+    emitter_ohm = dca.EMITTER_OHM_NX4 * 4 / pair["nx"] / pair["instances_per_side"]
+    return {
+        "bits": dca.BITS,
+        "codes": 2 ** dca.BITS,
+        "reference_ua": round(dca.REFERENCE_UNITS * block["dac"]["unit_ua"], 4),
+        "emitter_ohm": round(emitter_ohm, 4),
+        "headroom_v": dca.HEADROOM_MIN_V,
+        "output_ohm": round(dca.parallel(dca.LOAD_OHM, dca.RATED_LOAD_OHM / 2), 4),
+    }
+
+
 def render(template_dir=TEMPLATES, out_dir=Path("benches"), limits=spec.LIMITS):
     """Render every top-level template into out_dir and return the written paths."""
     template_dir, out_dir = Path(template_dir), Path(out_dir)
@@ -87,7 +127,8 @@ def render(template_dir=TEMPLATES, out_dir=Path("benches"), limits=spec.LIMITS):
     names = sorted(path.name for path in template_dir.glob("*.sp.j2") if not path.name.startswith("_"))
     if not names:
         raise FileNotFoundError(f"no bench templates in {template_dir}")
-    settings = dict(SETTINGS, pair=pair_settings(spec.load(limits)))
+    loaded = spec.load(limits)
+    settings = dict(SETTINGS, pair=pair_settings(loaded), dac=dac_settings(loaded))
     out_dir.mkdir(parents=True, exist_ok=True)
     written = []
     for name in names:
