@@ -485,7 +485,9 @@ def test_staircase_waves_hold_each_step_code(decks):
     stop = parse_value(re.search(r"^tran (\S+) (\S+)$", deck, re.M).group(2))
     step = parse_value(re.search(r"^tran (\S+) (\S+)$", deck, re.M).group(1))
     print(f"tran step {step:g} s to {stop:g} s, last step ends {steps[-1][3]:g} s")
-    assert stop > steps[-1][3] and step <= 5e-12
+    # Each step's settled window, its last 10 %, must hold at least six time points
+    window = min(0.1 * (end - begin) for _, _, begin, end in steps)
+    assert stop > steps[-1][3] and step <= window / 6
     assert sum(2 ** k * pwl_value(points, stop) for k, points in waves.items()) == 0
 
 

@@ -49,13 +49,15 @@ COMMON_MODE = {"fractions": [0.5, 0.75, 1.0], "step_ps": 4, "from_ns": 2.0, "sto
 
 # DAC staircase through the channel-1 samples of 626 ps at 1/6, 1/2 and 5/6 of full code, rounded half
 # up. The transient opens on code 0 from its operating point and returns to code 0 after the last sample.
+# A 10 ps step gives each step's last 10 % at least six points. On the extracted dac at tt it read
+# 0.467 % against 0.469 % at 5 ps, in 2.6 minutes instead of 4.5.
 STAIRCASE = {
     "codes": [43, 128, 213, 213, 128, 43],
     "sample_ps": 626,
     "edge_ps": 20,
     "lead_ps": 200,
     "trail_ps": 200,
-    "step_ps": 5,
+    "step_ps": 10,
 }
 
 # DAC codes 0 and 255 and both codes of every carry into bits 4 to 7, in sweep order
