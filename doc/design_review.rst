@@ -191,8 +191,8 @@ The architecture moved the ring to half the carrier with an npn13G2 doubler, and
    * - D3
      - en opening both switches of every DAC unit kicks the gate line.
      - serious
-     - Not built yet (DAC).
-     - Listed in signoff/pending.
+     - Every DAC unit steers its current to tail or dump and is never switched off by a code (doc/dac.md). The bit drivers that steer every unit to the dump while en is low, and the sleep switch, come with the DCA.
+     - Row dac_step_error for the code steps. The en and sleep steering is listed in signoff/pending (the DCA rows).
    * - D4
      - The doubler tail has no headroom at start at slow and cold, because the pre-buffer common mode falls by half its swing when its tail turns on.
      - serious

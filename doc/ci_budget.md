@@ -30,9 +30,27 @@ A second run of `taskset -c 0,1 bash .ci/run`, in a clean clone of commit "Size 
 | faults: oversized_stage, guard_ring_missing, dummies_missing | 6 min 9 s |
 | whole run | 17 min 52 s, 28 min 21 s of user time |
 
+## With the DAC
+
+A third run of `taskset -c 0,1 bash .ci/run`, in a clean clone of commit "Run the DAC staircase at 10 ps a step", with an empty HOME and a read-only copy of shared/ beside the clone, added the dac and mirror_array cells, their three benches, the 30-sample carries row and the msb_half and cut_spacing faults. Other runs used cores 2 to 7 of the machine at the same time.
+
+| step | wall time on 2 cores |
+|---|---|
+| pytest in `make test` (713 passed, 12 expected failures) | 2 min 46 s; the build before it was not timed on its own |
+| `make build/netlist/dac.spice build/gds/dac.gds` alone, in the same clone afterwards | 4.8 s |
+| `make build/netlist/mirror_array.spice build/gds/mirror_array.gds` alone | 4.4 s |
+| drc, lvs, pex of five cells (dac with wire resistance) | 18 s, 13 s and 26 s |
+| spec, all of it | 31 min 4 s |
+| faults: oversized_stage, guard_ring_missing, dummies_missing, cut_spacing, msb_half | 10 min 47 s |
+| whole run | 45 min 36 s, 82 min 45 s of user time |
+
+On one core a dac_codes run takes about 2.5 minutes (256 codes on 24,340 extracted resistors), a dac_staircase run about 2.6 minutes and a dac_carries sample about 35 seconds, so the dac benches and their fault take about 41 processor-minutes of the 83.
+
+The emitter as planned stays within the hour only if the DCA, the carrier and the emitter top add about 14 minutes of wall time on two cores at most. Their benches must therefore run the carries rather than all 256 codes under mismatch, and the DCA's rows should take over the DAC's where they measure the same thing.
+
 ## Short forms
 
-Every bench runs on the extracted ring_osc, one ngspice thread a run. The short forms trade resolution for time as follows.
+Every bench runs on the extracted cells, one ngspice thread a run. The short forms trade resolution for time as follows.
 
 | bench | short form |
 |---|---|
@@ -42,6 +60,10 @@ Every bench runs on the extracted ring_osc, one ngspice thread a run. The short 
 | ring_common_mode | 3 vctrl points of 3 ns |
 | ring_standby | one operating point |
 | fault oversized_stage | a rebuild of the patched copy and ring_tuning at 3 corners |
+| dac_codes | one DC sweep of all 256 codes at each corner, no mismatch |
+| dac_carries | 32 codes around the carries into bits 4 to 7, one sweep, in each of 30 mismatch samples at tt |
+| dac_staircase | one DC sweep through 43 to 213 and a 4.2 ns transient at up to 10 ps a step |
+| fault msb_half | a rebuild of the patched dac and dac_codes at 3 corners |
 
 ## Projection for the emitter
 

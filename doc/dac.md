@@ -43,19 +43,33 @@ Both benches hold tail and dump at 0.25 V, the sizing code's least DAC headroom,
 
 ## Results
 
-These figures come from `signoff run signoff/emitter.toml` on the extracted dac and mirror_array, with wire resistance, in a clean clone of the commit that added the benches (the run named in doc/ci_budget.md).
+These figures come from `signoff run signoff/emitter.toml` on the extracted dac and mirror_array, with wire resistance, in the 2-core CI run of commit "Run the DAC staircase at 10 ps a step" that doc/ci_budget.md names.
 
 | row | figure | limit | tt | slow | fast |
 |---|---|---|---|---|---|
 | dac_monotonic | dac_codes.monotonic | at least 1 | 1 | 1 | 1 |
 | dac_min_step | dac_codes.min_step_lsb | at least 0.8 LSB | 0.9589 | 0.9438 | 0.9667 |
 | dac_dnl | dac_codes.dnl_lsb | at most 0.2 LSB | 0.0411 | 0.0562 | 0.0333 |
-| dac_step_error | dac_staircase.step_error_pct | at most 1.0 % | 0.469 | 0.606 | 0.327 |
+| dac_step_error | dac_staircase.step_error_pct | at most 1.0 % | 0.467 | 0.604 | 0.326 |
 | (printed) | dac_codes.full_scale_ma at 0.25 V | | 9.446 | 9.151 | 9.541 |
 
 The worst step at every corner is 239 to 240, where the carry into bit 4 moves 16 units. The staircase's worst step is the rise from code 43 to 128 at tt and slow (step 2) and the first rise from code 0 to 43 at fast (step 1).
 
 The row dac_monotonic_mismatch runs dac_carries in 30 mismatch samples at tt. Every sample was monotonic, and the least carry step lay between 0.548 and 0.955 LSB. The least step fell at the carry into bit 7 (code 128) in 8 samples, into bit 6 (192) in 7, into bit 5 (224) in 9 and into bit 4 (240) in 6. The sizing's hand calculation gives the 127 to 128 step a mismatch sigma of 0.24 LSB at tt.
+
+CI runs only the carries into bits 4 to 7 in the samples, to keep within its hour. The full form ran once outside CI, with the row pointed at dac_codes in a scratch copy of signoff/emitter.toml (`signoff sim ... dac_codes --corner tt`, 30 samples with the same seeds). Every sample was monotonic over all 255 steps, the least step lay between 0.549 and 0.954 LSB, and the least step away from the carries into bits 4 to 7 was 0.844 LSB.
+
+## Corner crossings
+
+The shortest benches ran once outside CI at the crossings, with `signoff sim signoff/emitter.toml BENCH --corner CORNER --samples 0 --at ...` on the extracted cells. The tail stays at 0.25 V, so the slow and cold crossing is the DCA's tightest headroom. The DAC has no kit passive, so the crossing of passives against transistors does not apply to it.
+
+| crossing | bench | monotonic | min_step_lsb | dnl_lsb | step_error_pct | full_scale_ma |
+|---|---|---|---|---|---|---|
+| slow, -40 C (vdd 1.08 V) | dac_codes | 1 | 0.964 | 0.036 | | 9.741 |
+| slow, -40 C (vdd 1.08 V) | dac_staircase | | | | 0.367 | |
+| fast, 85 C, vdd 1.08 V | dac_codes | 1 | 0.9472 | 0.0528 | | 9.266 |
+
+Every row holds at both crossings.
 
 ## Faults
 
@@ -68,7 +82,7 @@ The row dac_monotonic_mismatch runs dac_carries in 30 mismatch samples at tt. Ev
 
 The first tiled array lost 10 % of its full scale against the schematic after extraction. At full code the unit sources sat 2.4 to 12.1 mV above ground and the tail nodes spread by 9.6 mV, because the currents ran along single Metal3 tracks and one Metal2 column. The Metal4 straps and their buses brought the spread to 2.9 mV on vss and 4.2 mV on the tail, measured while the buses were still on Metal5 (they moved to TopMetal1 later for area, at the same 1 mV design drop). In the sign-off run the full scale lies 3.5 % under the schematic's 9.79 mA at tt.
 
-The same array read a staircase step error of 9.0 % at tt. The gate line coupled 127 fF to bit7 but only 20 fF to bit7_b, so every edge of bit 7 moved it by about 15 mV. Ordering the tracks so that bias lies only beside quiet nets, with each select beside its complement, and centring the switch pair under the source, cut the net coupling to each select under 0.3 fF and the error to 0.94 %. Biasing the dummies' gates from bias added their capacitance to the line and brought it to 0.47 % at tt and 0.61 % at slow (1.01 % before).
+The same array read a staircase step error of 9.0 % at tt. The gate line coupled 127 fF to bit7 but only 20 fF to bit7_b, so every edge of bit 7 moved it by about 15 mV. Ordering the tracks so that bias lies only beside quiet nets, with each select beside its complement, and centring the switch pair under the source, cut the net coupling to each select under 0.3 fF and the error to 0.94 %. Biasing the dummies' gates from bias added their capacitance to the line and brought it to 0.47 % at tt and 0.61 % at slow (1.01 % at slow before), in runs at 5 ps a step.
 
 ## Open items
 
