@@ -99,7 +99,7 @@ The worst step is 127 to 128, whose error has a sigma of sqrt(255) times the uni
 | fast | 8.84 | 1.756 | 0.280 | 1.8e-4 | 9.082 |
 | slow and cold | 9.19 | 1.823 | 0.291 | 3.0e-4 | 8.579 |
 
-These are the figures that `python -m albtile.sizing` printed. `python3 -m pytest tests/test_dac_simulation.py -s -k monte_carlo` draws 40 sources on one gate line from the kit's mos_tt_mismatch models (seed 1) and gave a sigma of 1.495 % at tt, against 1.489 % by hand.
+These are the figures that `python -m albtile.sizing` printed. `python3 -m pytest tests/test_dac_simulation.py -s -k monte_carlo` draws 40 sources on one gate line from the kit's mos_tt_mismatch models (seed 1) and gave a sigma of 1.495 % at tt, against 1.489 % from the hand calculation.
 
 ### Headroom
 
