@@ -18,48 +18,53 @@ def resistor(name, first, second, unit):
     return f"X{name} {first} {second} vss rppd w={unit['w']}e-6 l={unit['l']}e-6"
 
 
-def ring_stage(stage):
-    # Each rail is a NAND2 or NOR2 of en and the loop. The inverters share one footer, switch and header and
-    # the cross-coupled pair another, so the forced rest state leaves no path between the rails.
-    # vctrl sits on the footer gates for good and en switches their sources, so the tuning has nothing to settle.
-    # The long floor devices keep the ring running at vctrl = 0, so the tuning range has no dead end.
-    return [
-        ".subckt ring_stage a ab y yb vctrl vhead eni vdd vss",
-        transistor("F", "sn", "vctrl", "sg", stage["footer"]),
-        transistor("S", "sg", "eni", "vss", stage["switch"]),
-        transistor("G", "sn", "eni", "vss", stage["floor"]),
-        transistor("H", "sp", "vhead", "vdd", stage["header"]),
-        transistor("FC", "snc", "vctrl", "sgc", stage["cross_footer"]),
-        transistor("SC", "sgc", "eni", "vss", stage["cross_switch"]),
-        transistor("GC", "snc", "eni", "vss", stage["floor"]),
-        transistor("HC", "spc", "vhead", "vdd", stage["cross_header"]),
-        transistor("P1", "y", "a", "sp", stage["inv_p"]),
-        transistor("N1", "y", "a", "sn", stage["inv_n"]),
-        transistor("P2", "yb", "ab", "sp", stage["inv_p"]),
-        transistor("N2", "yb", "ab", "sn", stage["inv_n"]),
-        transistor("C1", "y", "yb", "spc", stage["cross_p"]),
-        transistor("C2", "y", "yb", "snc", stage["cross_n"]),
-        transistor("C3", "yb", "y", "spc", stage["cross_p"]),
-        transistor("C4", "yb", "y", "snc", stage["cross_n"]),
-        ".ends",
-    ]
+# Nets of a slice's rail-a side and their rail-b mirror images; every other net is shared
+MIRROR = {"ina": "inb", "ya": "yb", "oa": "ob", "fpa": "fpb", "fna": "fnb"}
+MIRROR.update({b: a for a, b in list(MIRROR.items())})
 
 
-def cml_buffer(buffer):
-    # The switch sits above the tail, so the common source stays small while en is low and the tail
-    # drain, held at vss, pulls it down when en rises. The equalizer shorts the outputs while en is low,
-    # so nothing that the ring does on its way to the rest state reaches them.
-    return [
-        ".subckt ring_buffer inp inn outp outn eni vbn vdd vss",
-        resistor("LP", "vdd", "outp", buffer["load"]),
-        resistor("LN", "vdd", "outn", buffer["load"]),
-        transistor("A1", "outn", "inp", "t", buffer["pair"]),
-        transistor("A2", "outp", "inn", "t", buffer["pair"]),
-        transistor("S", "t", "eni", "s", buffer["switch"]),
-        transistor("T", "s", "vbn", "vss", buffer["tail"]),
-        transistor("E", "outp", "eni", "outn", buffer["equalizer"]),
-        ".ends",
-    ]
+def mirrored(name, nets, size, draw=transistor):
+    """A device on the rail-a side and its mirror image on the rail-b side."""
+    image = [MIRROR.get(net, net) for net in nets]
+    return [draw(f"{name}a", *nets, size), draw(f"{name}b", *image, size)]
+
+
+def ring_slice(stage, buffer):
+    """One ring stage and its pre-buffer, drawn as two mirror-image halves."""
+    rows = [".subckt ring_slice ina inb ya yb oa ob vctrl vhead eni ebuf vbn fpa fna fpb fnb vdd vss"]
+
+    # Shared footer, switch, floor and header of the inverters, as halves. vctrl sits on the
+    # footer gates for good and en switches their sources, so the tuning has nothing to settle.
+    rows += mirrored("F", ("sn", "vctrl", "sg"), stage["footer"])
+    rows += mirrored("S", ("sg", "eni", "vss"), stage["switch"])
+    rows += mirrored("G", ("sn", "eni", "vss"), stage["floor"])
+    rows += mirrored("H", ("sp", "vhead", "vdd"), stage["header"])
+
+    # Same for the cross-coupled pair, so the forced rest state leaves no path between the rails
+    rows += mirrored("FC", ("snc", "vctrl", "sgc"), stage["cross_footer"])
+    rows += mirrored("SC", ("sgc", "eni", "vss"), stage["cross_switch"])
+    rows += mirrored("GC", ("snc", "eni", "vss"), stage["floor"])
+    rows += mirrored("HC", ("spc", "vhead", "vdd"), stage["cross_header"])
+
+    # Inverters and cross-coupled pair
+    rows += mirrored("P", ("ya", "ina", "sp"), stage["inv_p"])
+    rows += mirrored("N", ("ya", "ina", "sn"), stage["inv_n"])
+    rows += mirrored("CP", ("ya", "yb", "spc"), stage["cross_p"])
+    rows += mirrored("CN", ("ya", "yb", "snc"), stage["cross_n"])
+
+    # Rest-state force devices, one of each kind on every rail; the unused ones are held off
+    rows += mirrored("KP", ("ya", "fpa", "vdd"), stage["force_p"])
+    rows += mirrored("KN", ("ya", "fna", "vss"), stage["force"])
+
+    # Pre-buffer. The switch sits above the tail, so the common source stays small while en is
+    # low. The pull-ups hold both outputs at vdd while en is low.
+    rows += mirrored("L", ("vdd", "oa"), buffer["load"], draw=resistor)
+    rows += mirrored("A", ("oa", "ya", "t"), buffer["pair"])
+    rows += mirrored("B", ("t", "ebuf", "s"), buffer["switch"])
+    rows += mirrored("T", ("s", "vbn", "vss"), buffer["tail"])
+    rows += mirrored("U", ("oa", "ebuf", "vdd"), buffer["pull_up"])
+    rows.append(".ends")
+    return rows
 
 
 def buffer_bias(buffer):
@@ -94,24 +99,17 @@ def enable_driver(enable):
 
 def ring_osc(sizing):
     block = sizing["ring_osc"]
-    stage = block["stage"]
     rows = ["* ring_osc: gated quadrature ring oscillator", "* Generated by python -m albtile.netlist from build/sizing/emitter.yaml", ""]
-    for part in (ring_stage(stage), cml_buffer(block["buffer"]), buffer_bias(block["buffer"]), enable_driver(block["enable"])):
+    for part in (ring_slice(block["stage"], block["buffer"]), buffer_bias(block["buffer"]), enable_driver(block["enable"])):
         rows += part + [""]
 
     # While en is low every header and footer is off and the force devices set y1 high, y1b low, y2 low, y2b high
     rows += [
         ".subckt ring_osc en vctrl ip in qp qn vdd vss",
         "Xenable en enb eni enh vdd vss ring_enable",
-        "Xstage1 y2b y2 y1 y1b vctrl enh eni vdd vss ring_stage",
-        "Xstage2 y1 y1b y2 y2b vctrl enh eni vdd vss ring_stage",
-        transistor("force1", "y1", "eni", "vdd", stage["force_p"]),
-        transistor("force2", "y1b", "enb", "vss", stage["force"]),
-        transistor("force3", "y2", "enb", "vss", stage["force"]),
-        transistor("force4", "y2b", "eni", "vdd", stage["force_p"]),
+        "Xstage1 y2b y2 y1 y1b in ip vctrl enh eni en vbn eni vss vdd enb vdd vss ring_slice",
+        "Xstage2 y1 y1b y2 y2b qn qp vctrl enh eni en vbn vdd enb eni vss vdd vss ring_slice",
         "Xbias vbn en vdd vss ring_bias",
-        "Xbufi y1 y1b ip in en vbn vdd vss ring_buffer",
-        "Xbufq y2 y2b qp qn en vbn vdd vss ring_buffer",
         ".ends",
         "",
     ]

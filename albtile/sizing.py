@@ -51,32 +51,33 @@ def rppd_ohm(unit):
 
 
 def ring_devices(unit_n=3.4, unit_p=6.8, cross=0.65, footer=28.0, header=34.0, force=0.5, cross_share=1.0, switch=1.5):
-    """Devices of one ring stage: two inverters and the cross-coupled pair, each pair of devices with
-    its own footer, header and floor."""
+    """Devices of one ring stage. The footers, switches, headers and floors are shared by both rails
+    and are drawn as two equal halves, one on each side of the stage's mirror axis, so each entry
+    below is one half."""
     return {
         "inv_p": device("pmos", unit_p),
         "inv_n": device("nmos", unit_n),
         "cross_p": device("pmos", cross * unit_p),
         "cross_n": device("nmos", cross * unit_n),
-        "footer": device("nmos", footer, finger=2.0),
-        "header": device("pmos", header, finger=2.0),
-        "cross_footer": device("nmos", cross_share * footer, finger=2.0),
-        "switch": device("nmos", switch * footer, finger=2.0),
-        "cross_switch": device("nmos", switch * cross_share * footer, finger=2.0),
-        "cross_header": device("pmos", cross_share * header, finger=2.0),
-        "floor": device("nmos", 0.3, length=1.0, finger=0.3),
+        "footer": device("nmos", footer / 2, finger=2.0),
+        "header": device("pmos", header / 2, finger=2.0),
+        "cross_footer": device("nmos", cross_share * footer / 2, finger=2.0),
+        "switch": device("nmos", switch * footer / 2, finger=2.0),
+        "cross_switch": device("nmos", switch * cross_share * footer / 2, finger=2.0),
+        "cross_header": device("pmos", cross_share * header / 2, finger=2.0),
+        "floor": device("nmos", 0.3, length=2.0, finger=0.3),
         "force": device("nmos", force),
         "force_p": device("pmos", force),
     }
 
 
 def buffer_devices(pair=1.5, tail=4.0):
-    """Devices of one CML pre-buffer and of the replica bias that both share."""
+    """Devices of one CML pre-buffer, its tail and switch as halves, and of the replica bias that both share."""
     return {
         "pair": device("nmos", pair, finger=1.5),
-        "tail": device("nmos", tail),
-        "switch": device("nmos", 2 * tail),
-        "equalizer": device("pmos", 6.0),
+        "tail": device("nmos", tail / 2),
+        "switch": device("nmos", tail),
+        "pull_up": device("pmos", 3.0),
         "diode": device("nmos", DIODE_PER_TAIL * tail),
         "diode_switch": device("nmos", DIODE_PER_TAIL * 2 * tail),
         "load": dict(LOAD_UNIT),
@@ -101,7 +102,7 @@ def node_capacitance_ff(ring, buffer, corner):
     gate = kit.GATE_FF_PER_UM[corner]
     next_stage = ring["inv_p"]["w"] + ring["inv_n"]["w"]
     cross = ring["cross_p"]["w"] + ring["cross_n"]["w"]
-    drains = next_stage + cross + ring["force"]["w"]
+    drains = next_stage + cross + ring["force"]["w"] + ring["force_p"]["w"]
     return gate * (next_stage + cross + buffer["pair"]["w"]) + 0.5 * gate * drains
 
 
@@ -110,8 +111,9 @@ def series_ua(per_um, *widths):
 
 
 def stage_delay_ps(ring, buffer, corner, vdd, k=1.0):
-    down = series_ua(kit.ION_N_UA_PER_UM[corner], ring["inv_n"]["w"], ring["footer"]["w"], ring["switch"]["w"])
-    up = series_ua(kit.ION_P_UA_PER_UM[corner], ring["inv_p"]["w"], ring["header"]["w"])
+    # Both halves of a shared device carry the switching rail's current
+    down = series_ua(kit.ION_N_UA_PER_UM[corner], ring["inv_n"]["w"], 2 * ring["footer"]["w"], 2 * ring["switch"]["w"])
+    up = series_ua(kit.ION_P_UA_PER_UM[corner], ring["inv_p"]["w"], 2 * ring["header"]["w"])
     charge = node_capacitance_ff(ring, buffer, corner) * vdd / 2
     return k * charge * (1 / down + 1 / up) / 2 * 1e3
 
@@ -136,7 +138,7 @@ def fit_delay_constant(ring, buffer, vdds, measured_ghz, corners=FIT_CORNERS):
 def swing_mv(buffer, corner, vdd):
     """Swing at each pre-buffer output: the tail copies the diode's current, set by vdd - VGS across
     the replica units, into one load unit."""
-    ratio = buffer["tail"]["w"] / buffer["diode"]["w"] / buffer["replica_units"]
+    ratio = 2 * buffer["tail"]["w"] / buffer["diode"]["w"] / buffer["replica_units"]
     return (vdd - kit.VGS_DIODE_V[corner]) * ratio * 1e3
 
 

@@ -55,6 +55,12 @@ TRACK_STEPS = 60000
 SPARE_TRACKS = 4
 TRACK_COST = 0.2
 
+# Metal5 exits and the mirror axis
+PAD_LENGTH = METAL_AREA_LENGTH
+METAL_SPACE = 210
+EXIT_GRID = 10
+AXIS_CLEAR = 20
+
 
 class LayoutError(Exception):
     pass
@@ -108,8 +114,11 @@ class Net:
     name: str
     terminals: list = field(default_factory=list)
     track: int = -1
+    bounds: tuple = None
 
     def span(self):
+        if self.bounds:
+            return self.bounds
         xs = [t.x for t in self.terminals]
         left, right = min(xs) - VIA_PAD, max(xs) + VIA_PAD
         if right - left < METAL_AREA_LENGTH:
@@ -218,8 +227,9 @@ def oriented(template, flipped):
 
 
 class RowLayout:
-    def __init__(self, layout, top_cell, devices, ports, substrate="vss", well="vdd", rails=()):
+    def __init__(self, layout, top_cell, devices, ports, substrate="vss", well="vdd", rails=(), port_tracks=False):
         self.layout = layout
+        self.port_tracks = port_tracks
         self.rails = set(rails)
         self.cell = top_cell
         self.devices = devices
@@ -229,9 +239,10 @@ class RowLayout:
         self.layer = {name: layout.layer(*number) for name, number in (
             ("activ", kit.ACTIV), ("poly", kit.GATPOLY), ("cont", kit.CONT), ("metal1", kit.METAL1),
             ("via1", kit.VIA1), ("metal2", kit.METAL2), ("via2", kit.VIA2), ("metal3", kit.METAL3),
-            ("via3", kit.VIA3), ("metal4", kit.METAL4), ("psd", kit.PSD), ("nwell", kit.NWELL),
+            ("via3", kit.VIA3), ("metal4", kit.METAL4), ("via4", kit.VIA4), ("metal5", kit.METAL5), ("psd", kit.PSD), ("nwell", kit.NWELL),
             ("salblock", kit.SALBLOCK), ("extblock", kit.EXTBLOCK),
-            ("metal1_text", kit.METAL1_TEXT), ("metal2_text", kit.METAL2_TEXT), ("boundary", kit.PR_BOUNDARY))}
+            ("metal1_text", kit.METAL1_TEXT), ("metal2_text", kit.METAL2_TEXT), ("metal4_text", kit.METAL4_TEXT),
+            ("boundary", kit.PR_BOUNDARY))}
         self.templates = {}
         self.placed = []
         self.nets = {}
@@ -377,8 +388,10 @@ class RowLayout:
                     lows[net], highs[net] = at, at
                 else:
                     lows[net], highs[net] = min(lows[net], at), max(highs[net], at)
-        spans = sum((highs[net] - lows[net]) * self.span_weight(net) for net in lows)
-        return spans + WIDTH_WEIGHT * right - BRIDGE_CREDIT * bridges
+        return self.spread(lows, highs, right) + WIDTH_WEIGHT * right - BRIDGE_CREDIT * bridges
+
+    def spread(self, lows, highs, right):
+        return sum((highs[net] - lows[net]) * self.span_weight(net) for net in lows)
 
     # Name the roles of two abutted resistors whose heads share a net on one level
     def shared_heads(self, left, right, distance):
@@ -521,8 +534,13 @@ class RowLayout:
 
     # Pack nets onto tracks, left edge first, then try a few more tracks and keep the
     # arrangement with the least coupling, strap length and height
+    def routed_nets(self):
+        supplies = (self.substrate, self.well)
+        return [n for n in self.nets.values() if len(n.terminals) > 1 or (
+            self.port_tracks and n.terminals and n.name in self.ports and n.name not in supplies)]
+
     def assign_tracks(self):
-        routed = [n for n in self.nets.values() if len(n.terminals) > 1]
+        routed = self.routed_nets()
         routed.sort(key=lambda n: n.span()[0])
         ends = []
         packed = []
@@ -689,9 +707,12 @@ class RowLayout:
     def track_y(self, net):
         return self.track_y0 + net.track * TRACK_PITCH
 
+    def place_cell(self, cell, trans):
+        self.cell.insert(db.CellInstArray(cell.cell_index(), trans))
+
     def draw_devices(self):
         for p in self.placed:
-            self.cell.insert(db.CellInstArray(p.template.cell.cell_index(), p.trans * p.template.offset))
+            self.place_cell(p.template.cell, p.trans * p.template.offset)
             for name, boxes in p.template.shapes.items():
                 for shape in boxes:
                     self.insert(name, shape.transformed(p.trans))
@@ -764,38 +785,40 @@ class RowLayout:
     # share a strap layer and each row may use any x of its own.
     def draw_routes(self):
         for net in self.nets.values():
-            if net.track < 0:
-                continue
-            ty = self.track_y(net)
-            left, right = net.span()
-            self.insert("metal3", box(left, ty - STRAP_HALF, right, ty + STRAP_HALF))
-            for t in net.terminals:
-                if t.jog is not None:
-                    self.insert("metal1", t.jog.transformed(t.placed.trans))
-                if t.row == "bottom":
-                    y = t.point().y
-                    self.insert("via1", via_box(t.x, y))
-                    self.insert("via2", via_box(t.x, ty))
-                    self.strap("metal2", t.x, y, ty, True)
-                    t.label_at = (t.x, y)
-                elif t.row == "top":
-                    y = t.point().y
-                    self.stack(t.x, y)
-                    self.insert("via3", via_box(t.x, ty))
-                    self.strap("metal4", t.x, y, ty, False)
-                    t.label_at = (t.x, y)
-                elif t.row == "ring":
-                    y = self.ring["bottom"].center().y
-                    self.insert("via1", via_box(t.x, y))
-                    self.insert("via2", via_box(t.x, ty))
-                    self.strap("metal2", t.x, y, ty, True)
-                elif t.row == "ntap":
-                    y = self.tap_via_y
-                    self.stack(t.x, y)
-                    self.insert("via3", via_box(t.x, ty))
-                    self.strap("metal4", t.x, y, ty, False)
+            if net.track >= 0:
+                self.draw_net(net)
 
-    def draw_ring(self):
+    def draw_net(self, net):
+        ty = self.track_y(net)
+        left, right = net.span()
+        self.insert("metal3", box(left, ty - STRAP_HALF, right, ty + STRAP_HALF))
+        for t in net.terminals:
+            if t.jog is not None:
+                self.insert("metal1", t.jog.transformed(t.placed.trans))
+            if t.row == "bottom":
+                y = t.point().y
+                self.insert("via1", via_box(t.x, y))
+                self.insert("via2", via_box(t.x, ty))
+                self.strap("metal2", t.x, y, ty, True)
+                t.label_at = (t.x, y)
+            elif t.row == "top":
+                y = t.point().y
+                self.stack(t.x, y)
+                self.insert("via3", via_box(t.x, ty))
+                self.strap("metal4", t.x, y, ty, False)
+                t.label_at = (t.x, y)
+            elif t.row == "ring":
+                y = self.ring["bottom"].center().y
+                self.insert("via1", via_box(t.x, y))
+                self.insert("via2", via_box(t.x, ty))
+                self.strap("metal2", t.x, y, ty, True)
+            elif t.row == "ntap":
+                y = self.tap_via_y
+                self.stack(t.x, y)
+                self.insert("via3", via_box(t.x, ty))
+                self.strap("metal4", t.x, y, ty, False)
+
+    def ring_inner(self):
         region = db.Region()
         for name in ("activ", "poly", "metal1", "psd"):
             region.insert(db.Region(self.cell.begin_shapes_rec(self.layer[name])))
@@ -804,6 +827,10 @@ class RowLayout:
         if not wells.is_empty():
             inner += wells.bbox().enlarged(RING_TO_NWELL, RING_TO_NWELL)
         inner.left = min(inner.left, self.reserved - VIA_PAD - RING_MARGIN)
+        return inner
+
+    def draw_ring(self):
+        inner = self.ring_inner()
         self.ring = guard_ring.draw(self.layout, self.cell, inner, RING_WIDTH, "ptap")
         self.outline = inner.enlarged(RING_WIDTH, RING_WIDTH)
         self.insert("boundary", self.outline)
@@ -849,3 +876,262 @@ class RowLayout:
         self.draw_routes()
         self.label_ports()
         return self.outline
+
+    # Find an x on a band where pads of the given layers fit, nearest to the preferred x. Each
+    # band is (y, layers, mirrored); a mirrored band is tested at the image of x about the axis.
+    def free_x(self, bands, low, high, avoid=(), prefer=None):
+        blocked = []
+        for y, layers, mirrored in bands:
+            window = db.Region(box(-10 ** 8, y - PAD_LENGTH // 2 - METAL_SPACE, 10 ** 8, y + PAD_LENGTH // 2 + METAL_SPACE))
+            for name in layers:
+                for polygon in (db.Region(self.cell.begin_shapes_rec(self.layer[name])) & window).each():
+                    left, right = polygon.bbox().left, polygon.bbox().right
+                    if mirrored:
+                        left, right = 2 * self.axis - right, 2 * self.axis - left
+                    blocked.append((left - METAL_SPACE - STRAP_HALF, right + METAL_SPACE + STRAP_HALF))
+        blocked += [(x - TRACK_PITCH, x + TRACK_PITCH) for x in avoid]
+        prefer = low if prefer is None else prefer
+        low += (-low) % EXIT_GRID
+        spots = [x for x in range(low, high + 1, EXIT_GRID) if all(not (a < x < b) for a, b in blocked)]
+        if not spots:
+            return None
+        return min(spots, key=lambda x: abs(x - prefer))
+
+    # Via up to Metal5 from a Metal1, Metal3 or Metal4 level, with Metal5 run to an edge of the
+    # outline, to the given height, or left as a pad
+    def draw_exit(self, x, y, first, reach=None):
+        order = ("metal1", "metal2", "metal3", "metal4")
+        if first == "strap":
+            self.insert("via4", via_box(x, y))
+            order = ()
+        for level in order[order.index(first):] if order else ():
+            if level != first:
+                self.insert(level, box(x - STRAP_HALF, y - PAD_LENGTH // 2, x + STRAP_HALF, y + PAD_LENGTH // 2))
+            self.insert({"metal1": "via1", "metal2": "via2", "metal3": "via3", "metal4": "via4"}[level], via_box(x, y))
+        low, high = y - PAD_LENGTH // 2, y + PAD_LENGTH // 2
+        if reach is not None:
+            low, high = min(low, reach), max(high, reach)
+        self.insert("metal5", box(x - STRAP_HALF, low, x + STRAP_HALF, high))
+
+    def edge_y(self, edge):
+        return {"top": self.outline.top, "bottom": self.outline.bottom, None: None}[edge]
+
+    # Bring a port up to Metal5 from its track
+    def exit(self, name, edge=None, avoid=(), prefer=None):
+        net = self.nets.get(name)
+        if net is None or net.track < 0:
+            raise LayoutError(f"port {name} has no track to leave by")
+        y = self.track_y(net)
+        left, right = net.span()
+        x, first = self.exit_x(net.terminals, [(y, ("metal4",), False)], left + VIA_PAD, right - VIA_PAD, avoid, prefer)
+        if x is None:
+            raise LayoutError(f"port {name} finds no room for a Metal5 exit")
+        self.draw_exit(x, y, first, self.edge_y(edge))
+        return x, y
+
+    # Leave from the top of a net's own Metal4 strap where one is clear of the other exits,
+    # else from a Via3 and a Metal4 pad of its own
+    def exit_x(self, terminals, bands, low, high, avoid, prefer):
+        straps = [t.x for t in terminals if t.row == "top" and low - VIA_PAD <= t.x <= high + VIA_PAD]
+        straps = [x for x in straps if all(abs(x - a) >= TRACK_PITCH for a in avoid)]
+        if straps:
+            prefer = low if prefer is None else prefer
+            return min(straps, key=lambda x: abs(x - prefer)), "strap"
+        return self.free_x(bands, low, high, avoid, prefer), "metal3"
+
+    # Bring the well tap up to Metal5
+    def supply_exit(self, edge=None, avoid=(), prefer=None, high=None):
+        if not self.has_pmos:
+            raise LayoutError(f"{self.cell.name} has no well tap to leave by")
+        y = self.tap_via_y
+        high = self.tap_metal.right - STRAP_HALF if high is None else min(high, self.tap_metal.right - STRAP_HALF)
+        x = self.free_x([(y, ("metal2", "metal3", "metal4"), False)], self.tap_metal.left + STRAP_HALF, high, avoid, prefer)
+        if x is None:
+            raise LayoutError(f"{self.cell.name}: the well tap finds no room for a Metal5 exit")
+        self.draw_exit(x, y, "metal1", self.edge_y(edge))
+        return x, y
+
+
+def pair_devices(devices, mirror):
+    """Pair each rail-a device with its rail-b twin and check that the twin is its mirror image."""
+    named = {d.name: d for d in devices}
+    pairs = []
+    for device in devices:
+        stem, side = device.name[:-1], device.name[-1:]
+        if side not in ("a", "b"):
+            raise LayoutError(f"{device.name}: a mirrored cell takes only devices named in a and b pairs")
+        twin = named.get(stem + ("b" if side == "a" else "a"))
+        if twin is None:
+            raise LayoutError(f"{device.name} has no twin {stem}{'b' if side == 'a' else 'a'}")
+        if side == "b":
+            continue
+        size = lambda d: (d.kind, d.bulk, round(d.w, 4), round(d.l, 4), getattr(d, "ng", 1))
+        if size(device) != size(twin):
+            raise LayoutError(f"{device.name} and {twin.name} differ in kind or size")
+        image = {role: mirror.get(net, net) for role, net in device.terminals.items()}
+        if image != twin.terminals:
+            raise LayoutError(f"{twin.name} is not the mirror image of {device.name}: {twin.terminals} against {image}")
+        pairs.append((device, twin))
+    return pairs
+
+
+class MirrorRowLayout(RowLayout):
+    """Row layout of the rail-a devices, drawn a second time mirrored about a vertical axis for rail b."""
+
+    def __init__(self, layout, top_cell, devices, ports, mirror, **options):
+        super().__init__(layout, top_cell, devices, ports, **options)
+        self.mirror = mirror
+        self.everything = devices
+        self.devices = [a for a, _ in pair_devices(devices, mirror)]
+        self.mirroring = False
+        self.axis = 0
+        self.reflect = db.Trans()
+        supplies = {self.substrate, self.well}
+        half = {net for d in self.devices for net in d.terminals.values()} - supplies
+        own = {net for net in mirror if net.endswith("a") and mirror[net].endswith("b")}
+        self.crossing = {net for net in half if net in mirror and net not in own}
+        self.crossing |= {mirror[net] for net in self.crossing}
+        self.reaching = {net for net in half if net not in mirror} | self.crossing
+
+    def insert(self, name, shape):
+        super().insert(name, shape)
+        if self.mirroring:
+            super().insert(name, shape.transformed(self.reflect))
+
+    def place_cell(self, cell, trans):
+        super().place_cell(cell, trans)
+        if self.mirroring:
+            super().place_cell(cell, self.reflect * trans)
+
+    def check(self):
+        half, self.devices = self.devices, self.everything
+        try:
+            super().check()
+        finally:
+            self.devices = half
+
+    # Shared and crossing nets run on to the axis
+    def spread(self, lows, highs, right):
+        return sum(((right if net in self.reaching else highs[net]) - lows[net]) * self.span_weight(net) for net in lows)
+
+    # Put the axis past the half's devices and own tracks, so that each meets its image a space apart
+    def set_axis(self):
+        edge = max(p.trans.disp.x + p.template.pitch for p in self.placed) + AXIS_CLEAR
+        for net in self.nets.values():
+            if net.terminals and net.name not in self.reaching:
+                edge = max(edge, net.span()[1] + SEGMENT_GAP // 2)
+        self.axis = edge + (-edge) % kit.GRID
+        self.reflect = db.Trans(db.Trans.M90, 2 * self.axis, 0)
+
+    # A crossing pair holds two tracks over the half, from the leftmost terminal of either to the axis
+    def routed_nets(self):
+        routed = super().routed_nets()
+        for net in self.nets.values():
+            if net.name in self.reaching and net.terminals:
+                group = self.crossing if net.name in self.crossing else {net.name}
+                left = min(t.x for name in group for t in self.nets.get(name, Net(name)).terminals) - VIA_PAD
+                net.bounds = (left, self.axis)
+                if net not in routed:
+                    routed.append(net)
+        for name in self.crossing:
+            if name not in self.nets:
+                self.nets[name] = Net(name)
+        return routed
+
+    def image(self, terminal):
+        placed = terminal.placed and Placed(terminal.placed.device, terminal.placed.template,
+                                            self.reflect * terminal.placed.trans, terminal.row)
+        return Terminal(self.mirror.get(terminal.net, terminal.net), 2 * self.axis - terminal.x, terminal.row,
+                        terminal.tie, placed, terminal.local, terminal.jog)
+
+    # A crossing net joins its own half's terminals and the images of its twin's
+    def whole(self, name):
+        net = self.nets[name]
+        twin = self.nets.get(self.mirror[name], Net(name))
+        return Net(name, list(net.terminals) + [self.image(t) for t in twin.terminals], net.track)
+
+    def draw_routes(self):
+        self.mirroring = True
+        for net in self.nets.values():
+            if net.track >= 0 and net.name not in self.crossing:
+                self.draw_net(net)
+        self.mirroring = False
+        for name in sorted(self.crossing):
+            if self.nets[name].track >= 0:
+                self.draw_net(self.whole(name))
+
+    def ring_inner(self):
+        inner = super().ring_inner()
+        left = min(inner.left, 2 * self.axis - inner.right)
+        return db.Box(left, inner.bottom, 2 * self.axis - left, inner.top)
+
+    def label_ports(self):
+        pass
+
+    def build(self):
+        self.check()
+        self.place()
+        self.collect_nets()
+        self.set_axis()
+        self.assign_tracks()
+        self.set_heights()
+        self.mirroring = True
+        self.draw_devices()
+        self.draw_wells()
+        self.mirroring = False
+        self.draw_ring()
+        self.mirroring = True
+        self.draw_ties()
+        self.draw_routes()
+        self.mirroring = False
+        return self.outline
+
+    # Exits of a net and its image. A crossing pair leaves at mirror-image x from its two tracks,
+    # and both Metal5 runs start at the lower track so that they have one length.
+    def mirrored_exit(self, name, edge=None, avoid=(), prefer=None):
+        limit = self.axis - TRACK_PITCH // 2
+        if name in self.crossing:
+            net, twin = self.nets[name], self.nets[self.mirror[name]]
+            if net.track < 0 or twin.track < 0:
+                raise LayoutError(f"port {name} has no track to leave by")
+            y, y_twin = self.track_y(net), self.track_y(twin)
+            left = max(self.whole(name).span()[0], 2 * self.axis - self.whole(twin.name).span()[1]) + VIA_PAD
+            own = [t for t in self.whole(name).terminals if t.x < self.axis]
+            x, first = self.exit_x(own, [(y, ("metal4",), False), (y_twin, ("metal4",), True)], left, limit, avoid, prefer)
+            if x is None:
+                raise LayoutError(f"port {name} finds no room for a Metal5 exit")
+            reach = self.edge_y(edge)
+            foot = min(y, y_twin) if edge == "top" else max(y, y_twin)
+            self.draw_exit(x, y, first, reach)
+            self.draw_exit(2 * self.axis - x, y_twin, first, reach)
+            if reach is not None:
+                self.insert("metal5", box(x - STRAP_HALF, foot - PAD_LENGTH // 2 if edge == "top" else foot + PAD_LENGTH // 2,
+                                          x + STRAP_HALF, reach))
+                self.insert("metal5", box(2 * self.axis - x - STRAP_HALF, foot - PAD_LENGTH // 2 if edge == "top" else foot + PAD_LENGTH // 2,
+                                          2 * self.axis - x + STRAP_HALF, reach))
+            return x, y, y_twin
+        net = self.nets.get(name)
+        if net is None or net.track < 0:
+            raise LayoutError(f"port {name} has no track to leave by")
+        y = self.track_y(net)
+        left, right = net.span()
+        x, first = self.exit_x(net.terminals, [(y, ("metal4",), False)], left + VIA_PAD, min(right - VIA_PAD, limit), avoid, prefer)
+
+        # A shared net may leave once, on the axis
+        if x is None and name in self.reaching and self.free_x([(y, ("metal4",), False)], self.axis, self.axis, avoid) == self.axis:
+            self.draw_exit(self.axis, y, "metal3", self.edge_y(edge))
+            return self.axis, y, None
+        if x is None:
+            raise LayoutError(f"port {name} finds no room for a Metal5 exit")
+        self.mirroring = True
+        self.draw_exit(x, y, first, self.edge_y(edge))
+        self.mirroring = False
+        return x, y, y
+
+    def mirrored_supply_exit(self, edge=None, avoid=(), prefer=None):
+        self.mirroring = True
+        try:
+            x, y = self.supply_exit(edge, avoid, prefer, self.axis - TRACK_PITCH // 2)
+        finally:
+            self.mirroring = False
+        return x, y, y

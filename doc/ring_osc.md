@@ -66,3 +66,26 @@ A ring whose headers are tuned with the footers would give symmetric rail edges.
 The attempts were run with `signoff run` on this branch: attempt 1 on commit "Place and route rppd resistors in the row layout", attempt 2 on commit "Scale the ring core by 1.5 against the wiring", and attempt 3 in the CI run above. The placement annealer's seed alone moves the slow fmax by about 4 % (2.68 to 2.88 GHz over four seeds with the 1.5 core), so the margin of 4 % is thin.
 
 The schematic alone reaches 3.40 GHz at slow with the 2/4 um core. The rails carry 11 to 15 fF of wiring each in the extracted layout, much of it coupling to the neighbouring rail, against about 25 fF of device load. The layout is the generic two-row placer of albtile/layout/rows.py, which is not mirror-symmetric. The rails of a stage differ by up to 4 fF, so the duty cycle and the quadrature are not as exact as the schematic's.
+
+## Drive study on the schematic (work in progress, issue "Ring drives fit for the doubler")
+
+These runs used scratch decks on the schematic only (no extraction), one en pulse of 4 ns, the startup bench's doubler stand-in, and a first form of the ideal doubler model (bases at plus and minus half of each drive, exponential devices at 27 C, DFT over whole ring periods of the last 40 % of the pulse). The slice netlist is the mirrored form that albtile/netlist.py now writes (shared devices as two halves, both force devices on every rail, a pull-up per pre-buffer output instead of the equalizer).
+
+| variant | corner, vctrl / vdd | ring GHz | base I mV | balance | half-carrier dBc | third carrier harmonic dBc |
+|---|---|---|---|---|---|---|
+| mirrored slice, sizes unchanged | tt, 0.45 | 2.50 | 90.1 | 1.003 | -31.9 | -11.4 |
+| pre-buffer tail at l = 0.5 um | tt, 0.45 | 2.50 | 112.0 | 1.004 | -25.4 | -10.8 |
+| same, base bias 5 kohm instead of 20 kohm | tt, 0.45 | 2.50 | 110.6 | 1.000 | -46.9 | -11.5 |
+| same, tuned headers from a vctrl mirror | tt, 0.5 | 2.25 | 110.4 | 1.000 | -46.0 | -18.0 |
+| same, 40 fF of MOS capacitance on each pre-buffer output | tt, 0.5 | 2.25 | 89.9 | 1.000 | -45.3 | -22.7 |
+| same, mirror 2/0.13 um into a 4 um diode, stronger floors | tt, 0.5 | 2.17 | 89.7 | 1.000 | -50.9 | -22.8 |
+| the same | slow, 0.5 | 0.92 | 62.5 | 1.001 | -28.4 | -22.8 |
+| the same | fast, 0.5 | 3.95 | 101.7 | 1.000 | -55.8 | -22.6 |
+
+What the runs show:
+- The half-carrier came mostly from the differential charge that the first half cycle leaves on the coupling capacitors. With 20 kohm base resistors it decays over about 2 ns and still stood at 2 to 3 mV in the steady window. With 5 kohm it was gone.
+- With tuned headers the rails are near sines (third harmonic 3.7 %, fifth 1.6 % of y1 - y1b at tt), but the hard-switched pre-buffer turns them back into near squares (third 20.8 %, fifth 6.9 % at the base). One pole of 40 fF brings the third carrier harmonic to about -23 dBc and costs 20 % of the swing.
+- No variant oscillated at vctrl = 0 with tuned headers (header floors of 0.6/1.0 um were too weak), and the slow corner lost most of its frequency at vctrl = 0.5 vdd.
+- The rail common mode near 0.6 V at each crossing leaves the NMOS pre-buffer's tail without headroom, so a linear (degenerated) pre-buffer cannot take the rails directly. A second filter pole or an attenuated, level-shifted input are the next candidates.
+
+None of these is built into the committed layout or benches yet.
