@@ -19,7 +19,7 @@ def resistor(name, first, second, unit):
 
 
 # Nets of a slice's rail-a side and their rail-b mirror images; every other net is shared
-MIRROR = {"ina": "inb", "ya": "yb", "oa": "ob", "fpa": "fpb", "fna": "fnb"}
+MIRROR = {"ina": "inb", "ya": "yb", "oa": "ob", "fpa": "fpb", "fna": "fnb", "ga": "gb", "sa": "sb", "ta": "tb", "va": "vb"}
 MIRROR.update({b: a for a, b in list(MIRROR.items())})
 
 
@@ -31,20 +31,27 @@ def mirrored(name, nets, size, draw=transistor):
 
 def ring_slice(stage, buffer):
     """One ring stage and its pre-buffer, drawn as two mirror-image halves."""
-    rows = [".subckt ring_slice ina inb ya yb oa ob vctrl vhead eni ebuf vbn fpa fna fpb fnb vdd vss"]
+    rows = [".subckt ring_slice ina inb ya yb oa ob vctrl vhead enh eni ebuf vbn fpa fna fpb fnb sleep vdd vss"]
 
-    # Shared footer, switch, floor and header of the inverters, as halves. vctrl sits on the
-    # footer gates for good and en switches their sources, so the tuning has nothing to settle.
+    # Shared footer, switch and floor of the inverters, as halves. vctrl sits on the footer gates
+    # for good and en switches their sources, so the tuning has nothing to settle when en rises.
     rows += mirrored("F", ("sn", "vctrl", "sg"), stage["footer"])
     rows += mirrored("S", ("sg", "eni", "vss"), stage["switch"])
-    rows += mirrored("G", ("sn", "eni", "vss"), stage["floor"])
-    rows += mirrored("H", ("sp", "vhead", "vdd"), stage["header"])
+    rows += mirrored("G", ("sn", "sg"), stage["floor"], draw=resistor)
+
+    # Shared header, switch and floor. The header gates sit on the mirror line for good and en
+    # switches their drains, so the line is not kicked when en rises.
+    rows += mirrored("H", ("hd", "vhead", "vdd"), stage["header"])
+    rows += mirrored("W", ("sp", "enh", "hd"), stage["header_switch"])
+    rows += mirrored("GH", ("vdd", "hd"), stage["header_floor"], draw=resistor)
 
     # Same for the cross-coupled pair, so the forced rest state leaves no path between the rails
     rows += mirrored("FC", ("snc", "vctrl", "sgc"), stage["cross_footer"])
     rows += mirrored("SC", ("sgc", "eni", "vss"), stage["cross_switch"])
-    rows += mirrored("GC", ("snc", "eni", "vss"), stage["floor"])
-    rows += mirrored("HC", ("spc", "vhead", "vdd"), stage["cross_header"])
+    rows += mirrored("GC", ("snc", "sgc"), stage["floor"], draw=resistor)
+    rows += mirrored("HC", ("hdc", "vhead", "vdd"), stage["cross_header"])
+    rows += mirrored("WC", ("spc", "enh", "hdc"), stage["cross_header_switch"])
+    rows += mirrored("GHC", ("vdd", "hdc"), stage["header_floor"], draw=resistor)
 
     # Inverters and cross-coupled pair
     rows += mirrored("P", ("ya", "ina", "sp"), stage["inv_p"])
@@ -56,25 +63,34 @@ def ring_slice(stage, buffer):
     rows += mirrored("KP", ("ya", "fpa", "vdd"), stage["force_p"])
     rows += mirrored("KN", ("ya", "fna", "vss"), stage["force"])
 
-    # Pre-buffer. The switch sits above the tail, so the common source stays small while en is
-    # low. The pull-ups hold both outputs at vdd while en is low.
+    # Pre-buffer. A divider from each rail to vdd sets the pair's gate near vdd with a fraction
+    # of the rail swing, and the degenerated pair passes the rails' shape on. Each divider has its
+    # own sleep switch, because a shared one would join the rails through the dividers while asleep.
+    # The tail switch sits above the tail, so the common source stays small while en is low.
+    rows += mirrored("D1", ("ya", "ga"), buffer["divider_rail"], draw=resistor)
+    rows += mirrored("D2", ("ga", "va"), buffer["divider_top"], draw=resistor)
+    rows += mirrored("V", ("va", "sleep", "vdd"), buffer["divider_switch"])
     rows += mirrored("L", ("vdd", "oa"), buffer["load"], draw=resistor)
-    rows += mirrored("A", ("oa", "ya", "t"), buffer["pair"])
-    rows += mirrored("B", ("t", "ebuf", "s"), buffer["switch"])
-    rows += mirrored("T", ("s", "vbn", "vss"), buffer["tail"])
+    rows += mirrored("A", ("oa", "ga", "sa"), buffer["pair"])
+    rows += mirrored("RS", ("sa", "sm"), buffer["degeneration"], draw=resistor)
+    rows += mirrored("B", ("sa", "ebuf", "ta"), buffer["switch"])
+    rows += mirrored("T", ("ta", "vbn", "vss"), buffer["tail"])
+
+    # While en is low the pull-ups hold both outputs at vdd and the equalizer shorts them
     rows += mirrored("U", ("oa", "ebuf", "vdd"), buffer["pull_up"])
+    rows += mirrored("E", ("oa", "ebuf", "ob"), buffer["equalizer"])
     rows.append(".ends")
     return rows
 
 
 def buffer_bias(buffer):
-    # Load units in series into a diode that copies the tail and its switch. While en is low the tail
-    # gates rest at vdd, so the tails pull their common sources down at once when en rises. en itself
-    # switches the tails, ahead of the ring, so the pre-buffers reach full swing on the rest state.
+    # Load units in series into a diode that copies the tail. While en is low the tail gates rest
+    # at vdd, so the tails pull their common sources down at once when en rises. en itself switches
+    # the tails, ahead of the ring, so the pre-buffers reach full swing on the rest state.
     units = buffer["replica_units"]
     nodes = ["vdd"] + [f"r{k}" for k in range(1, units)] + ["vbn"]
     rows = [".subckt ring_bias vbn eni vdd vss"]
-    rows += [resistor(f"R{k}", nodes[k], nodes[k + 1], buffer["load"]) for k in range(units)]
+    rows += [resistor(f"R{k}", nodes[k], nodes[k + 1], buffer["replica"]) for k in range(units)]
     rows += [
         transistor("S", "vbn", "eni", "ds", buffer["diode_switch"]),
         transistor("D", "ds", "vbn", "vss", buffer["diode"]),
@@ -83,8 +99,24 @@ def buffer_bias(buffer):
     return rows
 
 
+def header_bias(head):
+    # The header mirror stays on while the block is awake, so its line has settled before en rises.
+    # sleep turns it off and pulls the line to vdd.
+    return [
+        ".subckt ring_head vhead vctrl sleep vdd vss",
+        transistor("I", "wake", "sleep", "vdd", head["inv_p"]),
+        transistor("J", "wake", "sleep", "vss", head["inv_n"]),
+        transistor("M", "vhead", "vctrl", "ms", head["mirror"]),
+        transistor("MS", "ms", "wake", "vss", head["mirror_switch"]),
+        transistor("D", "vhead", "vhead", "vdd", head["diode"]),
+        transistor("FL", "vhead", "wake", "vss", head["floor"]),
+        transistor("PU", "vhead", "wake", "vdd", head["pull_up"]),
+        ".ends",
+    ]
+
+
 def enable_driver(enable):
-    # The footer switches come on one stage and the headers two stages after the pre-buffer tails
+    # The footer switches come on one stage and the header switches two stages after the pre-buffer tails
     return [
         ".subckt ring_enable en enb eni enh vdd vss",
         transistor("P1", "enb", "en", "vdd", enable["inv1_p"]),
@@ -100,16 +132,19 @@ def enable_driver(enable):
 def ring_osc(sizing):
     block = sizing["ring_osc"]
     rows = ["* ring_osc: gated quadrature ring oscillator", "* Generated by python -m albtile.netlist from build/sizing/emitter.yaml", ""]
-    for part in (ring_slice(block["stage"], block["buffer"]), buffer_bias(block["buffer"]), enable_driver(block["enable"])):
+    parts = (ring_slice(block["stage"], block["buffer"]), buffer_bias(block["buffer"]), header_bias(block["head"]),
+             enable_driver(block["enable"]))
+    for part in parts:
         rows += part + [""]
 
-    # While en is low every header and footer is off and the force devices set y1 high, y1b low, y2 low, y2b high
+    # While en is low every header and footer switch is off and the force devices set y1 high, y1b low, y2 low, y2b high
     rows += [
-        ".subckt ring_osc en vctrl ip in qp qn vdd vss",
+        ".subckt ring_osc en sleep vctrl ip in qp qn vdd vss",
         "Xenable en enb eni enh vdd vss ring_enable",
-        "Xstage1 y2b y2 y1 y1b in ip vctrl enh eni en vbn eni vss vdd enb vdd vss ring_slice",
-        "Xstage2 y1 y1b y2 y2b qn qp vctrl enh eni en vbn vdd enb eni vss vdd vss ring_slice",
+        "Xstage1 y2b y2 y1 y1b in ip vctrl vhead enh eni en vbn eni vss vdd enb sleep vdd vss ring_slice",
+        "Xstage2 y1 y1b y2 y2b qn qp vctrl vhead enh eni en vbn vdd enb eni vss sleep vdd vss ring_slice",
         "Xbias vbn en vdd vss ring_bias",
+        "Xhead vhead vctrl sleep vdd vss ring_head",
         ".ends",
         "",
     ]

@@ -26,15 +26,29 @@ STAGES = 2
 EXTRACTED_FMAX_GHZ = {"tt": 4.470, "slow": 2.813, "fast": 6.761}
 FIT_CORNERS = ("tt", "fast")
 
-# Pre-buffer swing at each doubler base, near 3 VT, and the bounds that the bench holds it to
-SWING_TARGET_MV = 80.0
-SWING_MIN_MV = 40.0
+# Pre-buffer swing at each doubler base, differential peak, and the bounds that the bench holds it to
+SWING_TARGET_MV = 120.0
+SWING_MIN_MV = 100.0
 SWING_MAX_MV = 140.0
 
-# Replica bias: the tail mirrors a diode fed from vdd through units of the load resistor
-LOAD_UNIT = {"w": 0.5, "l": 1.0}
+# Base swing over vdd times the divider's fraction, fitted to the schematic startup bench at tt and
+# 1.7472 GHz (117.6 mV, scratch run of the variant that became this sizing); slow and fast check it
+SWING_GAIN = 0.244
+
+# Awake bound: resistors at the low corner, and a margin over the sum
+RES_LOW = 0.85
+AWAKE_MARGIN = 1.25
+
+# Replica bias: the tails mirror a diode fed from vdd through units of the replica resistor
+LOAD_UNIT = {"w": 0.5, "l": 0.8}
+REPLICA_UNIT = {"w": 0.5, "l": 1.0}
 REPLICA_UNITS = 4
-DIODE_PER_TAIL = 2
+DIODE_UM = 8.0
+
+# Resistor floors keep the ring running at vctrl = 0. A resistor spreads less over the corners than
+# a long MOS floor, so fmin at fast and oscillation at slow both fit.
+FOOTER_FLOOR = {"w": 0.5, "l": 22.0}
+HEADER_FLOOR = {"w": 0.5, "l": 11.0}
 
 
 def device(kind, width, length=kit.LMIN_UM, finger=1.0):
@@ -50,10 +64,11 @@ def rppd_ohm(unit):
     return kit.RPPD_OHM_PER_SQUARE * unit["l"] / width + 2 * kit.RPPD_HEAD_OHM_UM / unit["w"]
 
 
-def ring_devices(unit_n=3.4, unit_p=6.8, cross=0.65, footer=28.0, header=34.0, force=0.5, cross_share=1.0, switch=1.5):
-    """Devices of one ring stage. The footers, switches, headers and floors are shared by both rails
-    and are drawn as two equal halves, one on each side of the stage's mirror axis, so each entry
-    below is one half."""
+def ring_devices(unit_n=3.4, unit_p=6.8, cross=0.65, footer=28.0, header=34.0, force=0.5, cross_share=1.0, switch=1.5,
+                 header_switch=52.0):
+    """Devices of one ring stage. The footers, headers, their switches and floors are shared by both
+    rails and are drawn as two equal halves, one on each side of the stage's mirror axis, so each
+    entry below is one half."""
     return {
         "inv_p": device("pmos", unit_p),
         "inv_n": device("nmos", unit_n),
@@ -65,23 +80,47 @@ def ring_devices(unit_n=3.4, unit_p=6.8, cross=0.65, footer=28.0, header=34.0, f
         "switch": device("nmos", switch * footer / 2, finger=2.0),
         "cross_switch": device("nmos", switch * cross_share * footer / 2, finger=2.0),
         "cross_header": device("pmos", cross_share * header / 2, finger=2.0),
-        "floor": device("nmos", 0.3, length=2.0, finger=0.3),
+        "header_switch": device("pmos", header_switch / 2, finger=2.6),
+        "cross_header_switch": device("pmos", cross_share * header_switch / 2, finger=2.6),
+        "floor": dict(FOOTER_FLOOR),
+        "header_floor": dict(HEADER_FLOOR),
         "force": device("nmos", force),
         "force_p": device("pmos", force),
     }
 
 
-def buffer_devices(pair=1.5, tail=4.0):
-    """Devices of one CML pre-buffer, its tail and switch as halves, and of the replica bias that both share."""
+def buffer_devices(pair=4.0, tail=7.0, divider_rail=30.0, divider_top=20.0, degeneration=0.5):
+    """Devices of one degenerated pre-buffer, drawn as two halves, and of the replica bias that both
+    pre-buffers share. Each half has its own tail, and the degeneration joins the two sources."""
     return {
-        "pair": device("nmos", pair, finger=1.5),
-        "tail": device("nmos", tail / 2),
-        "switch": device("nmos", tail),
+        "pair": device("nmos", pair, finger=2.0),
+        "tail": device("nmos", tail, finger=3.5),
+        "switch": device("nmos", 8.0, finger=4.0),
         "pull_up": device("pmos", 3.0),
-        "diode": device("nmos", DIODE_PER_TAIL * tail),
-        "diode_switch": device("nmos", DIODE_PER_TAIL * 2 * tail),
+        "equalizer": device("pmos", 3.0),
+        "divider_rail": {"w": 0.5, "l": divider_rail},
+        "divider_top": {"w": 0.5, "l": divider_top},
+        "divider_switch": device("pmos", 3.0),
+        "degeneration": {"w": 0.5, "l": degeneration},
+        "diode": device("nmos", DIODE_UM, finger=4.0),
+        "diode_switch": device("nmos", 2 * DIODE_UM),
         "load": dict(LOAD_UNIT),
+        "replica": dict(REPLICA_UNIT),
         "replica_units": REPLICA_UNITS,
+    }
+
+
+def head_devices(mirror=1.0, diode=1.2):
+    """Header mirror: vctrl on an NMOS copy of the footer into a PMOS diode that the headers mirror,
+    a long floor for vctrl = 0, and the sleep inverter."""
+    return {
+        "inv_p": device("pmos", 1.0),
+        "inv_n": device("nmos", 0.5),
+        "mirror": device("nmos", mirror),
+        "mirror_switch": device("nmos", 1.5 * mirror),
+        "diode": device("pmos", diode),
+        "floor": device("nmos", 0.3, length=4.0, finger=0.3),
+        "pull_up": device("pmos", 0.5),
     }
 
 
@@ -135,11 +174,24 @@ def fit_delay_constant(ring, buffer, vdds, measured_ghz, corners=FIT_CORNERS):
     return sum(m * a for m, a in zip(model, actual)) / sum(m * m for m in model)
 
 
+def divider_fraction(buffer):
+    """Share of the rail swing that reaches the pair's gate."""
+    rail, top = rppd_ohm(buffer["divider_rail"]), rppd_ohm(buffer["divider_top"])
+    return top / (rail + top)
+
+
 def swing_mv(buffer, corner, vdd):
-    """Swing at each pre-buffer output: the tail copies the diode's current, set by vdd - VGS across
-    the replica units, into one load unit."""
-    ratio = 2 * buffer["tail"]["w"] / buffer["diode"]["w"] / buffer["replica_units"]
-    return (vdd - kit.VGS_DIODE_V[corner]) * ratio * 1e3
+    """Differential peak at the doubler bases: the rails swing with vdd, the divider takes its
+    fraction and the degenerated pair passes it on with the fitted gain."""
+    return SWING_GAIN * vdd * divider_fraction(buffer) * 1e3
+
+
+def awake_bound_ua(buffer, head, vdd):
+    """Greatest current while awake with en low: the mirror at vctrl = vdd at the fast corner, its
+    floor, and the dividers of the two rails that rest low, at the low resistor corner."""
+    mirror = kit.ION_N_UA_PER_UM["fast"] * head["mirror"]["w"]
+    divider = 2 * vdd / (RES_LOW * (rppd_ohm(buffer["divider_rail"]) + rppd_ohm(buffer["divider_top"]))) * 1e6
+    return AWAKE_MARGIN * (mirror + divider)
 
 
 def size(limits):
@@ -154,6 +206,7 @@ def size(limits):
 
     ring = ring_devices()
     buffer = buffer_devices()
+    head = head_devices()
     vdds = {name: float(entry["vdd"]) for name, entry in corners.items()}
     k = fit_delay_constant(ring, buffer, vdds, EXTRACTED_FMAX_GHZ)
     predicted = {}
@@ -185,7 +238,9 @@ def size(limits):
             "stages": STAGES,
             "stage": ring,
             "buffer": buffer,
+            "head": head,
             "enable": enable_devices(),
+            "awake_bound_ua": round(awake_bound_ua(buffer, head, max(vdds.values())), 1),
             "load_ohm": round(rppd_ohm(LOAD_UNIT), 1),
             "delay_constant": round(k, 3),
             "predicted": predicted,
@@ -203,6 +258,7 @@ def summary(sizing):
         lines.append(f"{name:7} {figures['fmax_ghz']:8.2f}  {figures['stage_delay_ps']:14.1f}  {figures['swing_mv']:8.1f}")
     slow = block["predicted"]["slow"]["fmax_ghz"]
     verdict = "meets" if slow >= targets["fmax_slow_ghz"] else "MISSES"
+    lines.append(f"awake with en low: at most {block['awake_bound_ua']} uA")
     lines.append(f"slow fmax {verdict} the {targets['fmax_slow_ghz']} GHz ring target (delay model)")
     for name, figures in block["predicted"].items():
         if not targets["swing_min_mv"] <= figures["swing_mv"] <= targets["swing_max_mv"]:

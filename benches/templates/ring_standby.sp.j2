@@ -1,14 +1,24 @@
-* ring_standby: current that ring_osc draws with en low
+* ring_standby: current that ring_osc draws with en low, asleep and awake
 {{ header }}
-Xdut en vctrl ip in qp qn vdd 0 ring_osc
+Xdut en sleep vctrl ip in qp qn vdd 0 ring_osc
 Vdd vdd 0 {vdd}
+Vsleep sleep 0 {vdd}
 Ven en 0 0
 Vctrl vctrl 0 {vdd}
 {% include "_load.sp.j2" %}
 
+.csparam supply = {vdd}
+
 .control
+* Asleep
 op
-let leak_ua = (abs(i(Vdd)) + abs(i(Vctrl)) + abs(i(Ven))) * 1e6
+let leak_ua = (abs(i(Vdd)) + abs(i(Vctrl)) + abs(i(Ven)) + abs(i(Vsleep))) * 1e6
 print leak_ua
+
+* Awake with en low and vctrl at vdd, where the header mirror draws most
+alter Vsleep = 0
+op
+let awake_ua = (abs(i(Vdd)) + abs(i(Vctrl)) + abs(i(Ven)) + abs(i(Vsleep))) * 1e6
+print awake_ua
 .endc
 .end

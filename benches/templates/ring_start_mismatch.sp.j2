@@ -1,7 +1,8 @@
 * ring_start_mismatch: start of ring_osc at the channel-1 ring frequency, one mismatch sample a run
 {{ header }}
-Xdut en vctrl ip in qp qn vdd 0 ring_osc
+Xdut en sleep vctrl ip in qp qn vdd 0 ring_osc
 Vdd vdd 0 {vdd}
+Vsleep sleep 0 0
 Ven en 0 0
 Vctrl vctrl 0 0
 {% include "_load.sp.j2" %}

@@ -1,7 +1,8 @@
 * ring_tuning: ring frequency of ring_osc against vctrl
 {{ header }}
-Xdut en vctrl ip in qp qn vdd 0 ring_osc
+Xdut en sleep vctrl ip in qp qn vdd 0 ring_osc
 Vdd vdd 0 {vdd}
+Vsleep sleep 0 0
 Ven en 0 pwl(0 0 100p 0 120p {vdd})
 Vctrl vctrl 0 0
 {% include "_load.sp.j2" %}
