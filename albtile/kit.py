@@ -62,5 +62,10 @@ VGS_DIODE_V = {"tt": 0.630, "slow": 0.661, "fast": 0.604}
 RPPD_OHM_PER_SQUARE = 260.0
 RPPD_HEAD_OHM_UM = 35.0
 
+# rhigh sheet, width loss and head resistance (the same file, typical)
+RHIGH_OHM_PER_SQUARE = 1360.0
+RHIGH_WIDTH_LOSS_UM = 0.04
+RHIGH_HEAD_OHM_UM = 80.0
+
 LMIN_UM = 0.13
 FINGER_MIN_UM = 0.3

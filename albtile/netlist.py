@@ -15,7 +15,7 @@ def transistor(name, drain, gate, source, size):
 
 
 def resistor(name, first, second, unit):
-    return f"X{name} {first} {second} vss rppd w={unit['w']}e-6 l={unit['l']}e-6"
+    return f"X{name} {first} {second} vss {unit.get('kind', 'rppd')} w={unit['w']}e-6 l={unit['l']}e-6"
 
 
 # Nets of a slice's rail-a side and their rail-b mirror images; every other net is shared

@@ -31,9 +31,10 @@ SWING_TARGET_MV = 120.0
 SWING_MIN_MV = 100.0
 SWING_MAX_MV = 140.0
 
-# Base swing over vdd times the divider's fraction, fitted to the schematic startup bench at tt and
-# 1.7472 GHz (117.6 mV, scratch run of the variant that became this sizing); slow and fast check it
-SWING_GAIN = 0.244
+# Base swing over vdd times the divider's fraction, fitted to `signoff sim signoff/emitter.toml
+# ring_startup --schematic` at tt (117.2 to 118.5 mV); the same run gave 95.4 to 99.2 mV at slow and
+# 130.7 to 135.7 mV at fast, where this model says 106 and 130 mV
+SWING_GAIN = 0.214
 
 # Awake bound: resistors at the low corner, and a margin over the sum
 RES_LOW = 0.85
@@ -47,8 +48,8 @@ DIODE_UM = 8.0
 
 # Resistor floors keep the ring running at vctrl = 0. A resistor spreads less over the corners than
 # a long MOS floor, so fmin at fast and oscillation at slow both fit.
-FOOTER_FLOOR = {"w": 0.5, "l": 22.0}
-HEADER_FLOOR = {"w": 0.5, "l": 11.0}
+FOOTER_FLOOR = {"kind": "rhigh", "w": 0.5, "l": 3.9}
+HEADER_FLOOR = {"kind": "rhigh", "w": 0.5, "l": 2.0}
 
 
 def device(kind, width, length=kit.LMIN_UM, finger=1.0):
@@ -60,6 +61,10 @@ def device(kind, width, length=kit.LMIN_UM, finger=1.0):
 
 
 def rppd_ohm(unit):
+    """Typical resistance of an rppd, or of an rhigh where the unit names that kind."""
+    if unit.get("kind", "rppd") == "rhigh":
+        width = unit["w"] - kit.RHIGH_WIDTH_LOSS_UM
+        return kit.RHIGH_OHM_PER_SQUARE * unit["l"] / width + 2 * kit.RHIGH_HEAD_OHM_UM / unit["w"]
     width = unit["w"] + 0.006
     return kit.RPPD_OHM_PER_SQUARE * unit["l"] / width + 2 * kit.RPPD_HEAD_OHM_UM / unit["w"]
 
@@ -89,7 +94,7 @@ def ring_devices(unit_n=3.4, unit_p=6.8, cross=0.65, footer=28.0, header=34.0, f
     }
 
 
-def buffer_devices(pair=4.0, tail=7.0, divider_rail=30.0, divider_top=20.0, degeneration=0.5):
+def buffer_devices(pair=4.0, tail=7.0, divider_rail=5.2, divider_top=4.4, degeneration=0.9):
     """Devices of one degenerated pre-buffer, drawn as two halves, and of the replica bias that both
     pre-buffers share. Each half has its own tail, and the degeneration joins the two sources."""
     return {
@@ -98,8 +103,8 @@ def buffer_devices(pair=4.0, tail=7.0, divider_rail=30.0, divider_top=20.0, dege
         "switch": device("nmos", 8.0, finger=4.0),
         "pull_up": device("pmos", 3.0),
         "equalizer": device("pmos", 3.0),
-        "divider_rail": {"w": 0.5, "l": divider_rail},
-        "divider_top": {"w": 0.5, "l": divider_top},
+        "divider_rail": {"kind": "rhigh", "w": 0.5, "l": divider_rail},
+        "divider_top": {"kind": "rhigh", "w": 0.5, "l": divider_top},
         "divider_switch": device("pmos", 3.0),
         "degeneration": {"w": 0.5, "l": degeneration},
         "diode": device("nmos", DIODE_UM, finger=4.0),

@@ -78,7 +78,7 @@ def test_schematic_is_whole(tmp_path):
             continue
         fields = line.split()
         model = next(field for field in reversed(fields) if "=" not in field)
-        assert model in defined or model in {"sg13_lv_nmos", "sg13_lv_pmos", "rppd"}, line
+        assert model in defined or model in {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "rhigh"}, line
         if model in defined:
             assert not any(field.lower().startswith("m=") for field in fields), line
     assert re.search(r"^\.subckt ring_osc en sleep vctrl ip in qp qn vdd vss$", text, re.M)
@@ -139,9 +139,10 @@ def test_own_rows_hold_the_sizing_targets():
 
 
 def test_awake_bound_by_hand():
-    # Mirror at 663.5 uA/um x 1 um, two dividers of 15555 + 10417 ohm at 0.85 of nominal from 1.32 V, 25 % margin
+    # Mirror at 663.5 uA/um x 1 um, two rhigh dividers of 1360 x 5.2 / 0.46 + 320 and 1360 x 4.4 / 0.46 + 320 ohm
+    # at 0.85 of nominal from 1.32 V, 25 % margin
     buffer, head = sizing.buffer_devices(), sizing.head_devices()
-    by_hand = 1.25 * (663.5 + 2 * 1.32 / (0.85 * (15555.0 + 10416.7)) * 1e6)
+    by_hand = 1.25 * (663.5 + 2 * 1.32 / (0.85 * (15693.9 + 13328.7)) * 1e6)
     print(f"awake bound {sizing.awake_bound_ua(buffer, head, 1.32):.1f} uA, by hand {by_hand:.1f} uA")
     assert sizing.awake_bound_ua(buffer, head, 1.32) == pytest.approx(by_hand, rel=1e-3)
 
@@ -149,7 +150,7 @@ def test_awake_bound_by_hand():
 def test_swing_follows_the_divider():
     # A larger share of the rail swing at the gate gives a larger swing, and vdd scales it
     buffer = sizing.buffer_devices()
-    wider = sizing.buffer_devices(divider_top=30.0)
+    wider = sizing.buffer_devices(divider_top=6.0)
     assert sizing.divider_fraction(wider) > sizing.divider_fraction(buffer)
     assert sizing.swing_mv(wider, "tt", 1.2) > sizing.swing_mv(buffer, "tt", 1.2)
     assert sizing.swing_mv(buffer, "tt", 1.32) / sizing.swing_mv(buffer, "tt", 1.08) == pytest.approx(1.32 / 1.08)
