@@ -32,9 +32,9 @@ SWING_MIN_MV = 100.0
 SWING_MAX_MV = 140.0
 
 # Base swing over vdd times the divider's fraction, fitted to `signoff sim signoff/emitter.toml
-# ring_startup --schematic` at tt (117.2 to 118.5 mV); the same run gave 95.4 to 99.2 mV at slow and
-# 130.7 to 135.7 mV at fast, where this model says 106 and 130 mV
-SWING_GAIN = 0.214
+# ring_startup --schematic` at tt (119.3 to 126.5 mV); the same run gave 108.0 to 110.4 mV at slow and
+# 120.1 to 134.9 mV at fast, where this model says 111 and 135 mV
+SWING_GAIN = 0.249
 
 # Awake bound: resistors at the low corner, and a margin over the sum
 RES_LOW = 0.85
@@ -94,15 +94,15 @@ def ring_devices(unit_n=3.4, unit_p=6.8, cross=0.65, footer=28.0, header=34.0, f
     }
 
 
-def buffer_devices(pair=4.0, tail=7.0, divider_rail=5.2, divider_top=4.4, degeneration=0.9):
+def buffer_devices(pair=4.0, tail=14.0, divider_rail=5.2, divider_top=3.6, degeneration=1.8):
     """Devices of one degenerated pre-buffer, drawn as two halves, and of the replica bias that both
     pre-buffers share. Each half has its own tail, and the degeneration joins the two sources."""
     return {
         "pair": device("nmos", pair, finger=2.0),
         "tail": device("nmos", tail, finger=3.5),
         "switch": device("nmos", 8.0, finger=4.0),
-        "pull_up": device("pmos", 3.0),
-        "equalizer": device("pmos", 3.0),
+        "pull_up": device("pmos", 6.0),
+        "equalizer": device("pmos", 6.0),
         "divider_rail": {"kind": "rhigh", "w": 0.5, "l": divider_rail},
         "divider_top": {"kind": "rhigh", "w": 0.5, "l": divider_top},
         "divider_switch": device("pmos", 3.0),

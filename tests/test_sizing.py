@@ -139,10 +139,10 @@ def test_own_rows_hold_the_sizing_targets():
 
 
 def test_awake_bound_by_hand():
-    # Mirror at 663.5 uA/um x 1 um, two rhigh dividers of 1360 x 5.2 / 0.46 + 320 and 1360 x 4.4 / 0.46 + 320 ohm
+    # Mirror at 663.5 uA/um x 1 um, two rhigh dividers of 1360 x 5.2 / 0.46 + 320 and 1360 x 3.6 / 0.46 + 320 ohm
     # at 0.85 of nominal from 1.32 V, 25 % margin
     buffer, head = sizing.buffer_devices(), sizing.head_devices()
-    by_hand = 1.25 * (663.5 + 2 * 1.32 / (0.85 * (15693.9 + 13328.7)) * 1e6)
+    by_hand = 1.25 * (663.5 + 2 * 1.32 / (0.85 * (15693.9 + 10963.5)) * 1e6)
     print(f"awake bound {sizing.awake_bound_ua(buffer, head, 1.32):.1f} uA, by hand {by_hand:.1f} uA")
     assert sizing.awake_bound_ua(buffer, head, 1.32) == pytest.approx(by_hand, rel=1e-3)
 
