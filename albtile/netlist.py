@@ -76,8 +76,7 @@ def ring_slice(stage, buffer):
     rows += mirrored("B", ("sa", "ebuf", "ta"), buffer["switch"])
     rows += mirrored("T", ("ta", "vbn", "vss"), buffer["tail"])
 
-    # While en is low the pull-ups hold both outputs at vdd and the equalizer shorts them
-    rows += mirrored("U", ("oa", "ebuf", "vdd"), buffer["pull_up"])
+    # While en is low the loads hold both outputs at vdd and the equalizer shorts them
     rows += mirrored("E", ("oa", "ebuf", "ob"), buffer["equalizer"])
     rows.append(".ends")
     return rows

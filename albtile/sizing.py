@@ -101,7 +101,6 @@ def buffer_devices(pair=4.0, tail=14.0, divider_rail=5.2, divider_top=3.6, degen
         "pair": device("nmos", pair, finger=2.0),
         "tail": device("nmos", tail, finger=3.5),
         "switch": device("nmos", 8.0, finger=4.0),
-        "pull_up": device("pmos", 6.0),
         "equalizer": device("pmos", 6.0),
         "divider_rail": {"kind": "rhigh", "w": 0.5, "l": divider_rail},
         "divider_top": {"kind": "rhigh", "w": 0.5, "l": divider_top},
