@@ -21,11 +21,12 @@ class Slice:
 
 
 # Draw the slice and bring each port up to Metal5. Edges name where a port's Metal5 runs: "top"
-# or "bottom" to that side of the outline, None for a pad that the level above reaches.
+# or "bottom" to that side of the outline, None for a pad that the level above reaches. The rails'
+# own nets run on to the axis like the shared ones, so that their exits can sit beside it.
 def build(layout, netlist, edges, rails=()):
     ports, devices = spice.read(netlist, CELL)
     cell = layout.create_cell(CELL)
-    drawn = rows.MirrorRowLayout(layout, cell, devices, ports, MIRROR, rails=rails, port_tracks=True)
+    drawn = rows.MirrorRowLayout(layout, cell, devices, ports, MIRROR, to_axis=rails, rails=rails, port_tracks=True)
     outline = drawn.build()
     result = Slice(cell, drawn, drawn.axis, outline)
     taken = []
@@ -42,13 +43,33 @@ def build(layout, netlist, edges, rails=()):
             result.exits[name].append((image, y_twin))
         taken.extend((x, image))
 
-    # Place the rail exits first, nearest the axis, then the rest
+    # Give the axis to the shared net that spans the least of the half
+    shared = [name for name in ports if name in drawn.reaching and name not in MIRROR and edges.get(name) == "top"]
+    reach = {name: drawn.axis - min(t.x for t in drawn.nets[name].terminals) for name in shared if drawn.nets.get(name)}
+    first = min(reach, key=reach.get, default=None)
+    if first is not None:
+        keep(first, *drawn.mirrored_exit(first, "top", taken, drawn.axis, on_axis=True))
+
+    # Place the rail exits next, nearest the axis, then the rest, those with the least room first
+    def room(name):
+        net = drawn.nets.get(name)
+        return net.span()[1] - net.span()[0] if net and net.track >= 0 else 0
+
     sides = {name for name in ports if name in MIRROR and name.endswith("a")}
-    order = sorted(sides, key=lambda name: (edges.get(name) != "top", name not in drawn.crossing, name))
-    order += sorted(name for name in ports if name not in MIRROR and name not in (drawn.substrate, drawn.well))
+    inner = sorted((name for name in sides if name in rails), key=lambda name: (name not in drawn.crossing, name))
+    rest = sides - set(inner) | {name for name in ports if name not in MIRROR} - {drawn.substrate, drawn.well, first}
+    order = inner + sorted(rest, key=lambda name: (edges.get(name) != "top", room(name), name))
     for name in order:
         prefer = drawn.axis if edges.get(name) == "top" else None
         keep(name, *drawn.mirrored_exit(name, edges.get(name), taken, prefer))
+
+        # Keep a free column on each side for every rail, nearest the axis, where the level above turns the rails
+        if name == inner[-1]:
+            x = drawn.axis - rows.TRACK_PITCH // 2
+            for _ in inner:
+                while not all(abs(x - t) >= rows.TRACK_PITCH for t in taken):
+                    x -= rows.EXIT_GRID
+                taken.extend((x, 2 * drawn.axis - x))
     if drawn.well in ports:
         keep(drawn.well, *drawn.mirrored_supply_exit(edges.get(drawn.well), taken))
     return result

@@ -42,6 +42,7 @@ SALBLOCK_TO_ACTIV = 200
 SALBLOCK_SPACE = 420
 METAL1_SPACE = 180
 IMPLANT_SPACE = 310
+NWELL_SPACE = 620
 
 # Placement and track weights
 STRAP_SHARE = 1.0
@@ -227,6 +228,8 @@ def oriented(template, flipped):
 
 
 class RowLayout:
+    overflow_first = False
+
     def __init__(self, layout, top_cell, devices, ports, substrate="vss", well="vdd", rails=(), port_tracks=False):
         self.layout = layout
         self.port_tracks = port_tracks
@@ -318,6 +321,8 @@ class RowLayout:
                 x += self.step(bottom[k - 1], device)
             spots.append((device, x, "bottom"))
         x = start
+        if self.overflow_first:
+            return spots + self.overflow_then_pmos(x, pmos, overflow)
         pmos_right = None
         for device in pmos:
             template = self.template(device)
@@ -329,6 +334,25 @@ class RowLayout:
         for k, device in enumerate(overflow):
             if k:
                 x += self.step(overflow[k - 1], device)
+            spots.append((device, x, "top"))
+        return spots
+
+    # Top row with the substrate overflow first and the PMOS after it, clear of the well
+    def overflow_then_pmos(self, x, pmos, overflow):
+        spots = []
+        nmos_right = None
+        for k, device in enumerate(overflow):
+            if k:
+                x += self.step(overflow[k - 1], device)
+            spots.append((device, x, "top"))
+            nmos_right = x + self.template(device).pitch - DEVICE_GAP
+        for k, device in enumerate(pmos):
+            template = self.template(device)
+            if k == 0 and nmos_right is not None:
+                x = max(x + self.step(overflow[-1], device),
+                        nmos_right + NWELL_TO_N + NWELL_OVER_P + NWELL_OVER_TAP - template.activ.left)
+            elif k:
+                x += self.template(pmos[k - 1]).pitch
             spots.append((device, x, "top"))
         return spots
 
@@ -751,6 +775,9 @@ class RowLayout:
         tap_near = source_far + 200
         tap_centre = tap_near + BAR // 2
         tap_left = self.reserved - VIA_PAD
+        if self.overflow_first:
+            tap_left = left + min(p.template.activ.left for p in top) - NWELL_OVER_P + NWELL_OVER_TAP
+            tap_left -= tap_left % EXIT_GRID + VIA_PAD % EXIT_GRID
         activ = box(tap_left, tap_centre - 150, right, tap_centre + 150)
         self.insert("activ", activ)
         self.tap_metal = box(tap_left, tap_near, right, tap_near + BAR)
@@ -760,8 +787,8 @@ class RowLayout:
         self.tap_via_y = tap_centre
 
         # Draw one well over the row and its tap
-        self.insert("nwell", box(tap_left - NWELL_OVER_TAP, tap_centre + 150 + NWELL_OVER_TAP,
-                                 right + NWELL_OVER_P, near - NWELL_OVER_P))
+        self.well_box = box(tap_left - NWELL_OVER_TAP, tap_centre + 150 + NWELL_OVER_TAP, right + NWELL_OVER_P, near - NWELL_OVER_P)
+        self.insert("nwell", self.well_box)
 
     def strap(self, layer, x, y0, y1, grow_down):
         low, high = min(y0, y1) - VIA_PAD, max(y0, y1) + VIA_PAD
@@ -930,14 +957,17 @@ class RowLayout:
         return x, y
 
     # Leave from the top of a net's own Metal4 strap where one is clear of the other exits,
-    # else from a Via3 and a Metal4 pad of its own
+    # else from a Via3 and a Metal4 pad of its own. With a preferred x, a strap must be about as near
+    # to it as the nearest free pad.
     def exit_x(self, terminals, bands, low, high, avoid, prefer):
         straps = [t.x for t in terminals if t.row == "top" and low - VIA_PAD <= t.x <= high + VIA_PAD]
         straps = [x for x in straps if all(abs(x - a) >= TRACK_PITCH for a in avoid)]
+        free = self.free_x(bands, low, high, avoid, prefer)
         if straps:
-            prefer = low if prefer is None else prefer
-            return min(straps, key=lambda x: abs(x - prefer)), "strap"
-        return self.free_x(bands, low, high, avoid, prefer), "metal3"
+            strap = min(straps, key=lambda x: abs(x - (low if prefer is None else prefer)))
+            if prefer is None or free is None or abs(strap - prefer) <= abs(free - prefer) + TRACK_PITCH:
+                return strap, "strap"
+        return free, "metal3"
 
     # Bring the well tap up to Metal5
     def supply_exit(self, edge=None, avoid=(), prefer=None, high=None):
@@ -978,7 +1008,10 @@ def pair_devices(devices, mirror):
 class MirrorRowLayout(RowLayout):
     """Row layout of the rail-a devices, drawn a second time mirrored about a vertical axis for rail b."""
 
-    def __init__(self, layout, top_cell, devices, ports, mirror, **options):
+    # The PMOS go next to the axis, so that rail devices of either kind can sit beside it
+    overflow_first = True
+
+    def __init__(self, layout, top_cell, devices, ports, mirror, to_axis=(), **options):
         super().__init__(layout, top_cell, devices, ports, **options)
         self.mirror = mirror
         self.everything = devices
@@ -992,6 +1025,10 @@ class MirrorRowLayout(RowLayout):
         self.crossing = {net for net in half if net in mirror and net not in own}
         self.crossing |= {mirror[net] for net in self.crossing}
         self.reaching = {net for net in half if net not in mirror} | self.crossing
+
+        # Own nets that run on to the axis too, stopping a space short of their image
+        self.to_axis = {net for net in to_axis if net in half and net not in self.crossing}
+        self.reaching |= self.to_axis
 
     def insert(self, name, shape):
         super().insert(name, shape)
@@ -1030,7 +1067,7 @@ class MirrorRowLayout(RowLayout):
             if net.name in self.reaching and net.terminals:
                 group = self.crossing if net.name in self.crossing else {net.name}
                 left = min(t.x for name in group for t in self.nets.get(name, Net(name)).terminals) - VIA_PAD
-                net.bounds = (left, self.axis)
+                net.bounds = (left, self.axis - SEGMENT_GAP // 2 if net.name in self.to_axis else self.axis)
                 if net not in routed:
                     routed.append(net)
         for name in self.crossing:
@@ -1060,6 +1097,13 @@ class MirrorRowLayout(RowLayout):
             if self.nets[name].track >= 0:
                 self.draw_net(self.whole(name))
 
+    # Run the well on to the axis when it would stop short of its image by less than a well space
+    def draw_wells(self):
+        super().draw_wells()
+        well = getattr(self, "well_box", None)
+        if well is not None and 2 * (self.axis - well.right) < NWELL_SPACE:
+            self.insert("nwell", box(well.right, well.bottom, self.axis, well.top))
+
     def ring_inner(self):
         inner = super().ring_inner()
         left = min(inner.left, 2 * self.axis - inner.right)
@@ -1088,7 +1132,7 @@ class MirrorRowLayout(RowLayout):
 
     # Exits of a net and its image. A crossing pair leaves at mirror-image x from its two tracks,
     # and both Metal5 runs start at the lower track so that they have one length.
-    def mirrored_exit(self, name, edge=None, avoid=(), prefer=None):
+    def mirrored_exit(self, name, edge=None, avoid=(), prefer=None, on_axis=False):
         limit = self.axis - TRACK_PITCH // 2
         if name in self.crossing:
             net, twin = self.nets[name], self.nets[self.mirror[name]]
@@ -1115,10 +1159,14 @@ class MirrorRowLayout(RowLayout):
             raise LayoutError(f"port {name} has no track to leave by")
         y = self.track_y(net)
         left, right = net.span()
-        x, first = self.exit_x(net.terminals, [(y, ("metal4",), False)], left + VIA_PAD, min(right - VIA_PAD, limit), avoid, prefer)
+        shared = name in self.reaching and name not in self.to_axis
+        axis_free = shared and self.free_x([(y, ("metal4",), False)], self.axis, self.axis, avoid) == self.axis
+        x = None
+        if not (on_axis and axis_free):
+            x, first = self.exit_x(net.terminals, [(y, ("metal4",), False)], left + VIA_PAD, min(right - VIA_PAD, limit), avoid, prefer)
 
         # A shared net may leave once, on the axis
-        if x is None and name in self.reaching and self.free_x([(y, ("metal4",), False)], self.axis, self.axis, avoid) == self.axis:
+        if x is None and axis_free:
             self.draw_exit(self.axis, y, "metal3", self.edge_y(edge))
             return self.axis, y, None
         if x is None:
