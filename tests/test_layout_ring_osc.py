@@ -13,8 +13,8 @@ SCRIPT = ROOT / "albtile" / "layout" / "ring_osc.py"
 NETLIST = ROOT / "build" / "netlist" / "ring_osc.spice"
 BAD_NETLIST = ROOT / "tests" / "cases" / "ring_osc_unknown_device.spice"
 GARBLED_RESISTOR = ROOT / "tests" / "cases" / "ring_osc_garbled_rppd.spice"
-PORTS = {"en", "vctrl", "ip", "in", "qp", "qn", "vdd", "vss"}
-PIN_TEXT = {(8, 25), (10, 25)}
+PIN_TEXT = {(8, 25), (10, 25), (30, 25), (50, 25), (67, 25)}
+SLICE = "ring_slice"
 
 KLAYOUT = shutil.which(os.environ.get("KLAYOUT", "klayout"))
 PDK_ROOT = os.environ.get("PDK_ROOT", "")
@@ -28,10 +28,23 @@ def generate(netlist, out):
     return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
 
 
-def labels(gds):
+def top_ports(netlist):
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "ring_osc"]:
+            return set(words[2:])
+    raise AssertionError(f"{netlist} has no ring_osc subcircuit")
+
+
+def read_layout(gds):
     import klayout.db as db
     layout = db.Layout()
     layout.read(str(gds))
+    return layout
+
+
+def labels(gds):
+    layout = read_layout(gds)
     top = layout.top_cell()
     found = set()
     for index in layout.layer_indexes():
@@ -53,15 +66,67 @@ def netlist():
     return NETLIST
 
 
-def test_layout_has_ports(netlist, tmp_path):
-    out = tmp_path / "ring_osc.gds"
+@pytest.fixture(scope="module")
+def drawn(netlist, tmp_path_factory):
+    out = tmp_path_factory.mktemp("ring_osc") / "ring_osc.gds"
     result = generate(netlist, out)
     print(result.stdout, result.stderr)
     assert result.returncode == 0
-    assert out.exists() and out.stat().st_size > 0
+    return out
+
+
+def test_layout_has_ports(netlist, drawn):
+    assert drawn.exists() and drawn.stat().st_size > 0
+    found = labels(drawn)
+    print("port labels:", sorted(found), "ports:", sorted(top_ports(netlist)))
+    assert top_ports(netlist) <= found
+
+
+def test_slices_are_mirror_images(drawn):
+    layout = read_layout(drawn)
+    top = layout.top_cell()
+    slices = [instance for instance in top.each_inst() if instance.cell.name == SLICE]
+    print("slice placements:", [str(instance.trans) for instance in slices])
+    assert len(slices) == 2
+    assert slices[0].cell_index == slices[1].cell_index
+    assert sorted(instance.trans.is_mirror() for instance in slices) == [False, True]
+    assert all(instance.trans.angle == 0 for instance in slices)
+
+    # Check that the two are stacked on one column, apart, and are each other's image about a horizontal line
+    lower, upper = sorted((instance.bbox() for instance in slices), key=lambda b: b.bottom)
+    assert (lower.left, lower.right) == (upper.left, upper.right)
+    assert lower.top <= upper.bottom
+    cell = slices[0].cell
+    plain, flipped = sorted(slices, key=lambda instance: instance.trans.is_mirror())
+    for point in (cell.bbox().p1, cell.bbox().p2):
+        a, b = plain.trans * point, flipped.trans * point
+        assert a.x == b.x
+        assert a.y + b.y == lower.bottom + upper.top
+
+
+# A top with one more port and one more support subcircuit, as the netlist may grow
+def test_new_port_and_subcircuit(netlist, tmp_path):
+    text = Path(netlist).read_text()
+    head = next(line for line in text.splitlines() if line.startswith(".subckt ring_osc "))
+    words = head.split()
+    grown = text.replace(head, " ".join(words[:3] + ["sleep"] + words[3:]))
+    grown = grown.replace(".ends\n\n.subckt ring_osc", "\n".join([
+        ".ends", "", ".subckt ring_header sleep out vdd vss",
+        "XP out sleep vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1",
+        "XN out sleep vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1",
+        ".ends", "", ".subckt ring_osc"]), 1)
+    grown = grown.replace("Xbias ", "Xheader sleep vhb vdd vss ring_header\nXbias ", 1)
+    assert grown.count("ring_header") == 2 and "sleep vctrl" in grown
+    source = tmp_path / "grown.spice"
+    source.write_text(grown)
+    out = tmp_path / "grown.gds"
+    result = generate(source, out)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
     found = labels(out)
     print("port labels:", sorted(found))
-    assert PORTS <= found
+    assert top_ports(source) <= found and "sleep" in found
+    assert any(cell.name == "ring_header" for cell in read_layout(out).each_cell())
 
 
 def test_unknown_device_fails(tmp_path):
@@ -79,6 +144,19 @@ def test_garbled_resistor_fails(tmp_path):
     print(result.stdout, result.stderr)
     assert result.returncode != 0
     assert "XLP" in result.stderr and "bulk" in result.stderr
+    assert not out.exists()
+
+
+def test_one_slice_fails(netlist, tmp_path):
+    text = Path(netlist).read_text()
+    line = next(line for line in text.splitlines() if line.startswith("Xstage2 "))
+    source = tmp_path / "one_slice.spice"
+    source.write_text(text.replace(line + "\n", ""))
+    out = tmp_path / "one_slice.gds"
+    result = generate(source, out)
+    print(result.stdout, result.stderr)
+    assert result.returncode != 0
+    assert "exactly two ring_slice" in result.stderr
     assert not out.exists()
 
 

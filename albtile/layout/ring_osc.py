@@ -1,5 +1,6 @@
 """Ring oscillator layout."""
 
+import itertools
 import sys
 import time
 from dataclasses import dataclass, field
@@ -19,11 +20,13 @@ SLICE = ring_slice.CELL
 SUBSTRATE = "vss"
 WELL = "vdd"
 
-# The slices face each other across the channel with this edge of their own
-FACING = "top"
+# The slices face each other across the channel with the edge of their NMOS row, which lies nearer
+# the rail tracks than the PMOS row and well tap do
+FACING = "bottom"
 OUTER = {"top": "bottom", "bottom": "top"}[FACING]
 
 PITCH = kit.TRACK_PITCH
+MARGIN = PITCH
 HALF = kit.STRAP // 2
 PAD = kit.VIA_PAD
 GAP = rows.SEGMENT_GAP
@@ -300,7 +303,7 @@ class Top:
 
     def build_blocks(self):
         started = time.time()
-        self.slice = ring_slice.build(self.layout, self.netlist, self.edges, rails=self.rails)
+        self.slice = ring_slice.build(self.layout, self.netlist, self.edges, rails=self.rails, facing=FACING)
         outline = self.slice.outline
         print(f"{CELL}: {SLICE} drawn in {time.time() - started:.1f} s, "
               f"{outline.width() / 1000:.2f} x {outline.height() / 1000:.2f} um, rails {' '.join(self.rails)}")
@@ -319,8 +322,8 @@ class Top:
     def support_models(self):
         return [spice.split_element(words)[1] for _, words in self.supports]
 
-    # Put the second slice above the first, flipped, and the support blocks to the right of them,
-    # below and above the channel in turn, each with its facing edge on the channel
+    # Stack the slices, one of them flipped, with their facing edges on the channel, and put the
+    # support blocks to the right of them, below or above the channel, facing it too
     def place(self, gap):
         outline = self.slice.outline
         self.width, self.height = outline.width(), outline.height()
@@ -329,7 +332,7 @@ class Top:
         flipped = db.Trans(db.Trans.M0, -outline.left, 0)
         if FACING == "top":
             self.trans["low"] = db.Trans(-outline.left, -outline.bottom)
-            self.trans["high"] = db.Trans(0, high_edge + outline.top) * db.Trans(db.Trans.M0, -outline.left, 0)
+            self.trans["high"] = db.Trans(0, high_edge + outline.top) * flipped
         else:
             self.trans["low"] = db.Trans(0, outline.top) * flipped
             self.trans["high"] = db.Trans(-outline.left, high_edge - outline.bottom)
@@ -349,11 +352,28 @@ class Top:
                     block.trans = db.Trans(x["high"] - block.outline.left, high_edge - facing)
             x[block.side] += block.width
 
+    # Put each support block below or above the channel, whichever way the block is narrowest and then
+    # the channel, which every rail crosses, needs the fewest tracks
     def assign_sides(self):
-        totals = {"low": 0, "high": 0}
-        for block in sorted(self.blocks, key=lambda b: -b.width):
-            block.side = min(totals, key=lambda side: (totals[side], side != "low"))
-            totals[block.side] += block.width
+        best = None
+        for sides in itertools.product(("low", "high"), repeat=len(self.blocks)):
+            for block, side in zip(self.blocks, sides):
+                block.side = side
+            self.place(0)
+            channel = self.plan()
+            widths = [sum(b.width for b in self.blocks if b.side == side) for side in ("low", "high")]
+            key = (max(widths), channel.tracks["low"] + channel.tracks["high"], sides)
+            if best is None or key < best:
+                best = key
+        for block, side in zip(self.blocks, best[2]):
+            block.side = side
+
+    def plan(self):
+        self.right = self.width + max(sum(b.width for b in self.blocks if b.side == side) for side in ("low", "high"))
+        axis = (self.trans["low"] * db.Point(self.slice.axis, 0)).x
+        channel = plan_channel(self.pins(), 0, self.right, axis)
+        pack(channel)
+        return channel
 
     def pins(self):
         edge = self.slice.outline.top if FACING == "top" else self.slice.outline.bottom
@@ -371,14 +391,14 @@ class Top:
     def route_channel(self):
         self.assign_sides()
         self.place(0)
-        right = self.width + max([sum(b.width for b in self.blocks if b.side == side) for side in ("low", "high")])
-        self.right = right
-        axis = (self.trans["low"] * db.Point(self.slice.axis, 0)).x
-        channel = plan_channel(self.pins(), 0, right, axis)
-        pack(channel)
+        channel = self.plan()
 
-        # Keep the two sides' tracks a pitch apart, so that stubs on one column stay a space apart
-        gap = (channel.tracks["low"] + channel.tracks["high"] + 2) * PITCH
+        # Keep the two sides' tracks apart, so that stubs on one column stay a space apart
+        low, high = channel.tracks["low"], channel.tracks["high"]
+        if low and high:
+            gap = 2 * MARGIN + (low + high - 2) * PITCH + max(PITCH, 2 * PAD + GAP)
+        else:
+            gap = (low + high + 2) * PITCH
         self.place(gap)
         channel.pins = self.pins()
         self.channel = channel
@@ -386,8 +406,8 @@ class Top:
 
     def track_y(self, side, track):
         if side == "low":
-            return self.low_edge + (track + 1) * PITCH
-        return self.high_edge - (track + 1) * PITCH
+            return self.low_edge + MARGIN + track * PITCH
+        return self.high_edge - MARGIN - track * PITCH
 
     def draw_channel(self):
         channel = self.channel
@@ -452,14 +472,9 @@ class Top:
         for block in self.blocks:
             inner += block.outline.transformed(block.trans)
         inner += box(0, self.low_edge, self.right, self.high_edge)
-        self.fill_gaps(inner)
         self.ring = guard_ring.draw(self.layout, self.cell, inner, RING_WIDTH, "ptap")
         self.outline = inner.enlarged(RING_WIDTH, RING_WIDTH)
         self.insert("boundary", self.outline)
-
-    # Fill the strip between a block's ring and the outer ring with Metal1 where the two do not meet
-    def fill_gaps(self, inner):
-        self.inner = inner
 
     # Pads and labels for slice ports that leave by the outer edge
     def draw_outer_pins(self):

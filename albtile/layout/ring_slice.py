@@ -6,6 +6,7 @@ from albtile.layout import rows, spice
 from albtile.netlist import MIRROR
 
 CELL = "ring_slice"
+RAIL_SPREAD = 3
 
 
 @dataclass
@@ -21,12 +22,14 @@ class Slice:
 
 
 # Draw the slice and bring each port up to Metal5. Edges name where a port's Metal5 runs: "top"
-# or "bottom" to that side of the outline, None for a pad that the level above reaches. The rails'
-# own nets run on to the axis like the shared ones, so that their exits can sit beside it.
-def build(layout, netlist, edges, rails=()):
+# or "bottom" to that side of the outline, None for a pad that the level above reaches. Exits to the
+# facing edge keep near the axis. The rails' own nets run on to the axis like the shared ones, so that
+# their exits can sit beside it.
+def build(layout, netlist, edges, rails=(), facing="top"):
     ports, devices = spice.read(netlist, CELL)
     cell = layout.create_cell(CELL)
-    drawn = rows.MirrorRowLayout(layout, cell, devices, ports, MIRROR, to_axis=rails, rails=rails, port_tracks=True)
+    drawn = rows.MirrorRowLayout(layout, cell, devices, ports, MIRROR, to_axis=rails, exit_edge=facing if rails else None,
+                                 rails=rails, port_tracks=True)
     outline = drawn.build()
     result = Slice(cell, drawn, drawn.axis, outline)
     taken = []
@@ -44,11 +47,11 @@ def build(layout, netlist, edges, rails=()):
         taken.extend((x, image))
 
     # Give the axis to the shared net that spans the least of the half
-    shared = [name for name in ports if name in drawn.reaching and name not in MIRROR and edges.get(name) == "top"]
+    shared = [name for name in ports if name in drawn.reaching and name not in MIRROR and edges.get(name) == facing]
     reach = {name: drawn.axis - min(t.x for t in drawn.nets[name].terminals) for name in shared if drawn.nets.get(name)}
     first = min(reach, key=reach.get, default=None)
     if first is not None:
-        keep(first, *drawn.mirrored_exit(first, "top", taken, drawn.axis, on_axis=True))
+        keep(first, *drawn.mirrored_exit(first, facing, taken, drawn.axis, on_axis=True))
 
     # Place the rail exits next, nearest the axis, then the rest, those with the least room first
     def room(name):
@@ -58,13 +61,19 @@ def build(layout, netlist, edges, rails=()):
     sides = {name for name in ports if name in MIRROR and name.endswith("a")}
     inner = sorted((name for name in sides if name in rails), key=lambda name: (name not in drawn.crossing, name))
     rest = sides - set(inner) | {name for name in ports if name not in MIRROR} - {drawn.substrate, drawn.well, first}
-    order = inner + sorted(rest, key=lambda name: (edges.get(name) != "top", room(name), name))
+    order = inner + sorted(rest, key=lambda name: (edges.get(name) != facing, room(name), name))
+    apart = []
     for name in order:
-        prefer = drawn.axis if edges.get(name) == "top" else None
-        keep(name, *drawn.mirrored_exit(name, edges.get(name), taken, prefer))
+        prefer = drawn.axis if edges.get(name) == facing else None
+        keep(name, *drawn.mirrored_exit(name, edges.get(name), taken + (apart if name in inner else []), prefer))
+
+        # Keep rail exits a few pitches apart, so that quiet exits may come between them
+        if name in inner:
+            for x, _ in result.exits[name] + result.exits.get(MIRROR[name], []):
+                apart.extend(x + step * rows.TRACK_PITCH for step in range(1 - RAIL_SPREAD, RAIL_SPREAD))
 
         # Keep a free column on each side for every rail, nearest the axis, where the level above turns the rails
-        if name == inner[-1]:
+        if inner and name == inner[-1]:
             x = drawn.axis - rows.TRACK_PITCH // 2
             for _ in inner:
                 while not all(abs(x - t) >= rows.TRACK_PITCH for t in taken):

@@ -61,6 +61,7 @@ PAD_LENGTH = METAL_AREA_LENGTH
 METAL_SPACE = 210
 EXIT_GRID = 10
 AXIS_CLEAR = 20
+EXIT_SHARE = 2
 
 
 class LayoutError(Exception):
@@ -626,7 +627,7 @@ class RowLayout:
                     heights.append(-1.0)
                 else:
                     heights.append(tap_rise)
-            levels.append(heights)
+            levels.append(heights + self.exit_heights(net, tap_rise))
 
         def near(gap):
             return 1.0 if gap == 1 else SECOND_NEIGHBOUR if gap == 2 else 0.0
@@ -691,6 +692,10 @@ class RowLayout:
             if current < best_cost - 1e-6:
                 best, best_cost = list(state), current
         return best_cost, best
+
+    # Heights in track pitches of the edges that a net leaves by, which its track should keep near
+    def exit_heights(self, net, tap_rise):
+        return []
 
     def bottom_templates(self):
         return [p.template for p in self.placed if p.row == "bottom"]
@@ -1011,8 +1016,9 @@ class MirrorRowLayout(RowLayout):
     # The PMOS go next to the axis, so that rail devices of either kind can sit beside it
     overflow_first = True
 
-    def __init__(self, layout, top_cell, devices, ports, mirror, to_axis=(), **options):
+    def __init__(self, layout, top_cell, devices, ports, mirror, to_axis=(), exit_edge=None, **options):
         super().__init__(layout, top_cell, devices, ports, **options)
+        self.exit_edge = exit_edge
         self.mirror = mirror
         self.everything = devices
         self.devices = [a for a, _ in pair_devices(devices, mirror)]
@@ -1097,6 +1103,13 @@ class MirrorRowLayout(RowLayout):
             if self.nets[name].track >= 0:
                 self.draw_net(self.whole(name))
 
+    # The rails leave by one edge in both slices, so their tracks count that Metal5 run twice. The
+    # crossing pairs are left out, because a pair on tracks far apart has straps of unequal length.
+    def exit_heights(self, net, tap_rise):
+        if self.exit_edge is None or net.name not in self.to_axis:
+            return []
+        return [-1.0 if self.exit_edge == "bottom" else tap_rise + 1.0] * EXIT_SHARE
+
     # Run the well on to the axis when it would stop short of its image by less than a well space
     def draw_wells(self):
         super().draw_wells()
@@ -1162,8 +1175,11 @@ class MirrorRowLayout(RowLayout):
         shared = name in self.reaching and name not in self.to_axis
         axis_free = shared and self.free_x([(y, ("metal4",), False)], self.axis, self.axis, avoid) == self.axis
         x = None
+
+        # Check the image's pad too: the crossing pairs' straps are no mirror images of each other
+        bands = [(y, ("metal4",), False), (y, ("metal4",), True)]
         if not (on_axis and axis_free):
-            x, first = self.exit_x(net.terminals, [(y, ("metal4",), False)], left + VIA_PAD, min(right - VIA_PAD, limit), avoid, prefer)
+            x, first = self.exit_x(net.terminals, bands, left + VIA_PAD, min(right - VIA_PAD, limit), avoid, prefer)
 
         # A shared net may leave once, on the axis
         if x is None and axis_free:
