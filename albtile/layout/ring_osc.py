@@ -522,7 +522,7 @@ def build(netlist, out):
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     layout.write(out)
     width, height = outline.width() / 1000, outline.height() / 1000
-    resistors = sum(d.kind == "rppd" for d in top.devices)
+    resistors = sum(rows.is_resistor(d.kind) for d in top.devices)
     print(f"{CELL}: channel of {top.gap / 1000:.2f} um, {top.channel.tracks['low']} + {top.channel.tracks['high']} tracks")
     print(f"{CELL}: wrote {out}, {len(top.devices) - resistors} transistors and {resistors} resistors, "
           f"{width:.2f} x {height:.2f} um = {width * height:.1f} um2")

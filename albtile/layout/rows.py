@@ -64,8 +64,16 @@ AXIS_CLEAR = 20
 EXIT_SHARE = 2
 
 
+# Implant layers of each resistor kind, which abutted resistors of that kind share
+RESISTOR_IMPLANTS = {"rppd": ("psd", "salblock", "extblock"), "rhigh": ("psd", "nsd", "salblock", "extblock")}
+
+
 class LayoutError(Exception):
     pass
+
+
+def is_resistor(kind):
+    return kind in RESISTOR_IMPLANTS
 
 
 @dataclass
@@ -190,15 +198,15 @@ def make_template(layout, kind, w, l, ng, layers):
 
 # Stand the resistor upright with its near head towards the channel. The far head's via sits one
 # strap pitch to the right of the near one, on a Metal1 jog, so that both straps pass the body.
-def make_resistor_template(layout, w, l, layers):
+def make_resistor_template(layout, kind, w, l, layers):
     params = {"w": f"{w:.4g}u", "l": f"{l:.4g}u"}
-    cell = layout.create_cell("rppd", "SG13_dev", params)
+    cell = layout.create_cell(kind, "SG13_dev", params)
     if cell is None:
-        raise LayoutError(f"the kit made no rppd PCell for {params}")
+        raise LayoutError(f"the kit made no {kind} PCell for {params}")
     heads = sorted_boxes(cell, layers["metal1"])
-    implants = {name: db.Region(cell.shapes(layers[name])).bbox() for name in ("psd", "salblock", "extblock")}
+    implants = {name: db.Region(cell.shapes(layers[name])).bbox() for name in RESISTOR_IMPLANTS[kind]}
     if len(heads) != 2 or any(b.empty() for b in implants.values()):
-        raise LayoutError(f"the rppd PCell for {params} is broken: {len(heads)} heads")
+        raise LayoutError(f"the {kind} PCell for {params} is broken: {len(heads)} heads")
     keep = implants["psd"] + implants["salblock"] + implants["extblock"]
     offset = db.Trans(RESISTOR_SIDE - keep.left, -keep.bottom)
     far, near = sorted((b.transformed(offset) for b in heads), key=lambda b: b.bottom)
@@ -206,9 +214,13 @@ def make_resistor_template(layout, w, l, layers):
     implants = {name: b.transformed(offset) for name, b in implants.items()}
     poly_top = db.Region(cell.shapes(layers["poly"])).bbox().transformed(offset).top
 
-    # Place the vias and the far head's jog
+    # Grow the heads to a Via1 endcap, because the rhigh heads are shorter than the rppd ones
     near_via = near.center().x, near.center().y
     far_via = near_via[0] + TRACK_PITCH, far.center().y
+    near = near + box(near.left, near_via[1] - VIA_PAD, near.right, near_via[1] + VIA_PAD)
+    far = far + box(far.left, far_via[1] - VIA_PAD, far.right, far_via[1] + VIA_PAD)
+
+    # Place the far head's jog
     jog = box(far.left, far.bottom, far_via[0] + VIA_SIDE, far.top)
 
     # Clear the next device's diffusion, Metal1 and strap, or abut the next resistor's implants
@@ -217,7 +229,7 @@ def make_resistor_template(layout, w, l, layers):
     pitch += (-pitch) % 10
     abut += (-abut) % 10
     high = max(near_via[1] + VIA_PAD, near.top)
-    return Template("rppd", cell, {}, {"near": near_via, "far": far_via}, pitch, keep, high, near.top, poly_top,
+    return Template(kind, cell, {"metal1": [near, far]}, {"near": near_via, "far": far_via}, pitch, keep, high, near.top, poly_top,
                     keep.top, offset=offset, heads={"near": near, "far": far}, jog=jog, abut_pitch=abut,
                     implants=implants)
 
@@ -243,7 +255,7 @@ class RowLayout:
         self.layer = {name: layout.layer(*number) for name, number in (
             ("activ", kit.ACTIV), ("poly", kit.GATPOLY), ("cont", kit.CONT), ("metal1", kit.METAL1),
             ("via1", kit.VIA1), ("metal2", kit.METAL2), ("via2", kit.VIA2), ("metal3", kit.METAL3),
-            ("via3", kit.VIA3), ("metal4", kit.METAL4), ("via4", kit.VIA4), ("metal5", kit.METAL5), ("psd", kit.PSD), ("nwell", kit.NWELL),
+            ("via3", kit.VIA3), ("metal4", kit.METAL4), ("via4", kit.VIA4), ("metal5", kit.METAL5), ("psd", kit.PSD), ("nsd", kit.NSD), ("nwell", kit.NWELL),
             ("salblock", kit.SALBLOCK), ("extblock", kit.EXTBLOCK),
             ("metal1_text", kit.METAL1_TEXT), ("metal2_text", kit.METAL2_TEXT), ("metal4_text", kit.METAL4_TEXT),
             ("boundary", kit.PR_BOUNDARY))}
@@ -255,10 +267,10 @@ class RowLayout:
         self.bridged = set()
 
     def template(self, device):
-        if device.kind == "rppd":
+        if is_resistor(device.kind):
             key = (device.kind, round(device.w, 4), round(device.l, 4))
             if key not in self.templates:
-                base = make_resistor_template(self.layout, device.w, device.l, self.layer)
+                base = make_resistor_template(self.layout, device.kind, device.w, device.l, self.layer)
                 self.templates[key] = [oriented(base, False), oriented(base, True)]
             return self.templates[key][device.name in self.flipped]
         key = (device.kind, round(device.w, 4), round(device.l, 4), device.ng)
@@ -266,11 +278,12 @@ class RowLayout:
             self.templates[key] = make_template(self.layout, device.kind, device.w, device.l, device.ng, self.layer)
         return self.templates[key]
 
-    # Abut resistors of one shape, and keep others a SalBlock space apart
+    # Abut resistors of one kind and shape, and keep others a SalBlock space apart. An rppd and an
+    # rhigh never abut, because rhigh needs its pSD and nSD identical.
     def step(self, left, right):
         a, b = self.template(left), self.template(right)
-        if a.kind == "rppd" and b.kind == "rppd":
-            if a.activ == b.activ:
+        if is_resistor(a.kind) and is_resistor(b.kind):
+            if a.kind == b.kind and a.activ == b.activ:
                 return a.abut_pitch
             return max(a.pitch, a.activ.right + SALBLOCK_SPACE - b.activ.left)
         return a.pitch
@@ -283,9 +296,9 @@ class RowLayout:
             expected = self.well if device.kind == "pmos" else self.substrate
             if device.bulk != expected:
                 raise LayoutError(f"{device.name}: bulk {device.bulk} cannot be drawn, only {expected}")
-            if device.kind == "rppd":
+            if is_resistor(device.kind):
                 if min(device.w, device.l) < 0.5:
-                    raise LayoutError(f"{device.name}: an rppd needs w and l of at least 0.5 um")
+                    raise LayoutError(f"{device.name}: an {device.kind} needs w and l of at least 0.5 um")
                 continue
             if device.ng < 1:
                 raise LayoutError(f"{device.name}: ng must be at least 1")
@@ -420,7 +433,7 @@ class RowLayout:
 
     # Name the roles of two abutted resistors whose heads share a net on one level
     def shared_heads(self, left, right, distance):
-        if left.kind != "rppd" or right.kind != "rppd":
+        if not is_resistor(left.kind) or left.kind != right.kind:
             return []
         a, b = self.template(left), self.template(right)
         if distance != a.abut_pitch or a.activ != b.activ:
@@ -445,7 +458,7 @@ class RowLayout:
     # between the bottom row and the overflow
     def anneal(self, groups):
         generator = random.Random(1)
-        resistors = sorted(d.name for d in self.devices if d.kind == "rppd")
+        resistors = sorted(d.name for d in self.devices if is_resistor(d.kind))
         groups = [list(g) for g in groups]
         current = self.placement_cost(groups)
         best, best_cost, best_flipped = [list(g) for g in groups], current, set(self.flipped)
@@ -517,7 +530,7 @@ class RowLayout:
     # Name the supply band each source may join on Metal1: the ring below the bottom row,
     # the well tap strip above the PMOS row and the ring above the NMOS overflow
     def tie_of(self, p):
-        if p.device.kind == "rppd":
+        if is_resistor(p.device.kind):
             return None
         if p.row == "bottom" and p.device.source == self.substrate:
             return "ring_bottom"
@@ -726,7 +739,7 @@ class RowLayout:
         )
 
         # Keep resistor implants an EXTBlock space from the facing row's implants and diffusion
-        if any(t.kind == "rppd" for t in self.bottom_templates() + top):
+        if any(is_resistor(t.kind) for t in self.bottom_templates() + top):
             near = max(near, below(lambda t: t.reach) + IMPLANT_SPACE - above(lambda t: t.reach))
         near += (-near) % 10
         for p in self.placed:
@@ -753,7 +766,9 @@ class RowLayout:
     # Close the implant gaps between abutted resistors, which would break the space rules
     def fill_implants(self):
         for a, b, distance in self.neighbours():
-            if a.device.kind != "rppd" or b.device.kind != "rppd" or distance != a.template.abut_pitch:
+            if not is_resistor(a.device.kind) or b.device.kind != a.device.kind or distance != a.template.abut_pitch:
+                continue
+            if a.template.activ != b.template.activ:
                 continue
             for name, extent in a.template.implants.items():
                 inner = a.template.cell.shapes(self.layer[name])

@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 from albtile.units import parse_value
 
 KINDS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
-RESISTORS = {"rppd": "rppd"}
+RESISTORS = {"rppd": "rppd", "rhigh": "rhigh"}
 BIPOLARS = {"npn13g2": "npn13G2"}
 
 
