@@ -272,10 +272,13 @@ class Top:
         print(f"{CELL}: reading {self.netlist}")
         self.ports, self.devices = spice.read(self.netlist, CELL)
         self.subckts, found = elements(self.netlist)
-        self.slices = [(name, binding) for name, model, _, binding in found if model == SLICE]
+        self.slices = [(name, binding) for name, model, _, binding in found if model.startswith(SLICE)]
         if len(self.slices) != 2:
             raise TopError(f"{CELL} needs exactly two {SLICE} instances, not {len(self.slices)}")
-        self.supports = [(name, words) for name, model, words, _ in found if model != SLICE]
+        self.models = [model for _, model, _, _ in found if model.startswith(SLICE)]
+        if self.subckts[self.models[0]].ports != self.subckts[self.models[1]].ports:
+            raise TopError(f"{CELL}: {self.models[0]} and {self.models[1]} differ in their ports")
+        self.supports = [(name, words) for name, model, words, _ in found if not model.startswith(SLICE)]
 
         # Nets that leave an element: top ports and nets that two elements share
         count = {}
@@ -288,7 +291,7 @@ class Top:
 
     # Run a slice port to the outer edge when it carries a top port that nothing else takes, else to the channel
     def slice_edges(self):
-        ports = self.subckts[SLICE].ports
+        ports = self.subckts[self.models[0]].ports
         self.edges = {}
         for port in ports:
             nets = [binding[port] for _, binding in self.slices]
@@ -303,10 +306,17 @@ class Top:
 
     def build_blocks(self):
         started = time.time()
-        self.slice = ring_slice.build(self.layout, self.netlist, self.edges, rails=self.rails, facing=FACING)
-        outline = self.slice.outline
-        print(f"{CELL}: {SLICE} drawn in {time.time() - started:.1f} s, "
-              f"{outline.width() / 1000:.2f} x {outline.height() / 1000:.2f} um, rails {' '.join(self.rails)}")
+
+        # Draw each slice from its own subcircuit, once for both when they share one
+        drawn = {}
+        for model in self.models:
+            if model not in drawn:
+                drawn[model] = ring_slice.build(self.layout, self.netlist, self.edges, rails=self.rails, facing=FACING,
+                                                cell_name=model)
+                outline = drawn[model].outline
+                print(f"{CELL}: {model} drawn in {time.time() - started:.1f} s, "
+                      f"{outline.width() / 1000:.2f} x {outline.height() / 1000:.2f} um, rails {' '.join(self.rails)}")
+        self.slice = {side: drawn[model] for side, model in zip(("low", "high"), self.models)}
         self.blocks = []
         for name, words in self.supports:
             devices = element_devices(self.subckts, words)
@@ -325,17 +335,16 @@ class Top:
     # Stack the slices, one of them flipped, with their facing edges on the channel, and put the
     # support blocks to the right of them, below or above the channel, facing it too
     def place(self, gap):
-        outline = self.slice.outline
-        self.width, self.height = outline.width(), outline.height()
-        low_edge, high_edge = self.height, self.height + gap
+        low, high = self.slice["low"].outline, self.slice["high"].outline
+        self.width = max(low.width(), high.width())
+        low_edge, high_edge = low.height(), low.height() + gap
         self.trans = {}
-        flipped = db.Trans(db.Trans.M0, -outline.left, 0)
         if FACING == "top":
-            self.trans["low"] = db.Trans(-outline.left, -outline.bottom)
-            self.trans["high"] = db.Trans(0, high_edge + outline.top) * flipped
+            self.trans["low"] = db.Trans(-low.left, -low.bottom)
+            self.trans["high"] = db.Trans(0, high_edge + high.top) * db.Trans(db.Trans.M0, -high.left, 0)
         else:
-            self.trans["low"] = db.Trans(0, outline.top) * flipped
-            self.trans["high"] = db.Trans(-outline.left, high_edge - outline.bottom)
+            self.trans["low"] = db.Trans(0, low.top) * db.Trans(db.Trans.M0, -low.left, 0)
+            self.trans["high"] = db.Trans(-high.left, high_edge - high.bottom)
         self.low_edge, self.high_edge = low_edge, high_edge
         x = {"low": self.width, "high": self.width}
         for block in self.blocks:
@@ -370,17 +379,18 @@ class Top:
 
     def plan(self):
         self.right = self.width + max(sum(b.width for b in self.blocks if b.side == side) for side in ("low", "high"))
-        axis = (self.trans["low"] * db.Point(self.slice.axis, 0)).x
+        axis = (self.trans["low"] * db.Point(self.slice["low"].axis, 0)).x
         channel = plan_channel(self.pins(), 0, self.right, axis)
         pack(channel)
         return channel
 
     def pins(self):
-        edge = self.slice.outline.top if FACING == "top" else self.slice.outline.bottom
         found = []
         for (name, binding), side in zip(self.slices, ("low", "high")):
-            block = Block(name, self.slice.cell, self.slice.outline, side, {
-                port: points for port, points in self.slice.exits.items() if self.edges.get(port) == FACING}, 0, 0,
+            drawn = self.slice[side]
+            edge = drawn.outline.top if FACING == "top" else drawn.outline.bottom
+            block = Block(name, drawn.cell, drawn.outline, side, {
+                port: points for port, points in drawn.exits.items() if self.edges.get(port) == FACING}, 0, 0,
                 self.trans[side])
             found += block_pins(block, binding, edge)
         for block in self.blocks:
@@ -459,7 +469,7 @@ class Top:
 
     def draw(self):
         for (name, _), side in zip(self.slices, ("low", "high")):
-            self.cell.insert(db.CellInstArray(self.slice.cell.cell_index(), self.trans[side]))
+            self.cell.insert(db.CellInstArray(self.slice[side].cell.cell_index(), self.trans[side]))
         for block in self.blocks:
             self.cell.insert(db.CellInstArray(block.cell.cell_index(), block.trans))
         self.draw_channel()
@@ -468,7 +478,7 @@ class Top:
         # Close one ptap ring around every block; the blocks' own rings abut it and each other
         inner = db.Box()
         for side in ("low", "high"):
-            inner += self.slice.outline.transformed(self.trans[side])
+            inner += self.slice[side].outline.transformed(self.trans[side])
         for block in self.blocks:
             inner += block.outline.transformed(block.trans)
         inner += box(0, self.low_edge, self.right, self.high_edge)
@@ -478,9 +488,10 @@ class Top:
 
     # Pads and labels for slice ports that leave by the outer edge
     def draw_outer_pins(self):
-        edge = self.slice.outline.bottom if OUTER == "bottom" else self.slice.outline.top
         for (name, binding), side in zip(self.slices, ("low", "high")):
-            for port, points in self.slice.exits.items():
+            drawn = self.slice[side]
+            edge = drawn.outline.bottom if OUTER == "bottom" else drawn.outline.top
+            for port, points in drawn.exits.items():
                 if self.edges.get(port) != OUTER:
                     continue
                 net = binding[port]

@@ -25,9 +25,9 @@ class Slice:
 # or "bottom" to that side of the outline, None for a pad that the level above reaches. Exits to the
 # facing edge keep near the axis. The rails' own nets run on to the axis like the shared ones, so that
 # their exits can sit beside it.
-def build(layout, netlist, edges, rails=(), facing="top"):
-    ports, devices = spice.read(netlist, CELL)
-    cell = layout.create_cell(CELL)
+def build(layout, netlist, edges, rails=(), facing="top", cell_name=CELL):
+    ports, devices = spice.read(netlist, cell_name)
+    cell = layout.create_cell(cell_name)
     drawn = rows.MirrorRowLayout(layout, cell, devices, ports, MIRROR, to_axis=rails, exit_edge=facing if rails else None,
                                  rails=rails, port_tracks=True)
     outline = drawn.build()
