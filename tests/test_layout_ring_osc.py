@@ -13,6 +13,7 @@ SCRIPT = ROOT / "albtile" / "layout" / "ring_osc.py"
 NETLIST = ROOT / "build" / "netlist" / "ring_osc.spice"
 BAD_NETLIST = ROOT / "tests" / "cases" / "ring_osc_unknown_device.spice"
 GARBLED_RESISTOR = ROOT / "tests" / "cases" / "ring_osc_garbled_rppd.spice"
+NSD = (7, 0)
 PIN_TEXT = {(8, 25), (10, 25), (30, 25), (50, 25), (67, 25)}
 SLICE = "ring_slice"
 
@@ -109,14 +110,14 @@ def test_new_port_and_subcircuit(netlist, tmp_path):
     text = Path(netlist).read_text()
     head = next(line for line in text.splitlines() if line.startswith(".subckt ring_osc "))
     words = head.split()
-    grown = text.replace(head, " ".join(words[:3] + ["sleep"] + words[3:]))
+    grown = text.replace(head, " ".join(words[:3] + ["hold"] + words[3:]))
     grown = grown.replace(".ends\n\n.subckt ring_osc", "\n".join([
-        ".ends", "", ".subckt ring_header sleep out vdd vss",
-        "XP out sleep vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1",
-        "XN out sleep vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1",
+        ".ends", "", ".subckt ring_header hold out vdd vss",
+        "XP out hold vdd vdd sg13_lv_pmos w=1.0u l=0.13u ng=1",
+        "XN out hold vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1",
         ".ends", "", ".subckt ring_osc"]), 1)
-    grown = grown.replace("Xbias ", "Xheader sleep vhb vdd vss ring_header\nXbias ", 1)
-    assert grown.count("ring_header") == 2 and "sleep vctrl" in grown
+    grown = grown.replace("Xbias ", "Xheader hold vhb vdd vss ring_header\nXbias ", 1)
+    assert grown.count("ring_header") == 2 and "hold sleep" in grown
     source = tmp_path / "grown.spice"
     source.write_text(grown)
     out = tmp_path / "grown.gds"
@@ -125,8 +126,52 @@ def test_new_port_and_subcircuit(netlist, tmp_path):
     assert result.returncode == 0
     found = labels(out)
     print("port labels:", sorted(found))
-    assert top_ports(source) <= found and "sleep" in found
+    assert top_ports(source) <= found and "hold" in found
     assert any(cell.name == "ring_header" for cell in read_layout(out).each_cell())
+
+
+def test_rhigh_is_drawn(netlist, drawn):
+    assert " rhigh " in Path(netlist).read_text()
+    layout = read_layout(drawn)
+    names = sorted({cell.name for cell in layout.each_cell() if cell.name.startswith(("rhigh", "rppd"))})
+    print("resistor cells:", names)
+    assert any(name.startswith("rhigh") for name in names) and any(name.startswith("rppd") for name in names)
+    nsd = layout.find_layer(*NSD)
+    assert nsd is not None
+    region = layout.top_cell().begin_shapes_rec(nsd)
+    assert not region.at_end()
+
+
+# Stage 2 on a subcircuit of its own, as a sizing change may give it
+def test_two_slice_subcircuits(netlist, tmp_path):
+    text = Path(netlist).read_text()
+    start = text.index(".subckt ring_slice ")
+    body = text[start:text.index(".ends", start) + len(".ends")]
+    copy = body.replace(".subckt ring_slice ", ".subckt ring_slice_copy ", 1)
+    line = next(line for line in text.splitlines() if line.startswith("Xstage2 "))
+    source = tmp_path / "two_slices.spice"
+    source.write_text(text.replace(body, body + "\n\n" + copy, 1).replace(line, line.replace(" ring_slice", " ring_slice_copy")))
+    out = tmp_path / "two_slices.gds"
+    result = generate(source, out)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    layout = read_layout(out)
+    names = {instance.cell.name for instance in layout.top_cell().each_inst()}
+    print("placed cells:", sorted(names))
+    assert {"ring_slice", "ring_slice_copy"} <= names
+
+
+def test_garbled_resistor_kind_fails(netlist, tmp_path):
+    text = Path(netlist).read_text()
+    line = next(line for line in text.splitlines() if " rhigh " in line)
+    source = tmp_path / "garbled_kind.spice"
+    source.write_text(text.replace(line, line.replace(" rhigh ", " rhihg "), 1))
+    out = tmp_path / "garbled_kind.gds"
+    result = generate(source, out)
+    print(result.stdout, result.stderr)
+    assert result.returncode != 0
+    assert "rhihg" in result.stderr
+    assert not out.exists()
 
 
 def test_unknown_device_fails(tmp_path):

@@ -336,7 +336,7 @@ class Top:
     # support blocks to the right of them, below or above the channel, facing it too
     def place(self, gap):
         low, high = self.slice["low"].outline, self.slice["high"].outline
-        self.width = max(low.width(), high.width())
+        self.width = {"low": low.width(), "high": high.width()}
         low_edge, high_edge = low.height(), low.height() + gap
         self.trans = {}
         if FACING == "top":
@@ -346,7 +346,7 @@ class Top:
             self.trans["low"] = db.Trans(0, low.top) * db.Trans(db.Trans.M0, -low.left, 0)
             self.trans["high"] = db.Trans(-high.left, high_edge - high.bottom)
         self.low_edge, self.high_edge = low_edge, high_edge
-        x = {"low": self.width, "high": self.width}
+        x = dict(self.width)
         for block in self.blocks:
             facing = block.outline.top if FACING == "top" else block.outline.bottom
             if block.side == "low":
@@ -370,15 +370,18 @@ class Top:
                 block.side = side
             self.place(0)
             channel = self.plan()
-            widths = [sum(b.width for b in self.blocks if b.side == side) for side in ("low", "high")]
+            widths = [self.row_width(side) for side in ("low", "high")]
             key = (max(widths), channel.tracks["low"] + channel.tracks["high"], sides)
             if best is None or key < best:
                 best = key
         for block, side in zip(self.blocks, best[2]):
             block.side = side
 
+    def row_width(self, side):
+        return self.width[side] + sum(b.width for b in self.blocks if b.side == side)
+
     def plan(self):
-        self.right = self.width + max(sum(b.width for b in self.blocks if b.side == side) for side in ("low", "high"))
+        self.right = max(self.row_width(side) for side in ("low", "high"))
         axis = (self.trans["low"] * db.Point(self.slice["low"].axis, 0)).x
         channel = plan_channel(self.pins(), 0, self.right, axis)
         pack(channel)
