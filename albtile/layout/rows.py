@@ -42,6 +42,7 @@ SALBLOCK_TO_ACTIV = 200
 SALBLOCK_SPACE = 420
 METAL1_SPACE = 180
 IMPLANT_SPACE = 310
+NWELL_SPACE = 620
 
 # Placement and track weights
 STRAP_SHARE = 1.0
@@ -60,10 +61,19 @@ PAD_LENGTH = METAL_AREA_LENGTH
 METAL_SPACE = 210
 EXIT_GRID = 10
 AXIS_CLEAR = 20
+EXIT_SHARE = 2
+
+
+# Implant layers of each resistor kind, which abutted resistors of that kind share
+RESISTOR_IMPLANTS = {"rppd": ("psd", "salblock", "extblock"), "rhigh": ("psd", "nsd", "salblock", "extblock")}
 
 
 class LayoutError(Exception):
     pass
+
+
+def is_resistor(kind):
+    return kind in RESISTOR_IMPLANTS
 
 
 @dataclass
@@ -188,15 +198,15 @@ def make_template(layout, kind, w, l, ng, layers):
 
 # Stand the resistor upright with its near head towards the channel. The far head's via sits one
 # strap pitch to the right of the near one, on a Metal1 jog, so that both straps pass the body.
-def make_resistor_template(layout, w, l, layers):
+def make_resistor_template(layout, kind, w, l, layers):
     params = {"w": f"{w:.4g}u", "l": f"{l:.4g}u"}
-    cell = layout.create_cell("rppd", "SG13_dev", params)
+    cell = layout.create_cell(kind, "SG13_dev", params)
     if cell is None:
-        raise LayoutError(f"the kit made no rppd PCell for {params}")
+        raise LayoutError(f"the kit made no {kind} PCell for {params}")
     heads = sorted_boxes(cell, layers["metal1"])
-    implants = {name: db.Region(cell.shapes(layers[name])).bbox() for name in ("psd", "salblock", "extblock")}
+    implants = {name: db.Region(cell.shapes(layers[name])).bbox() for name in RESISTOR_IMPLANTS[kind]}
     if len(heads) != 2 or any(b.empty() for b in implants.values()):
-        raise LayoutError(f"the rppd PCell for {params} is broken: {len(heads)} heads")
+        raise LayoutError(f"the {kind} PCell for {params} is broken: {len(heads)} heads")
     keep = implants["psd"] + implants["salblock"] + implants["extblock"]
     offset = db.Trans(RESISTOR_SIDE - keep.left, -keep.bottom)
     far, near = sorted((b.transformed(offset) for b in heads), key=lambda b: b.bottom)
@@ -204,9 +214,13 @@ def make_resistor_template(layout, w, l, layers):
     implants = {name: b.transformed(offset) for name, b in implants.items()}
     poly_top = db.Region(cell.shapes(layers["poly"])).bbox().transformed(offset).top
 
-    # Place the vias and the far head's jog
+    # Grow the heads to a Via1 endcap, because the rhigh heads are shorter than the rppd ones
     near_via = near.center().x, near.center().y
     far_via = near_via[0] + TRACK_PITCH, far.center().y
+    near = near + box(near.left, near_via[1] - VIA_PAD, near.right, near_via[1] + VIA_PAD)
+    far = far + box(far.left, far_via[1] - VIA_PAD, far.right, far_via[1] + VIA_PAD)
+
+    # Place the far head's jog
     jog = box(far.left, far.bottom, far_via[0] + VIA_SIDE, far.top)
 
     # Clear the next device's diffusion, Metal1 and strap, or abut the next resistor's implants
@@ -215,7 +229,7 @@ def make_resistor_template(layout, w, l, layers):
     pitch += (-pitch) % 10
     abut += (-abut) % 10
     high = max(near_via[1] + VIA_PAD, near.top)
-    return Template("rppd", cell, {}, {"near": near_via, "far": far_via}, pitch, keep, high, near.top, poly_top,
+    return Template(kind, cell, {"metal1": [near, far]}, {"near": near_via, "far": far_via}, pitch, keep, high, near.top, poly_top,
                     keep.top, offset=offset, heads={"near": near, "far": far}, jog=jog, abut_pitch=abut,
                     implants=implants)
 
@@ -227,6 +241,8 @@ def oriented(template, flipped):
 
 
 class RowLayout:
+    overflow_first = False
+
     def __init__(self, layout, top_cell, devices, ports, substrate="vss", well="vdd", rails=(), port_tracks=False):
         self.layout = layout
         self.port_tracks = port_tracks
@@ -239,7 +255,7 @@ class RowLayout:
         self.layer = {name: layout.layer(*number) for name, number in (
             ("activ", kit.ACTIV), ("poly", kit.GATPOLY), ("cont", kit.CONT), ("metal1", kit.METAL1),
             ("via1", kit.VIA1), ("metal2", kit.METAL2), ("via2", kit.VIA2), ("metal3", kit.METAL3),
-            ("via3", kit.VIA3), ("metal4", kit.METAL4), ("via4", kit.VIA4), ("metal5", kit.METAL5), ("psd", kit.PSD), ("nwell", kit.NWELL),
+            ("via3", kit.VIA3), ("metal4", kit.METAL4), ("via4", kit.VIA4), ("metal5", kit.METAL5), ("psd", kit.PSD), ("nsd", kit.NSD), ("nwell", kit.NWELL),
             ("salblock", kit.SALBLOCK), ("extblock", kit.EXTBLOCK),
             ("metal1_text", kit.METAL1_TEXT), ("metal2_text", kit.METAL2_TEXT), ("metal4_text", kit.METAL4_TEXT),
             ("boundary", kit.PR_BOUNDARY))}
@@ -251,10 +267,10 @@ class RowLayout:
         self.bridged = set()
 
     def template(self, device):
-        if device.kind == "rppd":
+        if is_resistor(device.kind):
             key = (device.kind, round(device.w, 4), round(device.l, 4))
             if key not in self.templates:
-                base = make_resistor_template(self.layout, device.w, device.l, self.layer)
+                base = make_resistor_template(self.layout, device.kind, device.w, device.l, self.layer)
                 self.templates[key] = [oriented(base, False), oriented(base, True)]
             return self.templates[key][device.name in self.flipped]
         key = (device.kind, round(device.w, 4), round(device.l, 4), device.ng)
@@ -262,11 +278,12 @@ class RowLayout:
             self.templates[key] = make_template(self.layout, device.kind, device.w, device.l, device.ng, self.layer)
         return self.templates[key]
 
-    # Abut resistors of one shape, and keep others a SalBlock space apart
+    # Abut resistors of one kind and shape, and keep others a SalBlock space apart. An rppd and an
+    # rhigh never abut, because rhigh needs its pSD and nSD identical.
     def step(self, left, right):
         a, b = self.template(left), self.template(right)
-        if a.kind == "rppd" and b.kind == "rppd":
-            if a.activ == b.activ:
+        if is_resistor(a.kind) and is_resistor(b.kind):
+            if a.kind == b.kind and a.activ == b.activ:
                 return a.abut_pitch
             return max(a.pitch, a.activ.right + SALBLOCK_SPACE - b.activ.left)
         return a.pitch
@@ -279,9 +296,9 @@ class RowLayout:
             expected = self.well if device.kind == "pmos" else self.substrate
             if device.bulk != expected:
                 raise LayoutError(f"{device.name}: bulk {device.bulk} cannot be drawn, only {expected}")
-            if device.kind == "rppd":
+            if is_resistor(device.kind):
                 if min(device.w, device.l) < 0.5:
-                    raise LayoutError(f"{device.name}: an rppd needs w and l of at least 0.5 um")
+                    raise LayoutError(f"{device.name}: an {device.kind} needs w and l of at least 0.5 um")
                 continue
             if device.ng < 1:
                 raise LayoutError(f"{device.name}: ng must be at least 1")
@@ -318,6 +335,8 @@ class RowLayout:
                 x += self.step(bottom[k - 1], device)
             spots.append((device, x, "bottom"))
         x = start
+        if self.overflow_first:
+            return spots + self.overflow_then_pmos(x, pmos, overflow)
         pmos_right = None
         for device in pmos:
             template = self.template(device)
@@ -329,6 +348,25 @@ class RowLayout:
         for k, device in enumerate(overflow):
             if k:
                 x += self.step(overflow[k - 1], device)
+            spots.append((device, x, "top"))
+        return spots
+
+    # Top row with the substrate overflow first and the PMOS after it, clear of the well
+    def overflow_then_pmos(self, x, pmos, overflow):
+        spots = []
+        nmos_right = None
+        for k, device in enumerate(overflow):
+            if k:
+                x += self.step(overflow[k - 1], device)
+            spots.append((device, x, "top"))
+            nmos_right = x + self.template(device).pitch - DEVICE_GAP
+        for k, device in enumerate(pmos):
+            template = self.template(device)
+            if k == 0 and nmos_right is not None:
+                x = max(x + self.step(overflow[-1], device),
+                        nmos_right + NWELL_TO_N + NWELL_OVER_P + NWELL_OVER_TAP - template.activ.left)
+            elif k:
+                x += self.template(pmos[k - 1]).pitch
             spots.append((device, x, "top"))
         return spots
 
@@ -395,7 +433,7 @@ class RowLayout:
 
     # Name the roles of two abutted resistors whose heads share a net on one level
     def shared_heads(self, left, right, distance):
-        if left.kind != "rppd" or right.kind != "rppd":
+        if not is_resistor(left.kind) or left.kind != right.kind:
             return []
         a, b = self.template(left), self.template(right)
         if distance != a.abut_pitch or a.activ != b.activ:
@@ -420,7 +458,7 @@ class RowLayout:
     # between the bottom row and the overflow
     def anneal(self, groups):
         generator = random.Random(1)
-        resistors = sorted(d.name for d in self.devices if d.kind == "rppd")
+        resistors = sorted(d.name for d in self.devices if is_resistor(d.kind))
         groups = [list(g) for g in groups]
         current = self.placement_cost(groups)
         best, best_cost, best_flipped = [list(g) for g in groups], current, set(self.flipped)
@@ -492,7 +530,7 @@ class RowLayout:
     # Name the supply band each source may join on Metal1: the ring below the bottom row,
     # the well tap strip above the PMOS row and the ring above the NMOS overflow
     def tie_of(self, p):
-        if p.device.kind == "rppd":
+        if is_resistor(p.device.kind):
             return None
         if p.row == "bottom" and p.device.source == self.substrate:
             return "ring_bottom"
@@ -602,7 +640,7 @@ class RowLayout:
                     heights.append(-1.0)
                 else:
                     heights.append(tap_rise)
-            levels.append(heights)
+            levels.append(heights + self.exit_heights(net, tap_rise))
 
         def near(gap):
             return 1.0 if gap == 1 else SECOND_NEIGHBOUR if gap == 2 else 0.0
@@ -668,6 +706,10 @@ class RowLayout:
                 best, best_cost = list(state), current
         return best_cost, best
 
+    # Heights in track pitches of the edges that a net leaves by, which its track should keep near
+    def exit_heights(self, net, tap_rise):
+        return []
+
     def bottom_templates(self):
         return [p.template for p in self.placed if p.row == "bottom"]
 
@@ -697,7 +739,7 @@ class RowLayout:
         )
 
         # Keep resistor implants an EXTBlock space from the facing row's implants and diffusion
-        if any(t.kind == "rppd" for t in self.bottom_templates() + top):
+        if any(is_resistor(t.kind) for t in self.bottom_templates() + top):
             near = max(near, below(lambda t: t.reach) + IMPLANT_SPACE - above(lambda t: t.reach))
         near += (-near) % 10
         for p in self.placed:
@@ -724,7 +766,9 @@ class RowLayout:
     # Close the implant gaps between abutted resistors, which would break the space rules
     def fill_implants(self):
         for a, b, distance in self.neighbours():
-            if a.device.kind != "rppd" or b.device.kind != "rppd" or distance != a.template.abut_pitch:
+            if not is_resistor(a.device.kind) or b.device.kind != a.device.kind or distance != a.template.abut_pitch:
+                continue
+            if a.template.activ != b.template.activ:
                 continue
             for name, extent in a.template.implants.items():
                 inner = a.template.cell.shapes(self.layer[name])
@@ -751,6 +795,9 @@ class RowLayout:
         tap_near = source_far + 200
         tap_centre = tap_near + BAR // 2
         tap_left = self.reserved - VIA_PAD
+        if self.overflow_first:
+            tap_left = left + min(p.template.activ.left for p in top) - NWELL_OVER_P + NWELL_OVER_TAP
+            tap_left -= tap_left % EXIT_GRID + VIA_PAD % EXIT_GRID
         activ = box(tap_left, tap_centre - 150, right, tap_centre + 150)
         self.insert("activ", activ)
         self.tap_metal = box(tap_left, tap_near, right, tap_near + BAR)
@@ -760,8 +807,8 @@ class RowLayout:
         self.tap_via_y = tap_centre
 
         # Draw one well over the row and its tap
-        self.insert("nwell", box(tap_left - NWELL_OVER_TAP, tap_centre + 150 + NWELL_OVER_TAP,
-                                 right + NWELL_OVER_P, near - NWELL_OVER_P))
+        self.well_box = box(tap_left - NWELL_OVER_TAP, tap_centre + 150 + NWELL_OVER_TAP, right + NWELL_OVER_P, near - NWELL_OVER_P)
+        self.insert("nwell", self.well_box)
 
     def strap(self, layer, x, y0, y1, grow_down):
         low, high = min(y0, y1) - VIA_PAD, max(y0, y1) + VIA_PAD
@@ -930,14 +977,17 @@ class RowLayout:
         return x, y
 
     # Leave from the top of a net's own Metal4 strap where one is clear of the other exits,
-    # else from a Via3 and a Metal4 pad of its own
+    # else from a Via3 and a Metal4 pad of its own. With a preferred x, a strap must be about as near
+    # to it as the nearest free pad.
     def exit_x(self, terminals, bands, low, high, avoid, prefer):
         straps = [t.x for t in terminals if t.row == "top" and low - VIA_PAD <= t.x <= high + VIA_PAD]
         straps = [x for x in straps if all(abs(x - a) >= TRACK_PITCH for a in avoid)]
+        free = self.free_x(bands, low, high, avoid, prefer)
         if straps:
-            prefer = low if prefer is None else prefer
-            return min(straps, key=lambda x: abs(x - prefer)), "strap"
-        return self.free_x(bands, low, high, avoid, prefer), "metal3"
+            strap = min(straps, key=lambda x: abs(x - (low if prefer is None else prefer)))
+            if prefer is None or free is None or abs(strap - prefer) <= abs(free - prefer) + TRACK_PITCH:
+                return strap, "strap"
+        return free, "metal3"
 
     # Bring the well tap up to Metal5
     def supply_exit(self, edge=None, avoid=(), prefer=None, high=None):
@@ -978,8 +1028,12 @@ def pair_devices(devices, mirror):
 class MirrorRowLayout(RowLayout):
     """Row layout of the rail-a devices, drawn a second time mirrored about a vertical axis for rail b."""
 
-    def __init__(self, layout, top_cell, devices, ports, mirror, **options):
+    # The PMOS go next to the axis, so that rail devices of either kind can sit beside it
+    overflow_first = True
+
+    def __init__(self, layout, top_cell, devices, ports, mirror, to_axis=(), exit_edge=None, **options):
         super().__init__(layout, top_cell, devices, ports, **options)
+        self.exit_edge = exit_edge
         self.mirror = mirror
         self.everything = devices
         self.devices = [a for a, _ in pair_devices(devices, mirror)]
@@ -992,6 +1046,10 @@ class MirrorRowLayout(RowLayout):
         self.crossing = {net for net in half if net in mirror and net not in own}
         self.crossing |= {mirror[net] for net in self.crossing}
         self.reaching = {net for net in half if net not in mirror} | self.crossing
+
+        # Own nets that run on to the axis too, stopping a space short of their image
+        self.to_axis = {net for net in to_axis if net in half and net not in self.crossing}
+        self.reaching |= self.to_axis
 
     def insert(self, name, shape):
         super().insert(name, shape)
@@ -1030,7 +1088,7 @@ class MirrorRowLayout(RowLayout):
             if net.name in self.reaching and net.terminals:
                 group = self.crossing if net.name in self.crossing else {net.name}
                 left = min(t.x for name in group for t in self.nets.get(name, Net(name)).terminals) - VIA_PAD
-                net.bounds = (left, self.axis)
+                net.bounds = (left, self.axis - SEGMENT_GAP // 2 if net.name in self.to_axis else self.axis)
                 if net not in routed:
                     routed.append(net)
         for name in self.crossing:
@@ -1060,6 +1118,20 @@ class MirrorRowLayout(RowLayout):
             if self.nets[name].track >= 0:
                 self.draw_net(self.whole(name))
 
+    # The rails leave by one edge in both slices, so their tracks count that Metal5 run twice. The
+    # crossing pairs are left out, because a pair on tracks far apart has straps of unequal length.
+    def exit_heights(self, net, tap_rise):
+        if self.exit_edge is None or net.name not in self.to_axis:
+            return []
+        return [-1.0 if self.exit_edge == "bottom" else tap_rise + 1.0] * EXIT_SHARE
+
+    # Run the well on to the axis when it would stop short of its image by less than a well space
+    def draw_wells(self):
+        super().draw_wells()
+        well = getattr(self, "well_box", None)
+        if well is not None and 2 * (self.axis - well.right) < NWELL_SPACE:
+            self.insert("nwell", box(well.right, well.bottom, self.axis, well.top))
+
     def ring_inner(self):
         inner = super().ring_inner()
         left = min(inner.left, 2 * self.axis - inner.right)
@@ -1088,7 +1160,7 @@ class MirrorRowLayout(RowLayout):
 
     # Exits of a net and its image. A crossing pair leaves at mirror-image x from its two tracks,
     # and both Metal5 runs start at the lower track so that they have one length.
-    def mirrored_exit(self, name, edge=None, avoid=(), prefer=None):
+    def mirrored_exit(self, name, edge=None, avoid=(), prefer=None, on_axis=False):
         limit = self.axis - TRACK_PITCH // 2
         if name in self.crossing:
             net, twin = self.nets[name], self.nets[self.mirror[name]]
@@ -1115,10 +1187,17 @@ class MirrorRowLayout(RowLayout):
             raise LayoutError(f"port {name} has no track to leave by")
         y = self.track_y(net)
         left, right = net.span()
-        x, first = self.exit_x(net.terminals, [(y, ("metal4",), False)], left + VIA_PAD, min(right - VIA_PAD, limit), avoid, prefer)
+        shared = name in self.reaching and name not in self.to_axis
+        axis_free = shared and self.free_x([(y, ("metal4",), False)], self.axis, self.axis, avoid) == self.axis
+        x = None
+
+        # Check the image's pad too: the crossing pairs' straps are no mirror images of each other
+        bands = [(y, ("metal4",), False), (y, ("metal4",), True)]
+        if not (on_axis and axis_free):
+            x, first = self.exit_x(net.terminals, bands, left + VIA_PAD, min(right - VIA_PAD, limit), avoid, prefer)
 
         # A shared net may leave once, on the axis
-        if x is None and name in self.reaching and self.free_x([(y, ("metal4",), False)], self.axis, self.axis, avoid) == self.axis:
+        if x is None and axis_free:
             self.draw_exit(self.axis, y, "metal3", self.edge_y(edge))
             return self.axis, y, None
         if x is None:
