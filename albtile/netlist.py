@@ -19,7 +19,8 @@ def resistor(name, first, second, unit):
 
 
 # Nets of a slice's rail-a side and their rail-b mirror images; every other net is shared
-MIRROR = {"ina": "inb", "ya": "yb", "oa": "ob", "fpa": "fpb", "fna": "fnb", "ga": "gb", "sa": "sb", "ta": "tb", "va": "vb"}
+MIRROR = {"ina": "inb", "ya": "yb", "oa": "ob", "fpa": "fpb", "fna": "fnb", "ga": "gb", "sa": "sb", "ta": "tb", "va": "vb",
+          "sga": "sgb", "hda": "hdb", "sgca": "sgcb", "hdca": "hdcb"}
 MIRROR.update({b: a for a, b in list(MIRROR.items())})
 
 
@@ -35,23 +36,23 @@ def ring_slice(stage, buffer):
 
     # Shared footer, switch and floor of the inverters, as halves. vctrl sits on the footer gates
     # for good and en switches their sources, so the tuning has nothing to settle when en rises.
-    rows += mirrored("F", ("sn", "vctrl", "sg"), stage["footer"])
-    rows += mirrored("S", ("sg", "eni", "vss"), stage["switch"])
-    rows += mirrored("G", ("sn", "sg"), stage["floor"], draw=resistor)
+    rows += mirrored("F", ("sn", "vctrl", "sga"), stage["footer"])
+    rows += mirrored("S", ("sga", "eni", "vss"), stage["switch"])
+    rows += mirrored("G", ("sn", "sga"), stage["floor"], draw=resistor)
 
     # Shared header, switch and floor. The header gates sit on the mirror line for good and en
     # switches their drains, so the line is not kicked when en rises.
-    rows += mirrored("H", ("hd", "vhead", "vdd"), stage["header"])
-    rows += mirrored("W", ("sp", "enh", "hd"), stage["header_switch"])
-    rows += mirrored("GH", ("vdd", "hd"), stage["header_floor"], draw=resistor)
+    rows += mirrored("H", ("hda", "vhead", "vdd"), stage["header"])
+    rows += mirrored("W", ("sp", "enh", "hda"), stage["header_switch"])
+    rows += mirrored("GH", ("vdd", "hda"), stage["header_floor"], draw=resistor)
 
     # Same for the cross-coupled pair, so the forced rest state leaves no path between the rails
-    rows += mirrored("FC", ("snc", "vctrl", "sgc"), stage["cross_footer"])
-    rows += mirrored("SC", ("sgc", "eni", "vss"), stage["cross_switch"])
-    rows += mirrored("GC", ("snc", "sgc"), stage["floor"], draw=resistor)
-    rows += mirrored("HC", ("hdc", "vhead", "vdd"), stage["cross_header"])
-    rows += mirrored("WC", ("spc", "enh", "hdc"), stage["cross_header_switch"])
-    rows += mirrored("GHC", ("vdd", "hdc"), stage["header_floor"], draw=resistor)
+    rows += mirrored("FC", ("snc", "vctrl", "sgca"), stage["cross_footer"])
+    rows += mirrored("SC", ("sgca", "eni", "vss"), stage["cross_switch"])
+    rows += mirrored("GC", ("snc", "sgca"), stage["floor"], draw=resistor)
+    rows += mirrored("HC", ("hdca", "vhead", "vdd"), stage["cross_header"])
+    rows += mirrored("WC", ("spc", "enh", "hdca"), stage["cross_header_switch"])
+    rows += mirrored("GHC", ("vdd", "hdca"), stage["header_floor"], draw=resistor)
 
     # Inverters and cross-coupled pair
     rows += mirrored("P", ("ya", "ina", "sp"), stage["inv_p"])
@@ -76,8 +77,9 @@ def ring_slice(stage, buffer):
     rows += mirrored("B", ("sa", "ebuf", "ta"), buffer["switch"])
     rows += mirrored("T", ("ta", "vbn", "vss"), buffer["tail"])
 
-    # While en is low the loads hold both outputs at vdd and the equalizer shorts them
-    rows += mirrored("E", ("oa", "ebuf", "ob"), buffer["equalizer"])
+    # While en is low the loads hold both outputs at vdd and the equalizer shorts them. Its halves
+    # meet at a middle node, so neither output reaches into the other half.
+    rows += mirrored("E", ("oa", "ebuf", "em"), buffer["equalizer"])
     rows.append(".ends")
     return rows
 

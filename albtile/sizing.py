@@ -69,8 +69,8 @@ def rppd_ohm(unit):
     return kit.RPPD_OHM_PER_SQUARE * unit["l"] / width + 2 * kit.RPPD_HEAD_OHM_UM / unit["w"]
 
 
-def ring_devices(unit_n=3.4, unit_p=6.8, cross=0.65, footer=28.0, header=34.0, force=0.5, cross_share=1.0, switch=1.5,
-                 header_switch=52.0):
+def ring_devices(unit_n=5.44, unit_p=10.88, cross=0.65, footer=44.8, header=54.4, force=0.5, cross_share=1.0, switch=1.5,
+                 header_switch=83.2):
     """Devices of one ring stage. The footers, headers, their switches and floors are shared by both
     rails and are drawn as two equal halves, one on each side of the stage's mirror axis, so each
     entry below is one half."""
@@ -101,7 +101,7 @@ def buffer_devices(pair=4.0, tail=14.0, divider_rail=5.2, divider_top=3.6, degen
         "pair": device("nmos", pair, finger=2.0),
         "tail": device("nmos", tail, finger=3.5),
         "switch": device("nmos", 8.0, finger=4.0),
-        "equalizer": device("pmos", 6.0),
+        "equalizer": device("pmos", 12.0),
         "divider_rail": {"kind": "rhigh", "w": 0.5, "l": divider_rail},
         "divider_top": {"kind": "rhigh", "w": 0.5, "l": divider_top},
         "divider_switch": device("pmos", 3.0),

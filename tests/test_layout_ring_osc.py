@@ -1,5 +1,6 @@
 """Ring oscillator layout generator."""
 
+import json
 import os
 import shutil
 import subprocess
@@ -103,6 +104,28 @@ def test_slices_are_mirror_images(drawn):
         a, b = plain.trans * point, flipped.trans * point
         assert a.x == b.x
         assert a.y + b.y == lower.bottom + upper.top
+
+
+# Rails keep to their own devices, the outputs stay in their halves, and the shared ports leave each
+# half by an exit of its own, so that the tracks at the axis carry only what crosses it
+def test_slice_tracks(netlist, tmp_path):
+    environment = dict(os.environ, KLAYOUT_PATH=f"{PDK_ROOT}/ihp-sg13g2/libs.tech/klayout")
+    out = tmp_path / "tracks.json"
+    command = [KLAYOUT, "-zz", "-r", str(ROOT / "tests" / "slice_tracks.py"), "-rd", f"netlist={netlist}",
+               "-rd", f"out={out}", "-rd", f"root={ROOT}"]
+    print("running", " ".join(command))
+    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0
+    tracks = json.loads(out.read_text())
+    nets = tracks["nets"]
+    assert tracks["crossing"] == ["ya", "yb"]
+    assert not {"vctrl", "vhead", "enh", "eni", "ebuf", "vbn", "sleep"} & set(tracks["reaching"])
+    first = min(nets["ya"]["terminals"] + nets["yb"]["terminals"])
+    print("rail tracks:", nets["ya"], nets["yb"], "output track:", nets["oa"])
+    for rail in ("ya", "yb"):
+        assert nets[rail]["span"][0] >= first - 1000
+    assert nets["oa"]["span"][1] < tracks["axis"]
 
 
 # A top with one more port and one more support subcircuit, as the netlist may grow

@@ -28,8 +28,11 @@ class Slice:
 def build(layout, netlist, edges, rails=(), facing="top", cell_name=CELL):
     ports, devices = spice.read(netlist, cell_name)
     cell = layout.create_cell(cell_name)
+    # Each half takes a shared port to an exit of its own, which the level above joins, so that
+    # only the rails and the shared internal nets crowd the tracks at the axis
+    split = {name for name in ports if name not in MIRROR and name not in ("vdd", "vss")}
     drawn = rows.MirrorRowLayout(layout, cell, devices, ports, MIRROR, to_axis=rails, exit_edge=facing if rails else None,
-                                 rails=rails, port_tracks=True)
+                                 split=split, rails=rails, port_tracks=True)
     outline = drawn.build()
     result = Slice(cell, drawn, drawn.axis, outline)
     taken = []

@@ -1031,7 +1031,7 @@ class MirrorRowLayout(RowLayout):
     # The PMOS go next to the axis, so that rail devices of either kind can sit beside it
     overflow_first = True
 
-    def __init__(self, layout, top_cell, devices, ports, mirror, to_axis=(), exit_edge=None, **options):
+    def __init__(self, layout, top_cell, devices, ports, mirror, to_axis=(), exit_edge=None, split=(), **options):
         super().__init__(layout, top_cell, devices, ports, **options)
         self.exit_edge = exit_edge
         self.mirror = mirror
@@ -1045,7 +1045,7 @@ class MirrorRowLayout(RowLayout):
         own = {net for net in mirror if net.endswith("a") and mirror[net].endswith("b")}
         self.crossing = {net for net in half if net in mirror and net not in own}
         self.crossing |= {mirror[net] for net in self.crossing}
-        self.reaching = {net for net in half if net not in mirror} | self.crossing
+        self.reaching = {net for net in half if net not in mirror and net not in split} | self.crossing
 
         # Own nets that run on to the axis too, stopping a space short of their image
         self.to_axis = {net for net in to_axis if net in half and net not in self.crossing}
