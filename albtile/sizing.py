@@ -28,7 +28,7 @@ FIT_CORNERS = ("tt", "fast")
 
 # Pre-buffer swing at each doubler base, near 3 VT, and the bounds that the bench holds it to
 SWING_TARGET_MV = 80.0
-SWING_MIN_MV = 40.0
+SWING_MIN_MV = 100.0
 SWING_MAX_MV = 140.0
 
 # Replica bias: the tail mirrors a diode fed from vdd through units of the load resistor

@@ -20,7 +20,7 @@ ENABLE = 1e-9
 DISABLE = 6e-9
 RECORD = 7e-9
 EDGES = ("--enable", "1n", "--disable", "6n")
-FIGURES = ["t_start_ps", "t_stop_ps", "swing_min_mv", "swing_max_mv"]
+FIGURES = ["t_start_ps", "t_stop_ps", "swing_min_mv", "swing_max_mv", "balance", "half_carrier_dbc", "h3_dbc"]
 
 
 class Wave(NamedTuple):
@@ -341,6 +341,110 @@ def test_startup_needs_rings(capsys, option):
     assert stop.value.code == 2 and "required: --rings" in error
 
 
+# Doubler model on the bases
+class Drive(NamedTuple):
+    """Quadrature sines on the bases while enabled, Q smaller than I by balance, with an offset on I."""
+
+    frequency: float
+    amplitude: float
+    balance: float = 1.0
+    offset: float = 0.0
+
+
+def doubler_folder(folder, drives):
+    """startup_K.txt per drive, with clean cosines at the outputs."""
+    t = times(RECORD, seed=3)
+    enabled = (t >= ENABLE) & (t < DISABLE)
+    for number, drive in enumerate(drives):
+        output = waveform(t, drive.frequency, Wave(0.0, 60e-12, 0.3))
+        phase = 2 * math.pi * drive.frequency * (t - ENABLE)
+        base_i = np.where(enabled, drive.amplitude * np.cos(phase) + drive.offset, 0.0)
+        base_q = np.where(enabled, drive.amplitude / drive.balance * np.sin(phase), 0.0)
+        write(folder / f"startup_{number}.txt", t, output, output, base_i, base_q)
+    return folder
+
+
+def models(lines):
+    """Balance, half-carrier and third harmonic of each ring's doubler line."""
+    found = []
+    for line in lines:
+        match = re.match(r"ring (\d+) doubler: .* balance (\S+), half-carrier (\S+) dBc, third harmonic (\S+) dBc", line)
+        if match:
+            assert int(match[1]) == len(found)
+            found.append(tuple(float(value) for value in match.groups()[1:]))
+    return found
+
+
+def readable(balance, drive):
+    """True when balance is the drive's with I at its positive or its negative peak.
+
+    The steady amplitude is the median half-cycle extremum, so an offset on I reads as one polarity's peak.
+    """
+    return any(balance == pytest.approx((drive.amplitude + sign * drive.offset) / drive.amplitude * drive.balance,
+                                        abs=0.002) for sign in (1, -1))
+
+
+# Worst balance and half-carrier at the soft unbalanced drive, worst third harmonic at the hard one
+HARD = Drive(1.55e9, 0.160, 1.02, 0.5e-3)
+SOFT = Drive(2.45e9, 0.100, 1.08, 3e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["hard_first", "soft_first"])
+def test_startup_doubler_worst(tmp_path, capsys, monkeypatch, order):
+    drives = [HARD, SOFT][::order]
+    folder = doubler_folder(tmp_path, drives)
+    status, figures, lines, _ = run(capsys, monkeypatch, folder, "startup", *EDGES, "--rings", targets(drives))
+    assert status == 0
+    assert list(figures) == FIGURES
+
+    # Check each ring's line, then where the worst came from
+    hard, soft = models(lines)[::order]
+    assert readable(hard[0], HARD) and readable(soft[0], SOFT)
+    assert hard[1] < -45 and -30 < soft[1] < -25
+    assert hard[2] == pytest.approx(-24.3, abs=0.5) and soft[2] < -30
+    assert float(figures["balance"]) == soft[0]
+    assert float(figures["half_carrier_dbc"]) == soft[1]
+    assert float(figures["h3_dbc"]) == hard[2]
+
+
+def test_startup_doubler_balance_either_way(tmp_path, capsys, monkeypatch):
+    drives = [Drive(1.55e9, 0.120, 1.06), Drive(2.45e9, 0.120, 1 / 1.04)]
+    folder = doubler_folder(tmp_path, drives)
+    status, figures, lines, _ = run(capsys, monkeypatch, folder, "startup", *EDGES, "--rings", targets(drives))
+    assert status == 0
+    assert [found[0] for found in models(lines)] == pytest.approx([1.06, 1.04], abs=0.003)
+    assert float(figures["balance"]) == pytest.approx(1.06, abs=0.003)
+
+
+@pytest.mark.parametrize("damage, message",
+                         [("garbled", "not numeric"), ("nan", "not finite"), ("flat", "half cycles"),
+                          ("in_phase", "carrier is zero"), ("short", "at least")])
+def test_startup_doubler_refuses_damage(tmp_path, capsys, monkeypatch, damage, message):
+    drives = [Drive(1.55e9, 0.120), Drive(2.45e9, 0.120)]
+    folder = doubler_folder(tmp_path, drives)
+    target = folder / "startup_1.txt"
+    edges = EDGES
+    data = np.loadtxt(target)
+    if damage == "garbled":
+        lines = target.read_text().splitlines()
+        lines[300] = lines[300].replace("e", "x", 1)
+        target.write_text("\n".join(lines) + "\n")
+    elif damage == "nan":
+        data[3000, 7] = np.nan
+        np.savetxt(target, data, fmt="%.9e")
+    elif damage == "flat":
+        data[:, 7] = 0.0
+        np.savetxt(target, data, fmt="%.9e")
+    elif damage == "in_phase":
+        data[:, 7] = data[:, 5]
+        np.savetxt(target, data, fmt="%.9e")
+    elif damage == "short":
+        edges = ("--enable", "1n", "--disable", "2.2n")
+    status, figures, _, error = run(capsys, monkeypatch, folder, "startup", *edges, "--rings", targets(drives))
+    assert status == 1 and figures == {}
+    assert message in error
+
+
 # Options and folder
 @pytest.mark.parametrize("value", ["1.5x", "abc", "1.5nn", ""])
 def test_garbled_time_option_exits(value):
@@ -377,4 +481,4 @@ def test_command_line(tmp_path):
     assert result.returncode == 0, result.stderr
     assert [line.split(" = ")[0] for line in result.stdout.splitlines() if " = " in line] == FIGURES
     assert [line.split(":")[0] for line in result.stdout.splitlines() if line.startswith("ring ")] == [
-        f"ring {number} {channel}" for number in range(3) for channel in "IQ"]
+        f"ring {number} {channel}" for number in range(3) for channel in ("I", "Q", "doubler")]

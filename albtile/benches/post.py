@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from albtile.benches import measure, render
+from albtile.benches import doubler, measure, render
 from albtile.units import parse_value
 
 CARRIER_TOLERANCE = 0.05
@@ -97,7 +97,8 @@ def tuning(directory, start, min_vpp):
 
 def startup(directory, t_enable, t_disable, rings, tolerance=CARRIER_TOLERANCE):
     """Figures of the startup bench: worst start and stop at the I and Q outputs over the trimmed ring
-    frequencies, and the least and greatest steady swing at the four doubler bases. A ring that the
+    frequencies, the least and greatest steady swing at the four doubler bases, and the worst I/Q
+    balance, half-carrier and third carrier harmonic of the ideal doubler on those bases. A ring that the
     trim did not bring within the tolerance is an error, because its start and stop times would stand
     for another frequency."""
     expected = {directory / f"startup_{number}.txt" for number in range(len(rings))}
@@ -107,6 +108,7 @@ def startup(directory, t_enable, t_disable, rings, tolerance=CARRIER_TOLERANCE):
 
     results = []
     swings = []
+    models = []
     missed = []
     for number, target in enumerate(rings):
         t, out_i, out_q, base_i, base_q = measure.read_wrdata(directory / f"startup_{number}.txt", columns=8)
@@ -122,15 +124,28 @@ def startup(directory, t_enable, t_disable, rings, tolerance=CARRIER_TOLERANCE):
                               f"not {target / 1e9:#.4g} GHz")
             results.append(result)
             swings.append(swing)
+
+        # Pass the bases through the ideal doubler
+        model = doubler.steady(t, base_i, base_q, t_enable, t_disable)
+        print(
+            f"ring {number} doubler: {model.frequency / 1e9:#.4g} GHz, balance {model.balance:.3f}, "
+            f"half-carrier {model.half_carrier_dbc:.1f} dBc, third harmonic {model.h3_dbc:.1f} dBc, "
+            f"carrier {model.carrier:.3f} of the tail"
+        )
+        models.append(model)
     if missed:
         raise measure.MeasureError("the trim missed: " + "; ".join(missed))
 
     start, stop, _ = measure.worst(results)
+    balance, half_carrier, third = doubler.worst(models)
     return [
         ("t_start_ps", f"{start * 1e12:.1f}", start),
         ("t_stop_ps", f"{stop * 1e12:.1f}", stop),
         ("swing_min_mv", f"{min(swings) * 1e3:.1f}", min(swings)),
         ("swing_max_mv", f"{max(swings) * 1e3:.1f}", max(swings)),
+        ("balance", f"{balance:.3f}", balance),
+        ("half_carrier_dbc", f"{half_carrier:.1f}", half_carrier),
+        ("h3_dbc", f"{third:.1f}", third),
     ]
 
 

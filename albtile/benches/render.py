@@ -75,12 +75,14 @@ SETTINGS = {"tuning": TUNING, "startup": STARTUP, "mismatch": MISMATCH, "common_
             "staircase": dict(STAIRCASE, sweep=code_sweep(STAIRCASE["codes"])), "carries": CARRIES}
 
 # Doubler input stand-in: coupling cmim, rppd base bias from vcc - 0.35 V and four npn13G2 on one tail.
-# The 20 kohm base resistors give the coupling a 2 ns time constant, so a burst leaves little charge behind.
+# The 5 kohm base resistors give the coupling a time constant near 0.5 ns, so the charge of the first
+# half cycles is gone before the steady window. With 20 kohm it stood at 2 to 3 mV there and read as
+# a half-carrier near -30 dBc.
 LOAD = {
     "cmim_w": 8.0,
     "cmim_l": 8.0,
     "bias_w": 0.5,
-    "bias_l": 38.0,
+    "bias_l": 9.35,
     "emitters": 1,
     "tail_ma": 1.5,
     "base_drop": 0.35,
