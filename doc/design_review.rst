@@ -208,3 +208,58 @@ The architecture moved the ring to half the carrier with an npn13G2 doubler, and
      - minor
      - Not built yet (amplitude bench).
      - Listed in signoff/pending.
+
+Drive review
+------------
+
+A second reading of the carrier plan ran the extracted ring's base waveforms through an ideal doubler and short decks of the kit's npn13G2 mismatch model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason
+     - covered by
+   * - D7
+     - The extracted I and Q drives give a half-carrier of -21 to -26 dBc and a third carrier harmonic of -6 to -22 dBc through an ideal doubler, and differ by up to 20 % in amplitude.
+     - serious
+     - The rows are written and run on the landed ring, which misses them. A rework with tuned headers and divider-fed degenerated pre-buffers meets them on the schematic but not yet after layout (doc/ring_osc.md, Drive rework).
+     - Rows ring_balance, ring_half_carrier and ring_h3 at every corner, pending with their figures.
+   * - D8
+     - A soft doubler turns a 2 mV base offset into a -28 dBc half-carrier at 85 mV drives.
+     - serious
+     - The drive window is raised to 100 to 140 mV. The doubler's instance count and the mismatch rows come with the doubler.
+     - Rows ring_swing_low (100 mV, pending) and ring_swing_high. The doubler is not built yet.
+   * - D9
+     - Tuned headers alone keep the sag between edges.
+     - minor
+     - The pre-buffer's response is changed in the rework: a linear, degenerated pair after a divider passes the rails' shape on instead of squaring it.
+     - The D7 rows.
+   * - D10
+     - Four doubler instances a phase miss a 30 dB half-carrier over 20 samples.
+     - serious
+     - Not built yet (doubler).
+     - Listed in signoff/pending.
+   * - D11
+     - Separate tuned devices per rail slow the ring and turn MOS mismatch into half-carrier.
+     - serious
+     - The tuned footers and headers stay shared by both rails of a stage, drawn as two halves of one device.
+     - Row ring_tuning_high. The mismatch half-carrier row comes with the doubler.
+   * - D12
+     - A mirror-biased header stalls the ring at vctrl = 0.
+     - minor
+     - In the rework, rhigh floors beside the tuned footers and headers keep the ring running at vctrl = 0 (0.71 GHz at slow on the schematic). The landed ring tunes only its footers.
+     - The tuning bench's lowest point (ring_tuning_low).
+   * - D13
+     - A doubler started off balance shows a false half-carrier.
+     - minor
+     - Not built yet (carrier benches).
+     - Listed in signoff/pending.
+   * - D14
+     - The area budget is out of date.
+     - minor
+     - Not done. The rework's flat layout is 7,595 um2 in rppd and must shrink before it lands.
+     - The emitter's area row, pending.

@@ -48,6 +48,20 @@ On one core a dac_codes run takes about 2.5 minutes (256 codes on 24,340 extract
 
 The emitter as planned stays within the hour only if the DCA, the carrier and the emitter top add about 14 minutes of wall time on two cores at most. Their benches must therefore run the carries rather than all 256 codes under mismatch, and the DCA's rows should take over the DAC's where they measure the same thing.
 
+## With the drive rows
+
+A fourth run of `taskset -c 0,1 bash .ci/run`, in a clean clone of commit "Hold the ring to the doubler's drive rows", with an empty HOME and a read-only copy of shared/ beside the clone, added the ring's balance, half-carrier and third-harmonic rows, which the startup bench's post computes from the waveforms it already writes. Helpers used cores 2 to 7 of the machine at the same time. It ended with SIGNOFF OPEN and exit status 0.
+
+| step | wall time on 2 cores |
+|---|---|
+| pytest in `make test` (764 passed, 14 expected failures) | 2 min 17 s |
+| drc, lvs, pex of five cells | 16 s, 16 s and 20 s |
+| spec, all of it | 26 min 54 s |
+| faults, all five | 8 min 54 s |
+| whole run | 38 min 48 s, 70 min 43 s of user time |
+
+The new rows cost no simulation. The run was 6.8 minutes shorter than the third, with the same benches, so the machine's load or the helpers' runs on the other cores move the figure by that much.
+
 ## Short forms
 
 Every bench runs on the extracted cells, one ngspice thread a run. The short forms trade resolution for time as follows.

@@ -28,7 +28,7 @@ The en input carries the two pre-buffer tail switches and the bias switch as wel
 
 The benches drive a stand-in for the doubler's input: each output goes through an 8 x 8 um cmim to a base that a 5 kohm rppd biases from vcc - 0.35 V, and four npn13G2 share one 1.5 mA tail. The coupling's time constant is then near 0.5 ns, so the charge that the first half cycles leave on it is gone before the steady window. Start and stop are timed on the pre-buffer outputs, and the swing, the balance and the ideal doubler's figures are taken at the bases.
 
-The startup figures below are from `signoff sim signoff/emitter.toml ring_startup` on the extracted netlist of commit "Hold the ring to the doubler's drive rows", and the other rows from the CI run of commit "Count the trim's two periods from 1 ns" (doc/ci_budget.md). The cell is 1667 um2, clean in DRC and LVS, with 381 fF of wiring.
+The startup and mismatch figures below are from the CI run of commit "Hold the ring to the doubler's drive rows", and the other rows from the CI run of commit "Count the trim's two periods from 1 ns" (doc/ci_budget.md). The cell is 1667 um2, clean in DRC and LVS, with 381 fF of wiring.
 
 | row | limit | tt | slow | fast | state |
 |---|---|---|---|---|---|
@@ -43,7 +43,7 @@ The startup figures below are from `signoff sim signoff/emitter.toml ring_startu
 | ring_h3 (dBc) | at most -25 | -12.1 | -15.9 | -8.7 | missed |
 | ring_standby (uA) | at most 1 | 0.012 | 0.010 | 0.026 | met |
 | ring_common_mode (V) | at least 1 | 2.29 | 2.02 | 2.51 | met |
-| ring_start_mismatch (ps), 20 samples | at most 250 | 608 to 632 | | | missed |
+| ring_start_mismatch (ps), 20 samples | at most 250 | 605 to 629 | | | missed |
 
 The trimmed vctrl at tt is 0.516, 0.527 and 0.564 V for ring frequencies of 1.55, 1.7472 and 2.45 GHz. The mismatch samples run at 0.439 of vdd, the fraction of the 1.7472 GHz trim. The sizing code's delay model, fitted to the tt and fast fmax above, predicts 3.05 GHz at slow against the 2.81 GHz extracted.
 
