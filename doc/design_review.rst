@@ -251,7 +251,7 @@ A second reading of the carrier plan ran the extracted ring's base waveforms thr
    * - D12
      - A mirror-biased header stalls the ring at vctrl = 0.
      - minor
-     - In the rework, rhigh floors beside the tuned footers and headers keep the ring running at vctrl = 0 (0.71 GHz at slow on the schematic). The landed ring tunes only its footers.
+     - In the rework, rhigh floors beside the tuned footers and headers keep the ring running at vctrl = 0 (0.70 GHz at slow on the schematic, 0.82 GHz after extraction). The landed ring tunes only its footers.
      - The tuning bench's lowest point (ring_tuning_low).
    * - D13
      - A doubler started off balance shows a false half-carrier.
@@ -261,5 +261,5 @@ A second reading of the carrier plan ran the extracted ring's base waveforms thr
    * - D14
      - The area budget is out of date.
      - minor
-     - Not done. The rework's flat layout is 7,595 um2 in rppd and must shrink before it lands.
+     - Not done. The landed ring_osc is 1,668 um2, and the rework's mirrored layout is 4,864 um2 (doc/ring_osc.md, Drive rework).
      - The emitter's area row, pending.

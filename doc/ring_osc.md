@@ -78,33 +78,50 @@ The schematic alone reaches 3.40 GHz at slow with the 2/4 um core. The rails car
 
 ## Drive rework
 
-The drive rows ask for smooth, balanced drives, and the landed ring does not give them. Its hard-switched pre-buffer squares the rails, so the drive's fifth harmonic returns as the carrier's third. A rework is built on branch wip/ring-drives (commit "Tune the headers from a vctrl mirror, floor the ring with resistors and feed degenerated pre-buffers through dividers") and is not landed, because its extracted layouts miss ring_tuning_high by far.
+The drive rows ask for smooth, balanced drives, and the landed ring does not give them. Its hard-switched pre-buffer squares the rails, so the drive's fifth harmonic returns as the carrier's third. A rework is built on branch wip/ring-drives and meets every drive row but ring_swing_low on the schematic. It is not landed, because no layout of it has reached ring_tuning_high (2.7 GHz at slow), which the landed ring meets, and its extracted balance and half-carrier are no better than the landed ring's.
 
 The rework changes three things:
 - The headers are tuned with the footers. An NMOS copy of the footer on vctrl feeds a PMOS diode whose line the headers mirror. The mirror stays on while the block is awake, and sleep turns it off. The header switch sits between the header and the inverters, so the line is not kicked when en rises.
-- rppd floors replace the long MOS floors beside the footers and headers. A resistor spreads less over the corners than a long MOS device, so the ring runs at vctrl = 0 at slow and stays under 1.4 GHz at fast.
-- Each rail feeds its pre-buffer through a divider to vdd (15.6 and 10.4 kohm), which puts the pair's gate near 1 V with 40 % of the rail swing. The pair is degenerated and has a tail per side, so it passes the rails' near-sine shape on. Each divider has its own sleep switch, and ring_osc gains a sleep port.
+- Resistor floors replace the long MOS floors beside the footers and headers. A resistor spreads less over the corners than a long MOS device, so the ring runs at vctrl = 0 at slow and stays under 1.4 GHz at fast.
+- Each rail feeds its pre-buffer through a divider to vdd, which puts the pair's gate near 1 V with about 40 % of the rail swing. The pair is degenerated and has a tail per side, so it passes the rails' near-sine shape on. Each divider has its own sleep switch, and ring_osc gains a sleep port.
 
-| attempt 1 of the rework | what ran | ring_tuning fmin / fmax, tt | slow | fast |
-|---|---|---|---|---|
-| schematic | `signoff sim signoff/emitter.toml ring_tuning --schematic` | 1.00 / 5.44 | 0.74 / 3.49 | 1.30 / 8.03 |
-| flat generic layout, 7595 um2 | `signoff sim signoff/emitter.toml ring_tuning` after `signoff run ... --only drc,lvs,pex` (clean) | 0.83 / 1.97 | 0.77 / 1.22 | 0.69 / 3.03 |
-| mirrored slices, 11,607 um2 | the same, with the two-slice layout of branch wip/ring-layout | 0.93 / 1.61 | 0.88 / 0.99 | 0.82 / 2.47 |
+### Attempts
 
-On the schematic, `signoff sim signoff/emitter.toml ring_startup --schematic` and the same for ring_standby on the rework commit gave these figures. Every drive row is met there except ring_swing_low at slow. The swing follows vdd and the pair's gm, which together spread it by 1.46 over the corners against the rows' 1.4.
+Each figure below is from `signoff sim signoff/emitter.toml BENCH` on the netlist and layout named, after `signoff run signoff/emitter.toml --only drc,lvs,pex`, which was clean in every case.
 
-| row | limit | tt | slow | fast |
-|---|---|---|---|---|
-| ring_start (ps) | at most 250 | 20.9 | 32.1 | 15.4 |
-| ring_stop (ps) | at most 250 | 154.7 | 198.2 | 174.7 |
-| ring_swing_low (mV) | at least 100 | 115.3 | 92.3 | 131.4 |
-| ring_swing_high (mV) | at most 140 | 118.2 | 98.4 | 134.7 |
-| ring_balance | at most 1.05 | 1.001 | 1.002 | 1.000 |
-| ring_half_carrier (dBc) | at most -35 | -43.0 | -37.1 | -52.0 |
-| ring_h3 (dBc) | at most -25 | -38.1 | -34.8 | -33.9 |
-| ring_standby, asleep (uA) | at most 1 | 0.016 | 0.012 | 0.032 |
-| awake with en low, vctrl at vdd (uA) | at most 978.9, the sizing code's bound | 230 | 148 | 346 |
+| attempt | netlist and layout | area (um2) | ring_tuning fmax at tt / slow / fast (GHz) |
+|---|---|---|---|
+| 1 | commit "Tune the headers from a vctrl mirror, ...", rppd dividers and floors, generic flat layout | 7,609 | 1.97 / 1.22 / 3.03 |
+| 1 | the same netlist, two mirrored slices (first form of branch wip/ring-layout) | 11,668 | 1.61 / 0.99 / 2.47 |
+| 2 | commit "Drop the pre-buffer pull-ups, which the loads make redundant", rhigh dividers and floors, two mirrored slices (commit "Draw each ring slice from its own subcircuit") | 4,864 | 3.83 / 2.38 / 5.82 |
+| 3 | the same, with the ring core scaled by 1.3 | 5,105 | 4.11 / 2.56 / 6.23 |
+| 3 | the same, with the ring core scaled by 1.6 | 5,551 | 4.27 / 2.67 / 6.47 |
 
-The flat layout gave a balance of 1.287 and a half-carrier of -29 dBc at fast, and its startup bench failed to trim to 2.45 GHz at tt and to find four half cycles at slow.
+The schematic of attempt 2 reaches 5.53, 3.56 and 8.15 GHz. The schematic leaves out the diffusion of the wide header switches, which the extraction adds: the nodes between header, switch and inverters carry 40 to 46 fF each after extraction. The rails carry 21 to 23 fF of wiring each in the mirrored layout, against 11 to 15 fF in the landed one, because each rail leaves its slice on about 8 um of Metal5 and crosses a channel of 16 tracks. Scaling the core gains less each time, so the wiring and the switches' diffusion, not the device strength, limit the ring.
 
-Both layouts lost two thirds of the frequency. The four rails of the mirrored layout carry 92 to 95 fF of wiring each, against 11 to 15 fF in the landed layout, and are balanced to 3 %. The dividers and floors add 36 rppd resistors up to 30 um long, which widen each slice to 115 um, and the rails run across that width and the channel between the slices. The next attempt must shorten the resistors (a narrower or higher-sheet resistor, or a smaller divider), place each divider at its rail, and keep each stage's rails inside one compact column.
+The startup bench on attempt 2 gave these figures. At slow the trim could not reach 2.45 GHz, so the bench gave none.
+
+| row | limit | schematic tt | schematic slow | schematic fast | extracted tt | extracted fast |
+|---|---|---|---|---|---|---|
+| ring_start (ps) | at most 250 | 25.5 | 40.9 | 16.8 | 29.7 | 20.8 |
+| ring_stop (ps) | at most 250 | 238.8 | 154.0 | 185.1 | 175.2 | 134.1 |
+| ring_swing_low (mV) | at least 100 | 119.6 | 108.5 | 120.4 | 111.6 | 119.5 |
+| ring_swing_high (mV) | at most 140 | 127.1 | 110.7 | 135.5 | 123.0 | 133.3 |
+| ring_balance | at most 1.05 | 1.001 | 1.001 | 1.000 | 1.045 | 1.051 |
+| ring_half_carrier (dBc) | at most -35 | -42.2 | -37.6 | -51.0 | -20.4 | -19.2 |
+| ring_h3 (dBc) | at most -25 | -37.9 | -38.5 | -35.1 | -36.7 | -36.9 |
+
+On the schematic the awake current with en low and vctrl at vdd was 221, 142 and 335 uA at tt, slow and fast, under the sizing code's bound of 975 uA, and the asleep current was 0.017, 0.012 and 0.037 uA. The start, the third harmonic and the swing hold after extraction, so the tuned headers and the linear pre-buffer do what they were built for. The balance and the half-carrier do not. In the mirrored layout each pre-buffer's two outputs carry 28.7 and 23.9 fF, because the outputs leave the slices by different routes, and that unequal load is the first suspect.
+
+### Overshoot at fast
+
+Scratch decks of attempt 2's schematic at fast, with the startup bench's en pulse, wrote every node. These are the greatest excursions and their causes. None is removed yet.
+
+| node | excursion | when | cause |
+|---|---|---|---|
+| inverter sources under the header switches (sp, spc) | 1.56 to 1.58 V | en falls | enh rises on the switch's gate while the node floats |
+| pre-buffer outputs (ip, in, qp, qn) | 1.54 V | en rises | en rises on the tail switches' gates while the pair's sources float near 1.1 V, and lifts them with the outputs |
+| pre-buffer gates (ga, gb) | 1.56 V | en falls | the same coupling through the pair |
+| tail nodes between switch and tail (ta, tb) | -0.16 V | en falls | en falls on the tail switch's gate while the tail, whose gate rests at vdd, holds the node low |
+
+Moving the header switches to the vdd side removed the first (the sources stayed under vdd), but the switches' drains then kicked the mirror line at each en edge, and the trim at 2.45 GHz missed by 6 % at every corner. It was taken out again. The differential output shows no spike after en falls in these runs.
