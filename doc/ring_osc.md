@@ -111,7 +111,7 @@ The startup bench on attempt 2 gave these figures. At slow the trim could not re
 | ring_half_carrier (dBc) | at most -35 | -42.2 | -37.6 | -51.0 | -20.4 | -19.2 |
 | ring_h3 (dBc) | at most -25 | -37.9 | -38.5 | -35.1 | -36.7 | -36.9 |
 
-On the schematic the awake current with en low and vctrl at vdd was 221, 142 and 335 uA at tt, slow and fast, under the sizing code's bound of 975 uA, and the asleep current was 0.017, 0.012 and 0.037 uA. The start, the third harmonic and the swing hold after extraction, so the tuned headers and the linear pre-buffer do what they were built for. The balance and the half-carrier do not. In the mirrored layout each pre-buffer's two outputs carry 28.7 and 23.9 fF, because the outputs leave the slices by different routes, and that unequal load is the first suspect.
+On the schematic the awake current with en low and vctrl at vdd was 221, 142 and 335 uA at tt, slow and fast, under the sizing code's bound of 975 uA, and the asleep current was 0.017, 0.012 and 0.037 uA. The start, the third harmonic and the swing hold after extraction, so the tuned headers and the linear pre-buffer do what they were built for. The balance and the half-carrier do not. In the mirrored layout each pre-buffer's two outputs carry 28.7 and 23.9 fF, because the outputs leave the slices by different routes. That is not the cause: scratch decks of the extracted netlist at vctrl of 0.5 vdd gave -20.4 dBc at tt and -20.3 dBc at fast, and -20.3 and -20.2 dBc with 4.8 fF added to the lighter outputs. In the same runs the positive peaks of I and of Q stood 13 to 17 % above the negative ones (128 against 113 mV at tt), so the two halves of each slice differ somewhere that the schematic does not, and the next attempt must find where.
 
 ### Overshoot at fast
 
