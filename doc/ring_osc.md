@@ -94,7 +94,7 @@ Each figure below is from `signoff sim signoff/emitter.toml BENCH` on the netlis
 | 1 | commit "Tune the headers from a vctrl mirror, ...", rppd dividers and floors, generic flat layout | 7,609 | 1.97 / 1.22 / 3.03 |
 | 1 | the same netlist, two mirrored slices (first form of branch wip/ring-layout) | 11,668 | 1.61 / 0.99 / 2.47 |
 | 2 | commit "Drop the pre-buffer pull-ups, which the loads make redundant", rhigh dividers and floors, two mirrored slices (commit "Draw each ring slice from its own subcircuit") | 4,864 | 3.83 / 2.38 / 5.82 |
-| 3 | the same, with the ring core scaled by 1.3 | 5,105 | 4.11 / 2.56 / 6.23 |
+| 3 | the same netlist with the ring core scaled by 1.3, two mirrored slices (commit "Place each side's blocks beside its own slice and test rhigh, garbled kinds and two slice subcircuits") | 5,105 | 4.11 / 2.56 / 6.23 |
 | 3 | the same, with the ring core scaled by 1.6 | 5,551 | 4.27 / 2.67 / 6.47 |
 
 The schematic of attempt 2 reaches 5.53, 3.56 and 8.15 GHz. The schematic leaves out the diffusion of the wide header switches, which the extraction adds: the nodes between header, switch and inverters carry 40 to 46 fF each after extraction. The rails carry 21 to 23 fF of wiring each in the mirrored layout, against 11 to 15 fF in the landed one, because each rail leaves its slice on about 8 um of Metal5 and crosses a channel of 16 tracks. Scaling the core gains less each time, so the wiring and the switches' diffusion, not the device strength, limit the ring.
