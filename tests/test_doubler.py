@@ -7,6 +7,8 @@ import pytest
 
 from albtile.benches import doubler, measure
 
+import waves
+
 RING = 1.7472e9
 START = 1e-9
 STOP = 3.5e-9
@@ -21,11 +23,7 @@ BALANCE_MAX = 1.05
 
 
 def times(stop=RECORD, step=1e-12, seed=5):
-    """A grid with uneven steps, as ngspice writes."""
-    rng = np.random.default_rng(seed)
-    steps = rng.uniform(0.3, 1.7, int(1.2 * stop / step)) * step
-    t = np.concatenate(([0.0], np.cumsum(steps)))
-    return t[t <= stop]
+    return waves.times(stop, step, seed)
 
 
 def drives(t, amplitude, offset=0.0, balance=1.0, frequency=RING):

@@ -9,6 +9,8 @@ import pytest
 from albtile.benches import measure
 from albtile.units import parse_value
 
+import waves
+
 CASES = Path(__file__).parent / "cases"
 LIMIT = 250e-12
 ENABLE = 1e-9
@@ -18,11 +20,7 @@ OMEGA = 2 * math.pi * F_LOW
 
 
 def times(stop, step=1e-12, seed=1):
-    """Time points with steps spread from 0.3 to 1.7 times step, as a transient run gives."""
-    rng = np.random.default_rng(seed)
-    steps = rng.uniform(0.3, 1.7, int(1.2 * stop / step)) * step
-    t = np.concatenate(([0.0], np.cumsum(steps)))
-    return t[t <= stop]
+    return waves.times(stop, step, seed)
 
 
 def pulse(t, carrier, delay=0.0, decay=None):

@@ -14,6 +14,8 @@ import pytest
 
 from albtile.benches import post
 
+import waves
+
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 ENABLE = 1e-9
@@ -42,10 +44,7 @@ class Ring(NamedTuple):
 
 
 def times(stop, step=1e-12, seed=2):
-    rng = np.random.default_rng(seed)
-    steps = rng.uniform(0.3, 1.7, int(1.2 * stop / step)) * step
-    t = np.concatenate(([0.0], np.cumsum(steps)))
-    return t[t <= stop]
+    return waves.times(stop, step, seed)
 
 
 def write(path, t, *vectors):
