@@ -26,25 +26,34 @@ The en input carries the two pre-buffer tail switches and the bias switch as wel
 
 ## Figures
 
-The benches drive a stand-in for the doubler's input: each output goes through an 8 x 8 um cmim to a base that a 20 kohm rppd biases from vcc - 0.35 V, and four npn13G2 share one 1.5 mA tail. Start and stop are timed on the pre-buffer outputs, and the swing is taken at the bases.
+The benches drive a stand-in for the doubler's input: each output goes through an 8 x 8 um cmim to a base that a 5 kohm rppd biases from vcc - 0.35 V, and four npn13G2 share one 1.5 mA tail. The coupling's time constant is then near 0.5 ns, so the charge that the first half cycles leave on it is gone before the steady window. Start and stop are timed on the pre-buffer outputs, and the swing, the balance and the ideal doubler's figures are taken at the bases.
 
-The figures below are from the 2-core CI run of commit "Count the trim's two periods from 1 ns" (doc/ci_budget.md), on the extracted netlist. The cell is 1667 um2, clean in DRC and LVS, with 381 fF of wiring.
+The startup and mismatch figures below are from the CI run of commit "Hold the ring to the doubler's drive rows", and the other rows from the CI run of commit "Count the trim's two periods from 1 ns" (doc/ci_budget.md). The cell is 1667 um2, clean in DRC and LVS, with 381 fF of wiring.
 
 | row | limit | tt | slow | fast | state |
 |---|---|---|---|---|---|
 | ring_tuning_low (GHz) | at most 1.4 | 0.66 | 0.74 | 0.87 | met |
 | ring_tuning_high (GHz) | at least 2.7 | 4.47 | 2.81 | 6.76 | met |
-| ring_start (ps) | at most 250 | 669 | 771 | 639 | missed |
-| ring_stop (ps) | at most 250 | 199 | 297 | 133 | missed at slow |
-| ring_swing_low (mV) | at least 40 | 88 | 68 | 95 | met |
-| ring_swing_high (mV) | at most 140 | 95 | 74 | 112 | met |
+| ring_start (ps) | at most 250 | 666 | 769 | 637 | missed |
+| ring_stop (ps) | at most 250 | 201 | 300 | 135 | missed at slow |
+| ring_swing_low (mV) | at least 100 | 86.8 | 65.0 | 96.6 | missed |
+| ring_swing_high (mV) | at most 140 | 92.9 | 71.4 | 109.8 | met |
+| ring_balance | at most 1.05 | 1.070 | 1.082 | 1.043 | missed at tt and slow |
+| ring_half_carrier (dBc) | at most -35 | -26.6 | -23.1 | -27.2 | missed |
+| ring_h3 (dBc) | at most -25 | -12.1 | -15.9 | -8.7 | missed |
 | ring_standby (uA) | at most 1 | 0.012 | 0.010 | 0.026 | met |
 | ring_common_mode (V) | at least 1 | 2.29 | 2.02 | 2.51 | met |
-| ring_start_mismatch (ps), 20 samples | at most 250 | 608 to 632 | | | missed |
+| ring_start_mismatch (ps), 20 samples | at most 250 | 605 to 629 | | | missed |
 
 The trimmed vctrl at tt is 0.516, 0.527 and 0.564 V for ring frequencies of 1.55, 1.7472 and 2.45 GHz. The mismatch samples run at 0.439 of vdd, the fraction of the 1.7472 GHz trim. The sizing code's delay model, fitted to the tt and fast fmax above, predicts 3.05 GHz at slow against the 2.81 GHz extracted.
 
-The I and Q outputs differ by up to 20 % in amplitude at one frequency (for example 107 and 94 mV at 2.45 GHz at tt), because the generic layout loads the two pre-buffers and the four rails unequally. When en falls, the outputs carry a spike of up to 150 mV for about 30 ps before the equalizer shorts them.
+The I and Q amplitudes at the bases differ by up to 8 %, because the generic layout loads the two pre-buffers and the four rails unequally. When en falls, the outputs carry a spike of up to 150 mV for about 30 ps before the equalizer shorts them.
+
+## Ideal doubler model
+
+The balance, half-carrier and third-harmonic rows judge the drives by what a perfect doubler would make of them. albtile/benches/doubler.py places four exponential devices on one tail, with bases at plus and minus half of the differential I drive and of the Q drive, at 27 C. Each device takes exp(v/VT) of the tail over the sum, and the output is the I pair's share less the Q pair's, as a fraction of the tail. The model takes the last 40 % of the enabled time, finds the ring frequency from the median spacing of like zero crossings of I and Q, and resamples the most whole ring periods that fit onto a uniform grid. The half-carrier is the ring-frequency bin over the carrier bin, and the third harmonic is the bin at three carriers over the carrier bin. A missing, unequal-length or non-finite waveform, a window of fewer than two ring periods and a zero carrier are errors.
+
+tests/test_doubler.py holds the model to a series expansion for small drives, to exact sines (no half-carrier), to a known offset on I, and to cases just past each row's limit. tests/test_doubler_simulation.py drives four npn13G2 (Nx=1) on a 1.5 mA tail with 120 mV quadrature sines. The half-carrier agrees (both under -60 dBc), but the kit devices give a carrier of 0.308 and a third harmonic of -53.0 dBc where the model gives 0.694 and -30.4 dBc, because one Nx=1 device has 28.5 ohm of emitter resistance and a knee near 2.25 mA. That comparison is kept as an expected failure, and the model is a pessimistic judge of the third harmonic.
 
 ## Start and stop
 
@@ -67,25 +76,52 @@ The attempts were run with `signoff run` on this branch: attempt 1 on commit "Pl
 
 The schematic alone reaches 3.40 GHz at slow with the 2/4 um core. The rails carry 11 to 15 fF of wiring each in the extracted layout, much of it coupling to the neighbouring rail, against about 25 fF of device load. The layout is the generic two-row placer of albtile/layout/rows.py, which is not mirror-symmetric. The rails of a stage differ by up to 4 fF, so the duty cycle and the quadrature are not as exact as the schematic's.
 
-## Drive study on the schematic (work in progress, issue "Ring drives fit for the doubler")
+## Drive rework
 
-These runs used scratch decks on the schematic only (no extraction), one en pulse of 4 ns, the startup bench's doubler stand-in, and a first form of the ideal doubler model (bases at plus and minus half of each drive, exponential devices at 27 C, DFT over whole ring periods of the last 40 % of the pulse). The slice netlist is the mirrored form that albtile/netlist.py now writes (shared devices as two halves, both force devices on every rail, a pull-up per pre-buffer output instead of the equalizer).
+The drive rows ask for smooth, balanced drives, and the landed ring does not give them. Its hard-switched pre-buffer squares the rails, so the drive's fifth harmonic returns as the carrier's third. A rework is built on branch wip/ring-drives and meets every drive row but ring_swing_low on the schematic. It is not landed, because no layout of it has reached ring_tuning_high (2.7 GHz at slow), which the landed ring meets, and its extracted balance and half-carrier are no better than the landed ring's.
 
-| variant | corner, vctrl / vdd | ring GHz | base I mV | balance | half-carrier dBc | third carrier harmonic dBc |
+The rework changes three things:
+- The headers are tuned with the footers. An NMOS copy of the footer on vctrl feeds a PMOS diode whose line the headers mirror. The mirror stays on while the block is awake, and sleep turns it off. The header switch sits between the header and the inverters, so the line is not kicked when en rises.
+- Resistor floors replace the long MOS floors beside the footers and headers. A resistor spreads less over the corners than a long MOS device, so the ring runs at vctrl = 0 at slow and stays under 1.4 GHz at fast.
+- Each rail feeds its pre-buffer through a divider to vdd, which puts the pair's gate near 1 V with about 40 % of the rail swing. The pair is degenerated and has a tail per side, so it passes the rails' near-sine shape on. Each divider has its own sleep switch, and ring_osc gains a sleep port.
+
+### Attempts
+
+Each figure below is from `signoff sim signoff/emitter.toml BENCH` on the netlist and layout named, after `signoff run signoff/emitter.toml --only drc,lvs,pex`, which was clean in every case.
+
+| attempt | netlist and layout | area (um2) | ring_tuning fmax at tt / slow / fast (GHz) |
+|---|---|---|---|
+| 1 | commit "Tune the headers from a vctrl mirror, ...", rppd dividers and floors, generic flat layout | 7,609 | 1.97 / 1.22 / 3.03 |
+| 1 | the same netlist, two mirrored slices (first form of branch wip/ring-layout) | 11,668 | 1.61 / 0.99 / 2.47 |
+| 2 | commit "Drop the pre-buffer pull-ups, which the loads make redundant", rhigh dividers and floors, two mirrored slices (commit "Draw each ring slice from its own subcircuit") | 4,864 | 3.83 / 2.38 / 5.82 |
+| 3 | the same netlist with the ring core scaled by 1.3, two mirrored slices (commit "Place each side's blocks beside its own slice and test rhigh, garbled kinds and two slice subcircuits") | 5,105 | 4.11 / 2.56 / 6.23 |
+| 3 | the same, with the ring core scaled by 1.6 | 5,551 | 4.27 / 2.67 / 6.47 |
+
+The schematic of attempt 2 reaches 5.53, 3.56 and 8.15 GHz. The schematic leaves out the diffusion of the wide header switches, which the extraction adds: the nodes between header, switch and inverters carry 40 to 46 fF each after extraction. The rails carry 21 to 23 fF of wiring each in the mirrored layout, against 11 to 15 fF in the landed one, because each rail leaves its slice on about 8 um of Metal5 and crosses a channel of 16 tracks. Scaling the core gains less each time, so the wiring and the switches' diffusion, not the device strength, limit the ring.
+
+The startup bench on attempt 2 gave these figures. At slow the trim could not reach 2.45 GHz, so the bench gave none.
+
+| row | limit | schematic tt | schematic slow | schematic fast | extracted tt | extracted fast |
 |---|---|---|---|---|---|---|
-| mirrored slice, sizes unchanged | tt, 0.45 | 2.50 | 90.1 | 1.003 | -31.9 | -11.4 |
-| pre-buffer tail at l = 0.5 um | tt, 0.45 | 2.50 | 112.0 | 1.004 | -25.4 | -10.8 |
-| same, base bias 5 kohm instead of 20 kohm | tt, 0.45 | 2.50 | 110.6 | 1.000 | -46.9 | -11.5 |
-| same, tuned headers from a vctrl mirror | tt, 0.5 | 2.25 | 110.4 | 1.000 | -46.0 | -18.0 |
-| same, 40 fF of MOS capacitance on each pre-buffer output | tt, 0.5 | 2.25 | 89.9 | 1.000 | -45.3 | -22.7 |
-| same, mirror 2/0.13 um into a 4 um diode, stronger floors | tt, 0.5 | 2.17 | 89.7 | 1.000 | -50.9 | -22.8 |
-| the same | slow, 0.5 | 0.92 | 62.5 | 1.001 | -28.4 | -22.8 |
-| the same | fast, 0.5 | 3.95 | 101.7 | 1.000 | -55.8 | -22.6 |
+| ring_start (ps) | at most 250 | 25.5 | 40.9 | 16.8 | 29.7 | 20.8 |
+| ring_stop (ps) | at most 250 | 238.8 | 154.0 | 185.1 | 175.2 | 134.1 |
+| ring_swing_low (mV) | at least 100 | 119.6 | 108.5 | 120.4 | 111.6 | 119.5 |
+| ring_swing_high (mV) | at most 140 | 127.1 | 110.7 | 135.5 | 123.0 | 133.3 |
+| ring_balance | at most 1.05 | 1.001 | 1.001 | 1.000 | 1.045 | 1.051 |
+| ring_half_carrier (dBc) | at most -35 | -42.2 | -37.6 | -51.0 | -20.4 | -19.2 |
+| ring_h3 (dBc) | at most -25 | -37.9 | -38.5 | -35.1 | -36.7 | -36.9 |
 
-What the runs show:
-- The half-carrier came mostly from the differential charge that the first half cycle leaves on the coupling capacitors. With 20 kohm base resistors it decays over about 2 ns and still stood at 2 to 3 mV in the steady window. With 5 kohm it was gone.
-- With tuned headers the rails are near sines (third harmonic 3.7 %, fifth 1.6 % of y1 - y1b at tt), but the hard-switched pre-buffer turns them back into near squares (third 20.8 %, fifth 6.9 % at the base). One pole of 40 fF brings the third carrier harmonic to about -23 dBc and costs 20 % of the swing.
-- No variant oscillated at vctrl = 0 with tuned headers (header floors of 0.6/1.0 um were too weak), and the slow corner lost most of its frequency at vctrl = 0.5 vdd.
-- The rail common mode near 0.6 V at each crossing leaves the NMOS pre-buffer's tail without headroom, so a linear (degenerated) pre-buffer cannot take the rails directly. A second filter pole or an attenuated, level-shifted input are the next candidates.
+On the schematic the awake current with en low and vctrl at vdd was 221, 142 and 335 uA at tt, slow and fast, under the sizing code's bound of 975 uA, and the asleep current was 0.017, 0.012 and 0.037 uA. The start, the third harmonic and the swing hold after extraction, so the tuned headers and the linear pre-buffer do what they were built for. The balance and the half-carrier do not. In the mirrored layout each pre-buffer's two outputs carry 28.7 and 23.9 fF, because the outputs leave the slices by different routes. That is not the cause: scratch decks of the extracted netlist at vctrl of 0.5 vdd gave -20.4 dBc at tt and -20.3 dBc at fast, and -20.3 and -20.2 dBc with 4.8 fF added to the lighter outputs. In the same runs the positive peaks of I and of Q stood 13 to 17 % above the negative ones (128 against 113 mV at tt), so the two halves of each slice differ somewhere that the schematic does not, and the next attempt must find where.
 
-None of these is built into the committed layout or benches yet.
+### Overshoot at fast
+
+Scratch decks of attempt 2's schematic at fast, with the startup bench's en pulse, wrote every node. These are the greatest excursions and their causes. None is removed yet.
+
+| node | excursion | when | cause |
+|---|---|---|---|
+| inverter sources under the header switches (sp, spc) | 1.56 to 1.58 V | en falls | enh rises on the switch's gate while the node floats |
+| pre-buffer outputs (ip, in, qp, qn) | 1.54 V | en rises | en rises on the tail switches' gates while the pair's sources float near 1.1 V, and lifts them with the outputs |
+| pre-buffer gates (ga, gb) | 1.56 V | en falls | the same coupling through the pair |
+| tail nodes between switch and tail (ta, tb) | -0.16 V | en falls | en falls on the tail switch's gate while the tail, whose gate rests at vdd, holds the node low |
+
+Moving the header switches to the vdd side removed the first (the sources stayed under vdd), but the switches' drains then kicked the mirror line at each en edge, and the trim at 2.45 GHz missed by 6 % at every corner. It was taken out again. The differential output shows no spike after en falls in these runs.
