@@ -30,8 +30,6 @@ def test_sizing_writes_the_ring(tmp_path):
     assert set(block["predicted"]) == {"tt", "slow", "fast"}
 
 
-@pytest.mark.xfail(strict=True, reason="the hard-switched pre-buffer's predicted swing is 52.4, 71.2 and 89.5 mV at slow, "
-                   "tt and fast, under the 100 mV lower bound; ring_swing_low stands in signoff/pending")
 def test_predicted_swing_within_the_bounds(tmp_path):
     out = tmp_path / "emitter.yaml"
     assert sizing.main(["--limits", str(LIMITS), "--out", str(out)]) == 0

@@ -37,7 +37,7 @@ STARTUP = {
 # the ring_startup trim found for the channel-1 ring frequency on the extracted ring_osc at tt
 MISMATCH = {
     "rings_ghz": [1.7472],
-    "vctrl_fraction": 0.42,
+    "vctrl_fraction": 0.439,
     "enable_ns": 0.3,
     "disable_ns": 4.3,
     "stop_ns": 4.9,
