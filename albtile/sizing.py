@@ -131,12 +131,12 @@ def head_devices(mirror=1.0, diode=1.2):
 def enable_devices():
     """Three inverters: enb drives the pre-buffer bias, eni the footer switches and enh the headers."""
     return {
-        "inv1_n": device("nmos", 6.0),
-        "inv1_p": device("pmos", 12.0),
-        "inv2_n": device("nmos", 24.0, finger=2.0),
-        "inv2_p": device("pmos", 48.0, finger=2.0),
-        "inv3_n": device("nmos", 14.0, finger=2.0),
-        "inv3_p": device("pmos", 28.0, finger=2.0),
+        "inv1_n": device("nmos", 12.0),
+        "inv1_p": device("pmos", 24.0),
+        "inv2_n": device("nmos", 48.0, finger=2.0),
+        "inv2_p": device("pmos", 96.0, finger=2.0),
+        "inv3_n": device("nmos", 56.0, finger=2.0),
+        "inv3_p": device("pmos", 56.0, finger=2.0),
     }
 
 
