@@ -22,8 +22,9 @@ STAGES = 2
 
 # Stage delay model t = k * C * (vdd / 2) * (1 / I_down + 1 / I_up) / 2, with wiring folded into k.
 # k is fitted to the extracted ring_tuning fmax at tt and fast; the slow figure checks the fit. The
-# figures are from the 2-core CI run of commit "Count the trim's two periods from 1 ns" (doc/ci_budget.md).
-EXTRACTED_FMAX_GHZ = {"tt": 4.470, "slow": 2.813, "fast": 6.761}
+# figures are from `signoff sim signoff/emitter.toml ring_tuning` on commit "Drive the enable chain
+# harder, so the headers turn on within the first ring edge at slow".
+EXTRACTED_FMAX_GHZ = {"tt": 4.476, "slow": 2.800, "fast": 6.775}
 FIT_CORNERS = ("tt", "fast")
 
 # Pre-buffer swing at each doubler base, differential peak, and the bounds that the bench holds it to

@@ -146,22 +146,22 @@ The architecture's CML NAND ring was replaced by a ring of two pseudo-differenti
    * - C3
      - Starting from the rest state, stage 1 first collapses into the common-mode state, and the start takes 403 to 694 ps.
      - serious
-     - Partly fixed. en low drives all four rails (y1 high, y1b low, y2 low, y2b high), the tails start on the rest state, and the Q output holds 90 % from its first half cycle where the ring edges allow. The I output's first ring-driven half cycles stay under 90 %, because only the footers are tuned.
-     - Rows ring_start and ring_start_mismatch, pending with their figures.
+     - Fixed. en low drives all four rails (y1 high, y1b low, y2 low, y2b high), the tails start on the rest state, and the headers are tuned with the footers, so the rails' edges are alike and every half cycle holds 90 % from the start.
+     - Rows ring_start (17.8 to 42.4 ps after extraction) and ring_start_mismatch.
    * - C4
      - With en low, the force device fights the footer path and the pre-buffer bias draws current: 0.1 to 0.6 mA.
      - serious
-     - Fixed. Separate footers and headers for the inverters and the cross-coupled pair leave no path in the rest state, and en switches the bias.
-     - Row ring_standby: 26 nA at most after extraction.
+     - Fixed. Separate footers and headers for the inverters and the cross-coupled pair leave no path in the rest state, and en switches the bias. sleep turns the header mirror and the dividers off.
+     - Row ring_standby with sleep high: 53 nA at most after extraction. Row ring_awake holds the current with sleep and en low to the sizing code's bound.
    * - C5
      - At fast, nodes rise above 1.32 V at the en edges.
      - minor
-     - Still open. In one extracted en pulse at fast, a pre-buffer common source reached 1.51 V and a tail node -0.24 V, and the header nodes 1.41 V. The stress check is not written yet.
+     - Still open. In one extracted en pulse at fast the reworked ring's nodes reach 1.64 V (equalizer middle node) and -0.18 V (tail nodes), and the outputs 1.52 V. Each node's greatest excursion and its cause are in doc/ring_osc.md (Overshoot at fast). The stress check is not written yet.
      - Listed in signoff/pending (checks).
    * - C6
      - The product request asks for a NAND-gated ring.
      - minor
-     - Fixed. Each rail is a NAND2 or NOR2 of en and the loop, whose series devices are the shared footer switch and header.
+     - Fixed. Each rail is a NAND2 or NOR2 of en and the loop, whose series devices are the shared footer switch and header switch.
      - The schematic, LVS.
 
 Carrier change review
@@ -186,8 +186,8 @@ The architecture moved the ring to half the carrier with an npn13G2 doubler, and
    * - D2
      - A NAND2/NOR2 stage may keep the ring under its slow target (a projected 1.97 to 2.21 GHz).
      - serious
-     - Fixed with a 1.7 times larger ring core after a first layout reached 2.50 GHz. The attempts are listed in doc/ring_osc.md.
-     - Row ring_tuning_high: 2.81 GHz at slow after extraction.
+     - Fixed with a larger ring core after a first layout reached 2.50 GHz, and again in the reworked ring with a core 1.6 times the landed one's. The attempts are listed in doc/ring_osc.md.
+     - Row ring_tuning_high: 2.80 GHz at slow after extraction.
    * - D3
      - en opening both switches of every DAC unit kicks the gate line.
      - serious
@@ -226,13 +226,13 @@ A second reading of the carrier plan ran the extracted ring's base waveforms thr
    * - D7
      - The extracted I and Q drives give a half-carrier of -21 to -26 dBc and a third carrier harmonic of -6 to -22 dBc through an ideal doubler, and differ by up to 20 % in amplitude.
      - serious
-     - The rows are written and run on the landed ring, which misses them. A rework with tuned headers and divider-fed degenerated pre-buffers meets them on the schematic but not yet after layout (doc/ring_osc.md, Drive rework).
-     - Rows ring_balance, ring_half_carrier and ring_h3 at every corner, pending with their figures.
+     - Fixed by the rework: tuned headers, divider-fed degenerated pre-buffers and the mirrored slice layout, with each pre-buffer output kept in its own half (doc/ring_osc.md, Drive rework).
+     - Rows ring_balance (1.012 at most), ring_half_carrier (-35.9 dBc at most) and ring_h3 (-35.1 dBc at most) at every corner after extraction.
    * - D8
      - A soft doubler turns a 2 mV base offset into a -28 dBc half-carrier at 85 mV drives.
      - serious
      - The drive window is raised to 100 to 140 mV. The doubler's instance count and the mismatch rows come with the doubler.
-     - Rows ring_swing_low (100 mV, pending) and ring_swing_high. The doubler is not built yet.
+     - Rows ring_swing_low (100.4 mV at slow) and ring_swing_high. The doubler is not built yet.
    * - D9
      - Tuned headers alone keep the sag between edges.
      - minor
@@ -246,12 +246,12 @@ A second reading of the carrier plan ran the extracted ring's base waveforms thr
    * - D11
      - Separate tuned devices per rail slow the ring and turn MOS mismatch into half-carrier.
      - serious
-     - The tuned footers and headers stay shared by both rails of a stage, drawn as two halves of one device.
+     - The tuned footers and headers stay shared by both rails of a stage, drawn as two halves of one device. A scratch variant with the en switches per rail and the tuned devices still shared gave -34.0 dBc of half-carrier at slow on the schematic against -36.9 dBc, and was dropped.
      - Row ring_tuning_high. The mismatch half-carrier row comes with the doubler.
    * - D12
      - A mirror-biased header stalls the ring at vctrl = 0.
      - minor
-     - In the rework, rhigh floors beside the tuned footers and headers keep the ring running at vctrl = 0 (0.70 GHz at slow on the schematic, 0.82 GHz after extraction). The landed ring tunes only its footers.
+     - rhigh floors beside the tuned footers and headers keep the ring running at vctrl = 0 (0.85 GHz at slow after extraction).
      - The tuning bench's lowest point (ring_tuning_low).
    * - D13
      - A doubler started off balance shows a false half-carrier.
@@ -261,5 +261,5 @@ A second reading of the carrier plan ran the extracted ring's base waveforms thr
    * - D14
      - The area budget is out of date.
      - minor
-     - Not done. The landed ring_osc is 1,668 um2, and the rework's mirrored layout is 4,864 um2 (doc/ring_osc.md, Drive rework).
+     - Not done. The reworked ring_osc is 5,723 um2, against 1,700 um2 for the ring and pre-buffers in the plan's budget (doc/ring_osc.md).
      - The emitter's area row, pending.

@@ -1,53 +1,71 @@
 # ring_osc: gated quadrature ring oscillator
 
-ring_osc sets the emitter's carrier at half its frequency. It is a ring of two pseudo-differential CMOS stages whose four rails (y1, y1b, y2, y2b) are in quadrature, and two CML pre-buffers that drive the doubler's bases through coupling capacitors: I from stage 1 and Q from stage 2. Every device is an sg13_lv_nmos, an sg13_lv_pmos or an rppd resistor on vdd.
+ring_osc sets the emitter's carrier at half its frequency. It is a ring of two pseudo-differential CMOS stages whose four rails (y1, y1b, y2, y2b) are in quadrature, and two pre-buffers that drive the doubler's bases through coupling capacitors: I from stage 1 and Q from stage 2. Every device is an sg13_lv_nmos, an sg13_lv_pmos, or an rppd or rhigh resistor on vdd.
 
-Each stage is two inverters with a cross-coupled inverter pair between its rails. The inverters share one footer, footer switch and header, and the cross-coupled pair has its own set of the same size. vctrl sits on the footer gates for good, and en switches the sources of the footers, so tuning has no node to settle when en rises. A long floor device beside each footer keeps the ring running at vctrl = 0, so the tuning range has no dead end at the bottom.
+Each stage is two inverters with a cross-coupled inverter pair between its rails. The inverters share one footer and one header, and the cross-coupled pair has its own pair of the same size. vctrl sits on the footer gates. The header gates sit on vhead, the line of a small mirror (ring_head) in which an NMOS copy of the footer on vctrl feeds a PMOS diode, so the headers are tuned with the footers and the rails' rising and falling edges stay alike over the tuning range. rhigh floors beside every footer and header keep the ring running at vctrl = 0. The mirror stays on while the block is awake, so its line has settled before en rises, and sleep turns it off and pulls the line to vdd.
 
-While en is low, every header and footer switch is off and four small force devices hold y1 high, y1b low, y2 low and y2b high. Each rail is therefore a NAND2 or NOR2 of en and the loop. Because the inverters and the cross-coupled pair have separate footers and headers, the forced state leaves no path between the rails, and the block draws no static current.
+en switches the ring through series switches between the footers and vss and between the headers and the inverters. While en is low, every switch is off and four small force devices hold y1 high, y1b low, y2 low and y2b high, so each rail is a NAND2 or NOR2 of en and the loop. The forced state leaves no path between the rails.
 
-Each pre-buffer is an NMOS pair with rppd loads and a PMOS equalizer across its outputs that en turns off. Its tail mirrors a diode fed from vdd through four units of the load resistor, so the swing follows vdd minus the diode's VGS and not the rppd corner. en itself switches the tails and the bias, one inverter stage ahead of the footer switches and two ahead of the headers, so the pre-buffers show the rest state at full swing before the first ring edge. While en is low the tail gates rest at vdd, so the common sources are pulled down at once when en rises.
+Each rail feeds its pre-buffer through an rhigh divider to vdd, which puts the pair's gate near vdd with about 40 % of the rail swing. The pair is an NMOS pair with a tail of its own on each side and an rppd degeneration between the two sources, so it passes the rails' near-sine shape on instead of squaring it. Its rppd loads set the output common mode near vdd, and a PMOS equalizer, which en turns off, joins the two outputs after en falls. The equalizer is drawn as two halves that meet at a middle node, so each output stays in its own half of the layout. Each divider has its own sleep switch, because a shared one would join the rails through the dividers while asleep. The tails mirror a diode fed from vdd through four rppd units. en switches the tails and the bias directly, ahead of the enable inverters, so the pre-buffers pass the rest state on before the first ring edge.
 
 ## Build and check
 
-You build the block with `make netlist gds`. The sizing is in albtile/sizing.py and is written to build/sizing/emitter.yaml. The schematic is written by albtile/netlist.py, and the layout by albtile/layout/ring_osc.py, which places and routes the schematic's devices and resistors from the SG13_dev PCells inside a ptap guard ring. `signoff run signoff/emitter.toml` checks it.
+You build the block with `make netlist gds`. The sizing is in albtile/sizing.py and is written to build/sizing/emitter.yaml. The schematic is written by albtile/netlist.py, and the layout by albtile/layout/ring_osc.py. `signoff run signoff/emitter.toml` checks it.
 
 ## Ports
 
 | port | direction | level | function |
 |---|---|---|---|
 | en | in | CMOS | high runs the ring and the pre-buffers, low stops both |
+| sleep | in | CMOS | high turns the header mirror and the dividers off |
 | vctrl | in | 0 to vdd | ring frequency, higher is faster |
-| ip, in | out | CML, near vdd | I carrier to the doubler bases |
-| qp, qn | out | CML, near vdd | Q carrier to the doubler bases |
+| ip, in | out | near vdd | I drive to the doubler bases |
+| qp, qn | out | near vdd | Q drive to the doubler bases |
 | vdd, vss | supply | | |
 
-The en input carries the two pre-buffer tail switches and the bias switch as well as the first enable inverter, about 30 um of NMOS gate.
+Keep sleep low for at least the mirror's settling time before en rises. The en input carries the pre-buffer tail switches, the equalizers, the bias switch and the first enable inverter, about 80 um of gate.
+
+## Layout
+
+Each stage and its pre-buffer is one ring_slice cell, drawn by albtile/layout/ring_slice.py from the slice's own subcircuit. The rail-a devices are placed and routed once, and the rail-b half is their mirror image about the slice's axis, so both rails of a stage and both halves of a pre-buffer see the same wiring. Only the rails and the shared internal nodes (the inverters' sources and the degeneration's middle) cross the axis. Each half takes a shared port (vctrl, vhead, eni, enh, en, vbn, sleep) to an exit of its own, and the level above joins them, so the tracks near the axis carry only what must cross it. ring_osc places the two slices face to face across a routing channel, one of them flipped, and places the bias, the header mirror and the enable inverters beside them with the generic row placer.
+
+These are the extracted capacitances of the rails and outputs in the layout whose figures follow, from the tt startup run, each the sum of the net's capacitors in the extracted netlist.
+
+| net | tt (fF) | of it to the other rails (fF) |
+|---|---|---|
+| y1 (stage 1 rail a) | 22.0 | 6.7 |
+| y1b (stage 1 rail b) | 24.6 | 7.8 |
+| y2 (stage 2 rail a) | 23.4 | 8.0 |
+| y2b (stage 2 rail b) | 25.2 | 8.2 |
+| in, ip | 7.2, 7.4 | 0.1, 0.3 |
+| qn, qp | 7.2, 7.4 | 0.1, 0.3 |
+| divider taps ga, gb (each stage) | 3.2, 3.0 | 0.8, 0.7 |
+
+The rails of a stage differ by 2.6 fF (y1 against y1b) and 1.8 fF (y2 against y2b). The cross-coupled pair makes each rail a net of both halves, so the two rails of a stage run on two different tracks across the slice, and those tracks have different neighbours. The outputs and the divider taps, which stay in their halves, are matched to 0.2 fF. The cell holds 1015 fF of extracted capacitors in all.
 
 ## Figures
 
-The benches drive a stand-in for the doubler's input: each output goes through an 8 x 8 um cmim to a base that a 5 kohm rppd biases from vcc - 0.35 V, and four npn13G2 share one 1.5 mA tail. The coupling's time constant is then near 0.5 ns, so the charge that the first half cycles leave on it is gone before the steady window. Start and stop are timed on the pre-buffer outputs, and the swing, the balance and the ideal doubler's figures are taken at the bases.
+The benches drive a stand-in for the doubler's input: each output goes through an 8 x 8 um cmim to a base that a 5 kohm rppd biases from vcc - 0.35 V, and four npn13G2 share one 1.5 mA tail. Start and stop are timed on the pre-buffer outputs, and the swing, the balance and the ideal doubler's figures are taken at the bases. The startup bench trims vctrl to ring frequencies of 1.55, 1.7472 and 2.45 GHz, and each row takes the worst of the three.
 
-The startup and mismatch figures below are from the CI run of commit "Hold the ring to the doubler's drive rows", and the other rows from the CI run of commit "Count the trim's two periods from 1 ns" (doc/ci_budget.md). The cell is 1667 um2, clean in DRC and LVS, with 381 fF of wiring.
+The figures are from `signoff sim signoff/emitter.toml BENCH` on the extracted layout of commit "Drive the enable chain harder, so the headers turn on within the first ring edge at slow", after `signoff run signoff/emitter.toml --only drc,lvs,pex`, which was clean. The mismatch row is from the same command with the 20 fixed-seed samples at tt. The cell is 5723 um2.
 
 | row | limit | tt | slow | fast | state |
 |---|---|---|---|---|---|
-| ring_tuning_low (GHz) | at most 1.4 | 0.66 | 0.74 | 0.87 | met |
-| ring_tuning_high (GHz) | at least 2.7 | 4.47 | 2.81 | 6.76 | met |
-| ring_start (ps) | at most 250 | 666 | 769 | 637 | missed |
-| ring_stop (ps) | at most 250 | 201 | 300 | 135 | missed at slow |
-| ring_swing_low (mV) | at least 100 | 86.8 | 65.0 | 96.6 | missed |
-| ring_swing_high (mV) | at most 140 | 92.9 | 71.4 | 109.8 | met |
-| ring_balance | at most 1.05 | 1.070 | 1.082 | 1.043 | missed at tt and slow |
-| ring_half_carrier (dBc) | at most -35 | -26.6 | -23.1 | -27.2 | missed |
-| ring_h3 (dBc) | at most -25 | -12.1 | -15.9 | -8.7 | missed |
-| ring_standby (uA) | at most 1 | 0.012 | 0.010 | 0.026 | met |
-| ring_common_mode (V) | at least 1 | 2.29 | 2.02 | 2.51 | met |
-| ring_start_mismatch (ps), 20 samples | at most 250 | 605 to 629 | | | missed |
+| ring_tuning_low (GHz) | at most 1.4 | 0.81 | 0.85 | 0.73 | met |
+| ring_tuning_high (GHz) | at least 2.7 | 4.48 | 2.80 | 6.78 | met |
+| ring_start (ps) | at most 250 | 26.0 | 42.4 | 17.8 | met |
+| ring_stop (ps) | at most 250 | 183.5 | 248.9 | 163.1 | met |
+| ring_swing_low (mV) | at least 100 | 118.9 | 100.4 | 123.7 | met |
+| ring_swing_high (mV) | at most 140 | 123.3 | 108.5 | 132.7 | met |
+| ring_balance | at most 1.05 | 1.012 | 1.008 | 1.012 | met |
+| ring_half_carrier (dBc) | at most -35 | -39.4 | -35.9 | -41.6 | met |
+| ring_h3 (dBc) | at most -25 | -36.0 | -39.9 | -35.1 | met |
+| ring_standby (uA), sleep high | at most 1 | 0.026 | 0.020 | 0.053 | met |
+| ring_awake (uA), sleep and en low | at most 975 | 220.5 | 142.3 | 335.1 | met |
+| ring_common_mode (V) | at least 1 | 2.21 | 1.97 | 2.42 | met |
+| ring_start_mismatch (ps), 20 samples | at most 250 | 25.0 to 29.4 | | | met |
 
-The trimmed vctrl at tt is 0.516, 0.527 and 0.564 V for ring frequencies of 1.55, 1.7472 and 2.45 GHz. The mismatch samples run at 0.439 of vdd, the fraction of the 1.7472 GHz trim. The sizing code's delay model, fitted to the tt and fast fmax above, predicts 3.05 GHz at slow against the 2.81 GHz extracted.
-
-The I and Q amplitudes at the bases differ by up to 8 %, because the generic layout loads the two pre-buffers and the four rails unequally. When en falls, the outputs carry a spike of up to 150 mV for about 30 ps before the equalizer shorts them.
+The margins at slow are thin: the stop is 1 ps, the half-carrier 0.9 dB and the swing 0.4 mV inside their limits, and ring_tuning_high is 3.7 % over. The layout is placed by a seeded annealer, so a run of the same commit gives the same figures, but any netlist change moves the placement. Two later variants (see Design history) each moved one of these rows out of its limit. Over the 20 mismatch samples the balance spans 1.005 to 1.064 and the half-carrier -45.9 to -33.4 dBc. No row holds those yet, because the mismatch half-carrier row comes with the doubler (doc/design_review.rst, D10). The awake bound of 975 uA is the sizing code's (albtile/sizing.py, awake_bound_ua). The trimmed vctrl at tt is 0.512, 0.527 and 0.576 V for 1.55, 1.7472 and 2.45 GHz, and the mismatch samples run at 0.439 of vdd. The sizing code's delay model, fitted to the tt and fast fmax above, predicts 3.06 GHz at slow against the 2.80 GHz extracted.
 
 ## Ideal doubler model
 
@@ -55,13 +73,33 @@ The balance, half-carrier and third-harmonic rows judge the drives by what a per
 
 tests/test_doubler.py holds the model to a series expansion for small drives, to exact sines (no half-carrier), to a known offset on I, and to cases just past each row's limit. tests/test_doubler_simulation.py drives four npn13G2 (Nx=1) on a 1.5 mA tail with 120 mV quadrature sines. The half-carrier agrees (both under -60 dBc), but the kit devices give a carrier of 0.308 and a third harmonic of -53.0 dBc where the model gives 0.694 and -30.4 dBc, because one Nx=1 device has 28.5 ohm of emitter resistance and a knee near 2.25 mA. That comparison is kept as an expected failure, and the model is a pessimistic judge of the third harmonic.
 
+The model is very sensitive to a slow offset on the drives: 1 mV of offset on a 110 mV drive gives about -31 dBc. The coupling capacitors integrate the first half cycles after en rises, and the charge decays with the stand-in's time constant (near 0.5 ns), so whatever delays the first ring edge shows up as half-carrier in the steady window.
+
 ## Start and stop
 
-Only the footers are tuned. At low vctrl a falling rail is therefore starved while a rising rail is not, and a stage's rails overlap high for part of each transition. The pre-buffer output has a sharp peak at each ring edge and sags in between. The first transition of stage 1 comes from the headers turning on, not from a rising input, so the first one or two ring-driven half cycles of the I output peak at 75 to 88 % of the steady swing. The start criterion holds every later half cycle at 90 %, so the start reads late. The Q output starts on the rest state and reads 20 to 50 ps where its first half cycles hold.
+When en rises, the pre-buffers pass the rest state on at once, at more than the steady swing, and the start reads 16 to 80 ps. The first ring edge comes when the header switches close, two inverters after en. At slow and low vctrl those inverters first took about 250 ps to turn the wide switches on, and the long first half cycle left an offset on the coupling that read as -31 dBc of half-carrier. The enable inverters were sized up four times at the header end and twice elsewhere, which brought the first edge within about 100 ps of en.
 
-After en falls, the tails stop at once and a PMOS equalizer shorts each output pair. The en edge itself leaves a spike on the outputs, and while the ring goes to its rest state the pre-buffer inputs kick the outputs again. At tt and fast the equalizer removes both within 200 ps, but at slow it is weaker and the stop reads 297 ps.
+After en falls, the tails stop at once and the equalizer joins the outputs of each pre-buffer, so the differential output decays within the stop limit at every corner, with 1 ps to spare at slow. The loads alone took 270 to 313 ps at slow in a scratch deck of attempt 4's extracted netlist with the equalizers removed.
 
-A ring whose headers are tuned with the footers would give symmetric rail edges. That needs a tracking PMOS bias that settles within the en window, and it has not been built. A weak inverter that turned the headers on over about a quarter period brought the schematic's start under 50 ps at tt and fast, but not the extracted ring's, so it was taken out again.
+## Overshoot at fast
+
+A scratch deck of the extracted netlist of the same commit at fast, with the startup bench's stimulus and stand-in, vctrl at 0.45 of vdd and one en pulse (en rises at 0.31 ns and falls at 4.31 ns, each in 20 ps), wrote every node. The table gives each node that left 0 to 1.32 V by more than 20 mV. The header nodes between header and switch carry no name in the extracted netlist and are named by their devices. 36 floating conductors with no device terminal are left out (they reach -0.28 V).
+
+| node | greatest | least | cause |
+|---|---|---|---|
+| equalizer middle node (em), both stages | 1.64 V at en rise | 0.99 V | the equalizer halves turn off under en's edge and leave their channel charge on the middle node, which nothing else holds |
+| pre-buffer outputs (ip, in, qp, qn) | 1.52 V at en rise | 0.88 V | the same charge, and en rising on the tail switches, reach the outputs, which the loads hold only through about 550 ohm |
+| tail bias line (vbn) | 1.48 V at en rise | 0.27 V at en fall | en's edge on the bias switch's gate moves the line, which rests at vdd through the replica resistors |
+| inverter and cross-pair sources (sp, spc) | 1.40 to 1.47 V at en fall | -0.02 V | enh rises on the header switches' gates while these nodes float |
+| header nodes (between header and switch) | 1.44 V at en fall | 1.03 V | the same edge through the switches' gate-to-source capacitance |
+| first enable inverter output (enb) | 1.44 V at en rise | -0.10 V at en fall | en's edge couples through the inverter into its output before the output switches |
+| divider taps (ga, gb) | 1.43 V at en rise | 0.77 V | the common sources jump as the tails turn on, and the pair's gates follow through their gate-to-source capacitance |
+| rails (y1, y2b) | 1.39 to 1.40 V at en fall | -0.06 V | the sources' overshoot passes through the inverter PMOS that are on |
+| enh, eni | 1.38 and 1.35 V | -0.03 V | the same coupling through the second and third enable inverters |
+| divider tops (va, vb) | 1.34 to 1.36 V at en rise | 1.26 V | through the divider from the taps |
+| tail nodes between switch and tail (ta, tb) | 0.35 V | -0.18 V at en fall | en falls on the tail switch's gate while the tail, still on, holds the node low |
+
+None of these is removed in the landed design. In the landed ring before the rework, the same kind of deck gave 1.51 V and -0.24 V (doc/design_review.rst, C5). Every excursion follows an en edge, and most come from en's own 20 ps edge on wide gates whose other terminals are held only weakly. Four changes were tried on scratch copies of the design (attempt 5 below). Small PMOS bleeders from the inverters' sources to vss, gated by eni, kept those nodes under vdd, but they formed a static path from the force devices through the inverters and the cross-coupled pair and drew 264 uA asleep at fast, so they were dropped. A weak pull-up in the third enable inverter slowed enh's rise and took the sources' peak on the schematic from 1.58 to 1.41 V. Pull-ups from each output to vdd in place of the equalizer removed the middle node, and the outputs then peaked at 1.42 V after extraction. An internal buffer between en and the pre-buffers that slowed their turn-on removed the output overshoot on the schematic but delayed the start to 113 to 460 ps. The stress check that holds these figures to 1.32 V comes with the carrier.
 
 ## Design history
 
@@ -70,58 +108,29 @@ A ring whose headers are tuned with the footers would give symmetric rail edges.
 | inverter ring at the carrier (previous ring_osc) | 2.53 GHz as a carrier | replaced, because no sg13_lv ring reached 4.9 GHz at slow |
 | 1: gated quadrature ring, inverters 2/4 um | 2.50 GHz | the wiring cost 40 %: the same extracted netlist without its wiring capacitors ran at 4.15 GHz |
 | 2: the ring core scaled by 1.5 against the wiring | 2.84 GHz | 2.77 GHz once the output equalizer moved the placement |
-| 3: the ring core scaled by 1.7 | 2.81 GHz | kept |
+| 3: the ring core scaled by 1.7 | 2.81 GHz | landed with hard-switched pre-buffers, which missed the drive rows |
 
-The attempts were run with `signoff run` on this branch: attempt 1 on commit "Place and route rppd resistors in the row layout", attempt 2 on commit "Scale the ring core by 1.5 against the wiring", and attempt 3 in the CI run above. The placement annealer's seed alone moves the slow fmax by about 4 % (2.68 to 2.88 GHz over four seeds with the 1.5 core), so the margin of 4 % is thin.
+The attempts were run with `signoff run` on their own commits: attempt 1 on "Place and route rppd resistors in the row layout", attempt 2 on "Scale the ring core by 1.5 against the wiring", and attempt 3 in the CI run of "Count the trim's two periods from 1 ns".
 
-The schematic alone reaches 3.40 GHz at slow with the 2/4 um core. The rails carry 11 to 15 fF of wiring each in the extracted layout, much of it coupling to the neighbouring rail, against about 25 fF of device load. The layout is the generic two-row placer of albtile/layout/rows.py, which is not mirror-symmetric. The rails of a stage differ by up to 4 fF, so the duty cycle and the quadrature are not as exact as the schematic's.
+### Drive rework
 
-## Drive rework
-
-The drive rows ask for smooth, balanced drives, and the landed ring does not give them. Its hard-switched pre-buffer squares the rails, so the drive's fifth harmonic returns as the carrier's third. A rework is built on branch wip/ring-drives and meets every drive row but ring_swing_low on the schematic. It is not landed, because no layout of it has reached ring_tuning_high (2.7 GHz at slow), which the landed ring meets, and its extracted balance and half-carrier are no better than the landed ring's.
-
-The rework changes three things:
-- The headers are tuned with the footers. An NMOS copy of the footer on vctrl feeds a PMOS diode whose line the headers mirror. The mirror stays on while the block is awake, and sleep turns it off. The header switch sits between the header and the inverters, so the line is not kicked when en rises.
-- Resistor floors replace the long MOS floors beside the footers and headers. A resistor spreads less over the corners than a long MOS device, so the ring runs at vctrl = 0 at slow and stays under 1.4 GHz at fast.
-- Each rail feeds its pre-buffer through a divider to vdd, which puts the pair's gate near 1 V with about 40 % of the rail swing. The pair is degenerated and has a tail per side, so it passes the rails' near-sine shape on. Each divider has its own sleep switch, and ring_osc gains a sleep port.
-
-### Attempts
-
-Each figure below is from `signoff sim signoff/emitter.toml BENCH` on the netlist and layout named, after `signoff run signoff/emitter.toml --only drc,lvs,pex`, which was clean in every case.
+The drive rows (balance, half-carrier, third harmonic, and the swing between 100 and 140 mV) asked for smooth, balanced drives, and the hard-switched pre-buffer squared the rails, so the drive's fifth harmonic returned as the carrier's third. The ring was reworked into the design described above: headers tuned with the footers, rhigh floors, divider-fed degenerated pre-buffers, a sleep port, and the mirrored slice layout. Each figure below is from `signoff sim signoff/emitter.toml BENCH` on the netlist and layout named, after `signoff run signoff/emitter.toml --only drc,lvs,pex`, which was clean in every case.
 
 | attempt | netlist and layout | area (um2) | ring_tuning fmax at tt / slow / fast (GHz) |
 |---|---|---|---|
 | 1 | commit "Tune the headers from a vctrl mirror, ...", rppd dividers and floors, generic flat layout | 7,609 | 1.97 / 1.22 / 3.03 |
 | 1 | the same netlist, two mirrored slices (first form of branch wip/ring-layout) | 11,668 | 1.61 / 0.99 / 2.47 |
-| 2 | commit "Drop the pre-buffer pull-ups, which the loads make redundant", rhigh dividers and floors, two mirrored slices (commit "Draw each ring slice from its own subcircuit") | 4,864 | 3.83 / 2.38 / 5.82 |
-| 3 | the same netlist with the ring core scaled by 1.3, two mirrored slices (commit "Place each side's blocks beside its own slice and test rhigh, garbled kinds and two slice subcircuits") | 5,105 | 4.11 / 2.56 / 6.23 |
+| 2 | commit "Drop the pre-buffer pull-ups, which the loads make redundant", rhigh dividers and floors, two mirrored slices | 4,864 | 3.83 / 2.38 / 5.82 |
+| 3 | the same netlist with the ring core scaled by 1.3 | 5,105 | 4.11 / 2.56 / 6.23 |
 | 3 | the same, with the ring core scaled by 1.6 | 5,551 | 4.27 / 2.67 / 6.47 |
+| 4 | commit "Keep each pre-buffer output in its half, split the shared ports per half and scale the ring core by 1.6" | 4,872 | 4.48 / 2.80 / 6.78 |
+| 5 | attempt 4 with the enable inverters sized up (landed, commit "Drive the enable chain harder, ...") | 5,723 | 4.48 / 2.80 / 6.78 |
+| 5 | the same with bleeders on the inverters' sources, output pull-ups and a weak enh pull-up | 5,456 | not kept / 2.72 / 6.59 |
+| 5 | the same with the divider taps weighted like the rails in placement | 5,456 | 4.34 / 2.72 / 6.58 |
+| 5 | the landed design with output pull-ups, a weak enh pull-up and weighted divider taps, without bleeders | 5,318 | 4.38 / 2.74 / 6.63 |
 
-The schematic of attempt 2 reaches 5.53, 3.56 and 8.15 GHz. The schematic leaves out the diffusion of the wide header switches, which the extraction adds: the nodes between header, switch and inverters carry 40 to 46 fF each after extraction. The rails carry 21 to 23 fF of wiring each in the mirrored layout, against 11 to 15 fF in the landed one, because each rail leaves its slice on about 8 um of Metal5 and crosses a channel of 16 tracks. Scaling the core gains less each time, so the wiring and the switches' diffusion, not the device strength, limit the ring.
+Attempt 2 met the start, stop, swing and third-harmonic rows after extraction but gave a balance of 1.045 to 1.051 and a half-carrier of -19 to -20 dBc at tt and fast, and no trim to 2.45 GHz at slow. The cause was the equalizer. Its two halves each joined one output to the other, so both outputs crossed the slice's axis and were routed on two different tracks. One output ran beside the inverters' shared source node (8.4 fF), which moves at twice the ring frequency, and the other beside enh (9.3 fF). Meeting the halves at a middle node kept each output in its own half, and the extracted half-carrier at tt went from -20.4 to -40.3 dBc in the same bench. In the same attempt, a crossing pair's track had run from the leftmost terminal of any crossing net to the axis, which the fix also removed, and each half now takes the shared ports to its own exit, which cut the slice's tracks near the axis from 23 to 12 and the rails from 22 to 20 fF. Together with the core scaled by 1.6 this reached 2.80 GHz at slow.
 
-The startup bench on attempt 2 gave these figures. At slow the trim could not reach 2.45 GHz, so the bench gave none.
+Attempt 4's startup figures at slow were -30.7 dBc of half-carrier at 1.55 GHz, because of the slow first ring edge (see Start and stop). The enable inverters sized up gave -35.9 dBc, a stop of 248.9 ps and a swing of 100.4 mV at slow, with 2.80 GHz kept.
 
-| row | limit | schematic tt | schematic slow | schematic fast | extracted tt | extracted fast |
-|---|---|---|---|---|---|---|
-| ring_start (ps) | at most 250 | 25.5 | 40.9 | 16.8 | 29.7 | 20.8 |
-| ring_stop (ps) | at most 250 | 238.8 | 154.0 | 185.1 | 175.2 | 134.1 |
-| ring_swing_low (mV) | at least 100 | 119.6 | 108.5 | 120.4 | 111.6 | 119.5 |
-| ring_swing_high (mV) | at most 140 | 127.1 | 110.7 | 135.5 | 123.0 | 133.3 |
-| ring_balance | at most 1.05 | 1.001 | 1.001 | 1.000 | 1.045 | 1.051 |
-| ring_half_carrier (dBc) | at most -35 | -42.2 | -37.6 | -51.0 | -20.4 | -19.2 |
-| ring_h3 (dBc) | at most -25 | -37.9 | -38.5 | -35.1 | -36.7 | -36.9 |
-
-On the schematic the awake current with en low and vctrl at vdd was 221, 142 and 335 uA at tt, slow and fast, under the sizing code's bound of 975 uA, and the asleep current was 0.017, 0.012 and 0.037 uA. The start, the third harmonic and the swing hold after extraction, so the tuned headers and the linear pre-buffer do what they were built for. The balance and the half-carrier do not. In the mirrored layout each pre-buffer's two outputs carry 28.7 and 23.9 fF, because the outputs leave the slices by different routes. That is not the cause: scratch decks of the extracted netlist at vctrl of 0.5 vdd gave -20.4 dBc at tt and -20.3 dBc at fast, and -20.3 and -20.2 dBc with 4.8 fF added to the lighter outputs. In the same runs the positive peaks of I and of Q stood 13 to 17 % above the negative ones (128 against 113 mV at tt), so the two halves of each slice differ somewhere that the schematic does not, and the next attempt must find where.
-
-### Overshoot at fast
-
-Scratch decks of attempt 2's schematic at fast, with the startup bench's en pulse, wrote every node. These are the greatest excursions and their causes. None is removed yet.
-
-| node | excursion | when | cause |
-|---|---|---|---|
-| inverter sources under the header switches (sp, spc) | 1.56 to 1.58 V | en falls | enh rises on the switch's gate while the node floats |
-| pre-buffer outputs (ip, in, qp, qn) | 1.54 V | en rises | en rises on the tail switches' gates while the pair's sources float near 1.1 V, and lifts them with the outputs |
-| pre-buffer gates (ga, gb) | 1.56 V | en falls | the same coupling through the pair |
-| tail nodes between switch and tail (ta, tb) | -0.16 V | en falls | en falls on the tail switch's gate while the tail, whose gate rests at vdd, holds the node low |
-
-Moving the header switches to the vdd side removed the first (the sources stayed under vdd), but the switches' drains then kicked the mirror line at each en edge, and the trim at 2.45 GHz missed by 6 % at every corner. It was taken out again. The differential output shows no spike after en falls in these runs.
+The variants of attempt 5 changed the placement, and each moved a slow figure: the first gave a swing of 80.9 mV at slow, because a divider tap ran beside the inverters' shared sources (7.2 fF), and drew 264 uA asleep through its bleeders. The second met every startup row at slow with more margin (half-carrier -41.1 dBc, stop 215 ps, swing 101.8 mV) but kept the bleeders' standby failure. The third, without bleeders, gave 99.7 mV and -34.0 dBc at slow. The landed design is the first line of attempt 5.
