@@ -30,29 +30,29 @@ def mirrored(name, nets, size, draw=transistor):
     return [draw(f"{name}a", *nets, size), draw(f"{name}b", *image, size)]
 
 
+def supply_set(tag, stage, cross=False):
+    """Shared footer, header, their en switches and floors, as halves. vctrl sits on the footer gates
+    and vhead on the header gates for good, and en switches the paths in series, so neither line has
+    anything to settle or is kicked when en rises."""
+    key = "cross_" if cross else ""
+    low, high, foot, head = (f"sn{tag.lower()}", f"sp{tag.lower()}", f"sg{tag.lower()}a", f"hd{tag.lower()}a")
+    rows = mirrored(f"F{tag}", (low, "vctrl", foot), stage[f"{key}footer"])
+    rows += mirrored(f"S{tag}", (foot, "eni", "vss"), stage[f"{key}switch"])
+    rows += mirrored(f"G{tag}", (low, foot), stage["floor"], draw=resistor)
+    rows += mirrored(f"H{tag}", (head, "vhead", "vdd"), stage[f"{key}header"])
+    rows += mirrored(f"W{tag}", (high, "enh", head), stage[f"{key}header_switch"])
+    rows += mirrored(f"GH{tag}", ("vdd", head), stage["header_floor"], draw=resistor)
+    return rows
+
+
 def ring_slice(stage, buffer):
     """One ring stage and its pre-buffer, drawn as two mirror-image halves."""
     rows = [".subckt ring_slice ina inb ya yb oa ob vctrl vhead enh eni ebuf vbn fpa fna fpb fnb sleep vdd vss"]
 
-    # Shared footer, switch and floor of the inverters, as halves. vctrl sits on the footer gates
-    # for good and en switches their sources, so the tuning has nothing to settle when en rises.
-    rows += mirrored("F", ("sn", "vctrl", "sga"), stage["footer"])
-    rows += mirrored("S", ("sga", "eni", "vss"), stage["switch"])
-    rows += mirrored("G", ("sn", "sga"), stage["floor"], draw=resistor)
-
-    # Shared header, switch and floor. The header gates sit on the mirror line for good and en
-    # switches their drains, so the line is not kicked when en rises.
-    rows += mirrored("H", ("hda", "vhead", "vdd"), stage["header"])
-    rows += mirrored("W", ("sp", "enh", "hda"), stage["header_switch"])
-    rows += mirrored("GH", ("vdd", "hda"), stage["header_floor"], draw=resistor)
-
-    # Same for the cross-coupled pair, so the forced rest state leaves no path between the rails
-    rows += mirrored("FC", ("snc", "vctrl", "sgca"), stage["cross_footer"])
-    rows += mirrored("SC", ("sgca", "eni", "vss"), stage["cross_switch"])
-    rows += mirrored("GC", ("snc", "sgca"), stage["floor"], draw=resistor)
-    rows += mirrored("HC", ("hdca", "vhead", "vdd"), stage["cross_header"])
-    rows += mirrored("WC", ("spc", "enh", "hdca"), stage["cross_header_switch"])
-    rows += mirrored("GHC", ("vdd", "hdca"), stage["header_floor"], draw=resistor)
+    # Footers and headers of the inverters and, separately, of the cross-coupled pair, so the forced
+    # rest state leaves no path between the rails
+    rows += supply_set("", stage)
+    rows += supply_set("C", stage, cross=True)
 
     # Inverters and cross-coupled pair
     rows += mirrored("P", ("ya", "ina", "sp"), stage["inv_p"])

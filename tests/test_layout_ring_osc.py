@@ -30,6 +30,16 @@ def generate(netlist, out):
     return subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
 
 
+def refused(source, out, *words):
+    """Run the generator on a netlist that it must refuse, and check the words of its error."""
+    result = generate(source, out)
+    print(result.stdout, result.stderr)
+    assert result.returncode != 0
+    for word in words:
+        assert word in result.stderr
+    assert not out.exists()
+
+
 def top_ports(netlist):
     for line in Path(netlist).read_text().splitlines():
         words = line.split()
@@ -190,29 +200,17 @@ def test_garbled_resistor_kind_fails(netlist, tmp_path):
     source = tmp_path / "garbled_kind.spice"
     source.write_text(text.replace(line, line.replace(" rhigh ", " rhihg "), 1))
     out = tmp_path / "garbled_kind.gds"
-    result = generate(source, out)
-    print(result.stdout, result.stderr)
-    assert result.returncode != 0
-    assert "rhihg" in result.stderr
-    assert not out.exists()
+    refused(source, out, "rhihg")
 
 
 def test_unknown_device_fails(tmp_path):
     out = tmp_path / "bad.gds"
-    result = generate(BAD_NETLIST, out)
-    print(result.stdout, result.stderr)
-    assert result.returncode != 0
-    assert "sg13_hv_nmos" in result.stderr
-    assert not out.exists()
+    refused(BAD_NETLIST, out, "sg13_hv_nmos")
 
 
 def test_garbled_resistor_fails(tmp_path):
     out = tmp_path / "garbled.gds"
-    result = generate(GARBLED_RESISTOR, out)
-    print(result.stdout, result.stderr)
-    assert result.returncode != 0
-    assert "XLP" in result.stderr and "bulk" in result.stderr
-    assert not out.exists()
+    refused(GARBLED_RESISTOR, out, "XLP", "bulk")
 
 
 def test_one_slice_fails(netlist, tmp_path):
@@ -221,16 +219,9 @@ def test_one_slice_fails(netlist, tmp_path):
     source = tmp_path / "one_slice.spice"
     source.write_text(text.replace(line + "\n", ""))
     out = tmp_path / "one_slice.gds"
-    result = generate(source, out)
-    print(result.stdout, result.stderr)
-    assert result.returncode != 0
-    assert "exactly two ring_slice" in result.stderr
-    assert not out.exists()
+    refused(source, out, "exactly two ring_slice")
 
 
 def test_missing_netlist_fails(tmp_path):
     out = tmp_path / "none.gds"
-    result = generate(tmp_path / "absent.spice", out)
-    print(result.stdout, result.stderr)
-    assert result.returncode != 0
-    assert not out.exists()
+    refused(tmp_path / "absent.spice", out)
