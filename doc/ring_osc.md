@@ -23,11 +23,11 @@ You build the block with `make netlist gds`. The sizing is in albtile/sizing.py 
 | qp, qn | out | near vdd | Q drive to the doubler bases |
 | vdd, vss | supply | | |
 
-Keep sleep low for at least the mirror's settling time before en rises. The en input carries the pre-buffer tail switches, the equalizers, the bias switch and the first enable inverter, about 80 um of gate.
+Bring sleep low before en rises, so that the mirror line has settled. The benches hold sleep low throughout, and the settling time after sleep falls has not been measured. The en input carries the pre-buffer tail switches, the equalizers, the bias switch and the first enable inverter, about 130 um of gate.
 
 ## Layout
 
-Each stage and its pre-buffer is one ring_slice cell, drawn by albtile/layout/ring_slice.py from the slice's own subcircuit. The rail-a devices are placed and routed once, and the rail-b half is their mirror image about the slice's axis, so both rails of a stage and both halves of a pre-buffer see the same wiring. Only the rails and the shared internal nodes (the inverters' sources and the degeneration's middle) cross the axis. Each half takes a shared port (vctrl, vhead, eni, enh, en, vbn, sleep) to an exit of its own, and the level above joins them, so the tracks near the axis carry only what must cross it. ring_osc places the two slices face to face across a routing channel, one of them flipped, and places the bias, the header mirror and the enable inverters beside them with the generic row placer.
+Each stage and its pre-buffer is one ring_slice cell, drawn by albtile/layout/ring_slice.py from the slice's own subcircuit. The rail-a devices are placed and routed once, and the rail-b half is their mirror image about the slice's axis, so both rails of a stage and both halves of a pre-buffer see the same wiring. Only the rails and the shared internal nodes (the inverters' sources and the middle nodes of the degeneration and the equalizer) cross the axis. Each half takes a shared port (vctrl, vhead, eni, enh, en, vbn, sleep) to an exit of its own, and the level above joins them, so the tracks near the axis carry only what must cross it. ring_osc places the two slices face to face across a routing channel, one of them flipped, and places the bias, the header mirror and the enable inverters beside them with the generic row placer.
 
 These are the extracted capacitances of the rails and outputs in the layout whose figures follow, from the tt startup run, each the sum of the net's capacitors in the extracted netlist.
 
@@ -77,7 +77,7 @@ The model is very sensitive to a slow offset on the drives: 1 mV of offset on a 
 
 ## Start and stop
 
-When en rises, the pre-buffers pass the rest state on at once, at more than the steady swing, and the start reads 16 to 80 ps. The first ring edge comes when the header switches close, two inverters after en. At slow and low vctrl those inverters first took about 250 ps to turn the wide switches on, and the long first half cycle left an offset on the coupling that read as -31 dBc of half-carrier. The enable inverters were sized up four times at the header end and twice elsewhere, which brought the first edge within about 100 ps of en.
+When en rises, the pre-buffers pass the rest state on at once, at more than the steady swing, and the start reads 17.8 to 42.4 ps. The first ring edge comes only when the footer and header switches close, two and three inverters after en, and the inverters' sources have charged. In attempt 4 at slow and 1.55 GHz, a scratch deck showed eni at vdd 280 ps and enh at vss 400 ps after en, and the I output's first zero crossing came 623 ps after en, against a half period of 323 ps. The long first half cycle left an offset on the coupling that read as -30.7 dBc of half-carrier. The enable inverters were then sized up, the third inverter's NMOS four times and every other device twice, which brought the first zero crossing to 527 ps and the half-carrier to -35.9 dBc. The first half cycle is still about 1.6 half periods long at slow, and that is why the half-carrier margin is thin there.
 
 After en falls, the tails stop at once and the equalizer joins the outputs of each pre-buffer, so the differential output decays within the stop limit at every corner, with 1 ps to spare at slow. The loads alone took 270 to 313 ps at slow in a scratch deck of attempt 4's extracted netlist with the equalizers removed.
 
@@ -93,8 +93,8 @@ A scratch deck of the extracted netlist of the same commit at fast, with the sta
 | inverter and cross-pair sources (sp, spc) | 1.40 to 1.47 V at en fall | -0.02 V | enh rises on the header switches' gates while these nodes float |
 | header nodes (between header and switch) | 1.44 V at en fall | 1.03 V | the same edge through the switches' gate-to-source capacitance |
 | first enable inverter output (enb) | 1.44 V at en rise | -0.10 V at en fall | en's edge couples through the inverter into its output before the output switches |
-| divider taps (ga, gb) | 1.43 V at en rise | 0.77 V | the common sources jump as the tails turn on, and the pair's gates follow through their gate-to-source capacitance |
-| rails (y1, y2b) | 1.39 to 1.40 V at en fall | -0.06 V | the sources' overshoot passes through the inverter PMOS that are on |
+| divider taps (ga, gb) | 1.43 V at en rise | 0.77 V | en rising on the tail switches' gates lifts the common sources before the tails conduct, and the pair's gates follow through their gate-to-source capacitance |
+| rails | 1.39 to 1.40 V at en fall (y1, y2b) | -0.06 V at en rise (y1b) | the sources' overshoot passes through the inverter PMOS that are on |
 | enh, eni | 1.38 and 1.35 V | -0.03 V | the same coupling through the second and third enable inverters |
 | divider tops (va, vb) | 1.34 to 1.36 V at en rise | 1.26 V | through the divider from the taps |
 | tail nodes between switch and tail (ta, tb) | 0.35 V | -0.18 V at en fall | en falls on the tail switch's gate while the tail, still on, holds the node low |
@@ -129,7 +129,7 @@ The drive rows (balance, half-carrier, third harmonic, and the swing between 100
 | 5 | the same with the divider taps weighted like the rails in placement | 5,456 | 4.34 / 2.72 / 6.58 |
 | 5 | the landed design with output pull-ups, a weak enh pull-up and weighted divider taps, without bleeders | 5,318 | 4.38 / 2.74 / 6.63 |
 
-Attempt 2 met the start, stop, swing and third-harmonic rows after extraction but gave a balance of 1.045 to 1.051 and a half-carrier of -19 to -20 dBc at tt and fast, and no trim to 2.45 GHz at slow. The cause was the equalizer. Its two halves each joined one output to the other, so both outputs crossed the slice's axis and were routed on two different tracks. One output ran beside the inverters' shared source node (8.4 fF), which moves at twice the ring frequency, and the other beside enh (9.3 fF). Meeting the halves at a middle node kept each output in its own half, and the extracted half-carrier at tt went from -20.4 to -40.3 dBc in the same bench. In the same attempt, a crossing pair's track had run from the leftmost terminal of any crossing net to the axis, which the fix also removed, and each half now takes the shared ports to its own exit, which cut the slice's tracks near the axis from 23 to 12 and the rails from 22 to 20 fF. Together with the core scaled by 1.6 this reached 2.80 GHz at slow.
+Attempt 2 met the start, stop, swing and third-harmonic rows after extraction but gave a balance of 1.045 to 1.051 and a half-carrier of -19 to -20 dBc at tt and fast, and no trim to 2.45 GHz at slow. The cause was the equalizer. Its two halves each joined one output to the other, so both outputs crossed the slice's axis and were routed on two different tracks. One output ran beside the inverters' shared source node (8.4 fF), which moves at twice the ring frequency, and the other beside enh (9.3 fF). Meeting the halves at a middle node kept each output in its own half, and the extracted half-carrier at tt went from -20.4 dBc (scratch deck at 0.5 of vdd) to -40.3 dBc (startup bench, with the 1.0 core). In the same attempt, a crossing pair's track had run from the leftmost terminal of any crossing net to the axis, which the fix also removed, and each half now takes the shared ports to its own exit, which cut the slice's tracks near the axis from 23 to 12 and the rails from 22.5 to 25.9 fF to 19.5 to 22.0 fF with the same core (2.31 to 2.42 GHz at slow). Together with the core scaled by 1.6 this reached 2.80 GHz at slow.
 
 Attempt 4's startup figures at slow were -30.7 dBc of half-carrier at 1.55 GHz, because of the slow first ring edge (see Start and stop). The enable inverters sized up gave -35.9 dBc, a stop of 248.9 ps and a swing of 100.4 mV at slow, with 2.80 GHz kept.
 
