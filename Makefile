@@ -10,7 +10,7 @@ KLAYOUT_RUN = mkdir -p build/tmp/$(@F) && TMPDIR=$(CURDIR)/build/tmp/$(@F) KLAYO
 
 CELLS = ring_osc hbt_pair guard_rings dac mirror_array
 SIZING = build/sizing/emitter.yaml
-NETLISTS = $(CELLS:%=build/netlist/%.spice)
+NETLISTS = $(CELLS:%=build/netlist/%.spice) build/netlist/carrier.spice
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
 TEMPLATES = $(wildcard benches/templates/*.sp.j2)
 
@@ -26,7 +26,7 @@ $(SETUP): pyproject.toml
 	@touch $@
 
 sizing: $(SIZING)
-SIZING_CODE = albtile/sizing.py albtile/dca.py albtile/dac.py albtile/hbt_table.py albtile/mos_table.py albtile/kit.py albtile/spec.py
+SIZING_CODE = albtile/sizing.py albtile/dca.py albtile/doubler.py albtile/dac.py albtile/hbt_table.py albtile/mos_table.py albtile/kit.py albtile/spec.py
 $(SIZING): $(SIZING_CODE) signoff/emitter.limits.toml $(SETUP)
 	$(PYTHON) -m albtile.sizing --out $@
 

@@ -37,14 +37,8 @@ OFFSET_SHARE = 0.85
 NX_MAX = 10
 INSTANCES_MAX = 16
 
-# Doubler: its load drop sets the pair's base bias, so the bias follows the reference as I_FS R_L does.
-# The doubler's own figures come with the carrier cell.
-DOUBLER_TAIL_MA = 1.5
-DOUBLER_BASE_C_SHARE = 0.9
-DOUBLER_BIAS_DROP_MAX_V = 0.02
-COUPLING_TAU_MAX_NS = 2.0
+# The doubler's load drop sets the pair's base bias; albtile.doubler sizes it
 CMIM_FF_PER_UM2 = 1.5
-CMIM_SPREAD = 0.1
 
 # The slow and cold crossing: slow process and rails at -40 C
 CROSSINGS = {"slow_cold": ("slow", -40)}
@@ -241,34 +235,6 @@ def base_drop_window(entries, full_scale_ma, shape):
     return least, most
 
 
-def coupling(entries, emitters_per_device=1):
-    """Pre-buffer to doubler coupling: cmim against the doubler base, and the rppd bias resistor."""
-    largest_ff = 0.0
-    least_beta = math.inf
-    for corner, entry in entries.items():
-        tail = DOUBLER_TAIL_MA / entry["rppd_scale"]
-        per_emitter = tail / 2 / emitters_per_device
-        largest_ff = max(largest_ff, input_ff(corner, per_emitter, entry["temp"]))
-        least_beta = min(least_beta, beta(corner, per_emitter))
-    # Size the cmim at the low end of its spread
-    density = CMIM_FF_PER_UM2 * (1 - CMIM_SPREAD)
-    capacitor_ff = largest_ff * DOUBLER_BASE_C_SHARE / (1 - DOUBLER_BASE_C_SHARE)
-    side = math.ceil(math.sqrt(capacitor_ff / density) * 10) / 10
-    capacitor_ff = side * side * CMIM_FF_PER_UM2
-    least_ff = side * side * density
-    base_current_ua = DOUBLER_TAIL_MA * 1e3 / 4 / least_beta
-    resistor_kohm = min(DOUBLER_BIAS_DROP_MAX_V / base_current_ua * 1e3, COUPLING_TAU_MAX_NS / capacitor_ff * 1e3)
-    return {
-        "doubler_base_ff": round(largest_ff, 2),
-        "cmim_side_um": side,
-        "cmim_ff": round(capacitor_ff, 1),
-        "bias_kohm": round(resistor_kohm, 2),
-        "tau_ns": round(resistor_kohm * capacitor_ff * 1e-3, 3),
-        "divider": round(least_ff / (least_ff + largest_ff), 3),
-        "bias_drop_mv": round(base_current_ua * resistor_kohm, 1),
-    }
-
-
 def size(limits):
     """Size the DCA from the specification and budget it at every corner and crossing."""
     target = spec.bound(limits, "amplitude", "min") * AMPLITUDE_MARGIN
@@ -326,10 +292,7 @@ def size(limits):
         "base_bias": {
             "drop_v": round(base_drop, 4),
             "window_v": [round(least, 4), round(most, 4)],
-            "doubler_tail_ma": DOUBLER_TAIL_MA,
-            "doubler_load_ohm": round(2 * base_drop / (DOUBLER_TAIL_MA * 1e-3), 1),
         },
-        "coupling": coupling(entries),
         "budgets": {corner: rounded(figures) for corner, figures in budgets.items()},
         "misses": {corner: lines for corner, lines in missed.items() if lines},
     }

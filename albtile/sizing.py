@@ -6,7 +6,7 @@ from pathlib import Path
 
 import yaml
 
-from albtile import dac, dca, kit, spec
+from albtile import dac, dca, doubler, kit, spec
 
 OUTPUT = Path("build/sizing/emitter.yaml")
 
@@ -224,6 +224,8 @@ def size(limits):
             "swing_mv": round(swing_mv(buffer, name, vdd), 1),
         }
 
+    pair = dca.size(limits)
+
     # Trim targets of the startup bench: the ring at half of each named carrier
     carriers = [low, 3.4944, high]
     return {
@@ -250,7 +252,8 @@ def size(limits):
             "delay_constant": round(k, 3),
             "predicted": predicted,
         },
-        "dca": dca.size(limits),
+        "dca": pair,
+        "doubler": doubler.size(limits, pair),
     }
 
 
@@ -271,6 +274,7 @@ def summary(sizing):
     lines.append(dca.summary(sizing["dca"]))
     lines.append(dac.summary(sizing["dca"]["dac"]))
     lines.append(dac.verdict(sizing["dca"]["dac"]))
+    lines.append(doubler.summary(sizing["doubler"]))
     return "\n".join(lines)
 
 
@@ -281,7 +285,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         sizing = size(spec.load(args.limits))
-    except spec.SpecError as error:
+    except (spec.SpecError, doubler.SizingError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1
     out = Path(args.out)

@@ -154,19 +154,6 @@ def test_pair_schematic_refuses_an_odd_count(tmp_path, capsys):
     assert not (tmp_path / "x.spice").exists()
 
 
-def test_coupling_by_hand():
-    # Doubler device at half its 1.5 mA tail at tt: fT 276 GHz in the table row of 0.721 mA
-    vt = 8.617333e-5 * 300.15
-    base_ff = 0.75e-3 / vt / (2 * math.pi * 276e9) * 1e15
-    side = math.ceil(math.sqrt(9 * base_ff / 1.35) * 10) / 10
-    figures = dca.coupling({"tt": {"rppd_scale": 1.0, "temp": 27.0}})
-    print(f"hand {base_ff:.2f} fF, {side} um", figures)
-    assert figures["doubler_base_ff"] == pytest.approx(base_ff, abs=0.01)
-    assert figures["cmim_side_um"] == side
-    assert figures["divider"] >= 0.9
-    assert figures["tau_ns"] <= dca.COUPLING_TAU_MAX_NS + 1e-3
-
-
 def test_a_miss_smaller_than_the_written_digits_still_misses(monkeypatch):
     point = {"i_fs_ma": 10.0, "drive_mv": 70.0, "vce_v": 0.49996, "vbc_v": 0.30004, "headroom_v": 0.24996,
              "vpp_mv": 374.96}

@@ -59,14 +59,16 @@ def _checked(t, *drives, names="IQ"):
     return (t, *drives)
 
 
-def output(i, q, celsius=ROOM_CELSIUS):
+def output(i, q, celsius=ROOM_CELSIUS, offsets=(0.0, 0.0, 0.0, 0.0)):
     """Differential output over the tail: the I collectors' share less the Q collectors' share.
 
-    The bases sit at +I/2, -I/2, +Q/2 and -Q/2, and each device takes exp(v/VT) of the tail over the sum.
+    The bases sit at +I/2, -I/2, +Q/2 and -Q/2, each moved by its VBE offset in volts (I+, I-, Q+, Q-),
+    and each device takes exp(v/VT) of the tail over the sum.
     """
     i = np.asarray(i, dtype=float)
     q = np.asarray(q, dtype=float)
-    bases = np.stack((i / 2, -i / 2, q / 2, -q / 2)) / thermal_voltage(celsius)
+    shift = np.asarray(offsets, dtype=float).reshape(4, *([1] * i.ndim))
+    bases = (np.stack((i / 2, -i / 2, q / 2, -q / 2)) + shift) / thermal_voltage(celsius)
 
     # Subtract the highest base so that no exponent overflows
     weights = np.exp(bases - bases.max(axis=0))

@@ -149,6 +149,49 @@ def startup(directory, t_enable, t_disable, rings, tolerance=CARRIER_TOLERANCE):
     ]
 
 
+def carrier(directory, t_enable, t_disable, rings, tolerance=CARRIER_TOLERANCE, share=measure.STEADY_SHARE):
+    """Figures of the carrier benches at the doubler output: worst start and stop over the trimmed ring
+    frequencies, the least steady peak-to-peak, and the worst half-carrier and third carrier harmonic of
+    the output itself over whole ring periods of the steady part."""
+    expected = {directory / f"startup_{number}.txt" for number in range(len(rings))}
+    stray = sorted(set(directory.glob("startup_*.txt")) - expected)
+    if stray:
+        raise measure.MeasureError(f"{stray[0]} has no ring frequency among the {len(rings)} given")
+
+    results, spectra, missed = [], [], []
+    begin = t_disable - share * (t_disable - t_enable)
+    for number, target in enumerate(rings):
+        t, output, base_i, base_q, _, _ = measure.read_wrdata(directory / f"startup_{number}.txt", columns=10)
+        result = measure.startup(t, output, t_enable, t_disable, share)
+        ring = doubler.drive_frequency(t, base_i, base_q, begin, t_disable)
+        found = doubler.spectrum(t, output, begin, t_disable, ring)
+        swing_i = measure.steady_amplitude(t, base_i, t_enable, t_disable, share)
+        swing_q = measure.steady_amplitude(t, base_q, t_enable, t_disable, share)
+        print(
+            f"carrier {number}: {result.frequency / 1e9:#.4g} GHz, start {result.start * 1e12:.1f} ps, "
+            f"stop {result.stop * 1e12:.1f} ps, output {result.amplitude * 1e3:.1f} mV, half-carrier "
+            f"{found.half_carrier_dbc:.1f} dBc, third harmonic {found.h3_dbc:.1f} dBc, bases {swing_i * 1e3:.1f} "
+            f"and {swing_q * 1e3:.1f} mV"
+        )
+        if not measure.agree(2 * target, result.frequency, tolerance):
+            missed.append(f"carrier {number} runs at {result.frequency / 1e9:#.4g} GHz, not {2 * target / 1e9:#.4g} GHz")
+        results.append(result)
+        spectra.append(found)
+    if missed:
+        raise measure.MeasureError("the trim missed: " + "; ".join(missed))
+
+    start, stop, vpp = measure.worst(results)
+    half_carrier = max(found.half_carrier_dbc for found in spectra)
+    third = max(found.h3_dbc for found in spectra)
+    return [
+        ("t_start_ps", f"{start * 1e12:.1f}", start),
+        ("t_stop_ps", f"{stop * 1e12:.1f}", stop),
+        ("vpp_min_mv", f"{vpp * 1e3:.1f}", vpp),
+        ("half_carrier_dbc", f"{half_carrier:.1f}", half_carrier),
+        ("h3_dbc", f"{third:.1f}", third),
+    ]
+
+
 def codes(directory):
     """Figures of the DC sweep over every code in dac_codes.txt: monotonicity, least step, DNL and full scale."""
     path = directory / "dac_codes.txt"
@@ -257,6 +300,12 @@ def parser():
     pulse.add_argument("--rings", type=ring_list, required=True, help="trim targets, comma separated, in file order")
     pulse.add_argument("--tolerance", type=share_option, default=CARRIER_TOLERANCE, help="share by which a trim may miss")
 
+    output = benches.add_parser("carrier", parents=[common], help="carrier figures from startup_K.txt")
+    output.add_argument("--enable", type=time_option, required=True, help="en rising edge at 50 %%")
+    output.add_argument("--disable", type=time_option, required=True, help="en falling edge at 50 %%")
+    output.add_argument("--rings", type=ring_list, required=True, help="trim targets, comma separated, in file order")
+    output.add_argument("--tolerance", type=share_option, default=CARRIER_TOLERANCE, help="share by which a trim may miss")
+
     benches.add_parser("codes", parents=[common], help="DAC linearity from dac_codes.txt")
     benches.add_parser("carries", parents=[common], help="DAC carry steps from dac_carries.txt")
     stairs = benches.add_parser("staircase", parents=[common], help="DAC staircase settling from dac_staircase.txt")
@@ -276,6 +325,8 @@ def main(argv=None):
             figures = carries(directory)
         elif args.bench == "staircase":
             figures = staircase(directory, args.steps)
+        elif args.bench == "carrier":
+            figures = carrier(directory, args.enable, args.disable, args.rings, args.tolerance)
         else:
             figures = startup(directory, args.enable, args.disable, args.rings, args.tolerance)
         for name, _, value in figures:

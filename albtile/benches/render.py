@@ -71,8 +71,18 @@ def code_sweep(codes):
     return {"start": distinct[0], "stop": distinct[-1], "step": step}
 
 
+# Carrier benches: the ring is trimmed on the pre-buffer outputs inside the cell, and each run records
+# the doubler output, the four bases and the pre-buffer outputs. The mismatch samples run at the
+# channel-1 ring frequency at the vctrl that the ring's own mismatch bench uses.
+CARRIER_PROBES = {
+    "trim": "v(xdut.ip) - v(xdut.in)",
+    "record": "v(outp)-v(outn) v(xdut.bip)-v(xdut.bin) v(xdut.bqp)-v(xdut.bqn) v(xdut.ip)-v(xdut.in) v(xdut.qp)-v(xdut.qn)",
+}
+CARRIER_MISMATCH = dict(MISMATCH)
+
 SETTINGS = {"tuning": TUNING, "startup": STARTUP, "mismatch": MISMATCH, "common_mode": COMMON_MODE,
-            "staircase": dict(STAIRCASE, sweep=code_sweep(STAIRCASE["codes"])), "carries": CARRIES}
+            "staircase": dict(STAIRCASE, sweep=code_sweep(STAIRCASE["codes"])), "carries": CARRIES,
+            "carrier_probes": CARRIER_PROBES, "carrier_mismatch": CARRIER_MISMATCH}
 
 # Doubler input stand-in: coupling cmim, rppd base bias from vcc - 0.35 V and four npn13G2 on one tail.
 # The 5 kohm base resistors give the coupling a time constant near 0.5 ns, so the charge of the first
@@ -104,6 +114,12 @@ def pair_settings(limits):
     }
 
 
+def pair_load(limits):
+    """The DCA pair as the carrier benches' load: its instances and the nominal full scale."""
+    block = sizing.size(limits)["dca"]
+    return {"instances": block["pair"]["instances_per_side"], "nx": block["pair"]["nx"], "i_fs_ma": block["i_fs_ma"]}
+
+
 def dac_settings(limits):
     """DAC bench set-up from the sizing code: the mirror's reference current, the emitter resistance of
     the pair's conducting side and the least headroom that the budgets allow the tail node."""
@@ -132,7 +148,7 @@ def render(template_dir=TEMPLATES, out_dir=Path("benches"), limits=spec.LIMITS):
     if not names:
         raise FileNotFoundError(f"no bench templates in {template_dir}")
     loaded = spec.load(limits)
-    settings = dict(SETTINGS, pair=pair_settings(loaded), dac=dac_settings(loaded))
+    settings = dict(SETTINGS, pair=pair_settings(loaded), dac=dac_settings(loaded), pair_load=pair_load(loaded))
     out_dir.mkdir(parents=True, exist_ok=True)
     written = []
     for name in names:

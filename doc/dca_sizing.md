@@ -13,8 +13,7 @@ The DCA is an npn13G2 pair on vcc that steers the DAC's tail current into two rp
 | pair | 4 instances of Nx=3 a side, 12 emitters | see below |
 | drive | 56 to 88 mV peak, differential | steers tanh(1) of the tail at the carrier's peak, through the pair's emitter resistance |
 | base bias | 0.1722 V under vcc | middle of the window that meets VBC and the DAC headroom at every corner |
-| doubler load | 229.7 ohm on a 1.5 mA tail | its mean drop sets the base bias, so the bias follows the reference as I_FS R_L does |
-| coupling | 11.8 x 11.8 um cmim, 9.58 kohm rppd | pre-buffer to doubler base, 90 % of the swing at the cmim's low end, 2 ns time constant |
+| doubler load | see doc/carrier.md | its mean drop sets the base bias |
 
 The full scale follows the reference voltage over an rppd of the load's kind, so the output swing goes as 50/(R_L + 50) and is least where the rppd is highest (slow). The reference circuit is allotted plus or minus 5 % over corners and supplies. Each budget is taken at the end of that spread that hurts it.
 
@@ -131,4 +130,4 @@ The last column is the loss of the unit's current from 0.5 to 0.25 V across it. 
 
 ## What is not sized here
 
-The doubler's own drive, tail headroom and output swing come with the carrier cell. The reference circuit comes with the reference. The coupling values above are the doubler's inputs, and the ring_osc benches still use their own stand-in until the doubler is built.
+The doubler's tail, loads, coupling and headroom are sized by albtile.doubler and described in doc/carrier.md. The reference circuit comes with the reference.
