@@ -1,0 +1,14 @@
+* unwritten: a tran whose waveforms are never written
+{{ header }}
+Xdut g d s b hand
+Vg g 0 0.5
+Vd d 0 0.2
+Vs s 0 0
+Vb b 0 0
+{{ saves }}
+
+.control
+set filetype=ascii
+tran 5p 1n
+.endc
+.end
