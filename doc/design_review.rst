@@ -156,8 +156,8 @@ The architecture's CML NAND ring was replaced by a ring of two pseudo-differenti
    * - C5
      - At fast, nodes rise above 1.32 V at the en edges.
      - minor
-     - Still open. In one extracted en pulse at fast the reworked ring's nodes reach 1.64 V (equalizer middle node) and -0.18 V (tail nodes), and the outputs 1.52 V. Each node's greatest excursion and its cause are in doc/ring_osc.md (Overshoot at fast). The stress check is not written yet.
-     - Listed in signoff/pending (checks).
+     - Still open. In one extracted en pulse at fast the reworked ring's nodes reach 1.64 V (equalizer middle node) and -0.18 V (tail nodes), and the outputs 1.52 V. Each node's greatest excursion and its cause are in doc/ring_osc.md (Overshoot at fast).
+     - Row ring_stress on the extracted ring_osc at fast: 1.5194 V from ip to the bulk of a pre-buffer input device, listed in signoff/pending.
    * - C6
      - The product request asks for a NAND-gated ring.
      - minor

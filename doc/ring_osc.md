@@ -99,7 +99,19 @@ A scratch deck of the extracted netlist of the same commit at fast, with the sta
 | divider tops (va, vb) | 1.34 to 1.36 V at en rise | 1.26 V | through the divider from the taps |
 | tail nodes between switch and tail (ta, tb) | 0.35 V | -0.18 V at en fall | en falls on the tail switch's gate while the tail, still on, holds the node low |
 
-None of these is removed in the landed design. In the landed ring before the rework, the same kind of deck gave 1.51 V and -0.24 V (doc/design_review.rst, C5). Every excursion follows an en edge, and most come from en's own 20 ps edge on wide gates whose other terminals are held only weakly. Four changes were tried on scratch copies of the design (attempt 5 below). Small PMOS bleeders from the inverters' sources to vss, gated by eni, kept those nodes under vdd, but they formed a static path from the force devices through the inverters and the cross-coupled pair and drew 264 uA asleep at fast, so they were dropped. A weak pull-up in the third enable inverter slowed enh's rise and took the sources' peak on the schematic from 1.58 to 1.41 V. Pull-ups from each output to vdd in place of the equalizer removed the middle node, and the outputs then peaked at 1.42 V after extraction. An internal buffer between en and the pre-buffers that slowed their turn-on removed the output overshoot on the schematic but delayed the start to 113 to 460 ps. The stress check that holds these figures to 1.32 V comes with the carrier.
+None of these is removed in the landed design. In the landed ring before the rework, the same kind of deck gave 1.51 V and -0.24 V (doc/design_review.rst, C5). Every excursion follows an en edge, and most come from en's own 20 ps edge on wide gates whose other terminals are held only weakly. Four changes were tried on scratch copies of the design (attempt 5 below). Small PMOS bleeders from the inverters' sources to vss, gated by eni, kept those nodes under vdd, but they formed a static path from the force devices through the inverters and the cross-coupled pair and drew 264 uA asleep at fast, so they were dropped. A weak pull-up in the third enable inverter slowed enh's rise and took the sources' peak on the schematic from 1.58 to 1.41 V. Pull-ups from each output to vdd in place of the equalizer removed the middle node, and the outputs then peaked at 1.42 V after extraction. An internal buffer between en and the pre-buffers that slowed their turn-on removed the output overshoot on the schematic but delayed the start to 113 to 460 ps. Bench ring_stress (Device stress) holds the devices across these nodes to 1.32 V.
+
+## Device stress
+
+No sg13_lv device may see more than 1.32 V between any two of its terminals, bulk included. Bench ring_stress holds the extracted ring_osc to that at fast, which has the highest vdd and the largest overshoot. Its command, `python3 -m albtile.checks.stress bench ring_stress`, writes its own deck from benches/templates/stress/ring_stress.sp.j2 with the startup bench's en pulse (en rises at 0.3 ns and falls at 4.3 ns, 2 ps step, stop at 5.1 ns), sleep low and the doubler stand-in on vcc. The deck runs at vctrl of 0.5 and 1.0 of vdd, and the check takes the greatest |V(t1) - V(t2)| over the six terminal pairs of every device at every time point of both runs.
+
+| row | limit | fast | worst device and pair | state |
+|---|---|---|---|---|
+| ring_stress (V) | at most 1.32 | 1.5194 | stage 1's pre-buffer input device on ip (XAb), ip to its bulk on vss, 15 ps into the en rise | missed, pending |
+
+The figure is from `signoff sim signoff/emitter.toml ring_stress --corner fast` on the extracted layout of commit "Correct the start figures and the first-edge timing in the ring guide", after `signoff run signoff/emitter.toml --only drc,lvs,pex`, which was clean. Two runs took 1 min 31 s and 1 min 41 s. It is the output overshoot of the table above, and it hardly depends on vctrl (1.5192 V at 1.0 of vdd). The same command with `--schematic` gives 1.6588 V on the same device and pair. The extracted netlist does not tell drain from source, so the check's output names the diffusion on ip as the source there.
+
+To judge the waveforms of another deck, you write them with `set filetype=ascii` and `write NAME.raw` and run `python3 -m albtile.checks.stress read --netlist NETLIST --raw NAME.raw --deck DECK`, where the deck's Xdut line places the cell.
 
 ## Design history
 
