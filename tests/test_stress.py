@@ -65,7 +65,7 @@ def test_committed_cases_are_the_generated_ones(tmp_path):
     for path in make_cases.write(tmp_path, raw=False):
         committed = CASES / path.name
         print(f"comparing {committed}")
-        assert committed.read_text() == path.read_text(), f"run python3 tests/cases/stress/make_cases.py"
+        assert committed.read_text() == path.read_text(), "run python3 tests/cases/stress/make_cases.py"
 
 
 # Netlist reader
