@@ -225,12 +225,13 @@ def carrier(sizing):
     rows.append(doubler(sizing).split("\n", 3)[3])
     rows += carrier_tail(block) + [""]
 
-    # Coupling capacitors and base bias resistors, one of each a phase
+    # Coupling capacitors and base bias resistors, one of each a phase. The base takes the top plate,
+    # so the bottom plate's capacitance to the substrate loads the pre-buffer instead of the base.
     cmim = f"w={couple['cmim_side_um']}e-6 l={couple['cmim_side_um']}e-6"
     top = [".subckt carrier en sleep vctrl outp outn vdd vcc vss",
            "Xring en sleep vctrl ip in qp qn vdd vss ring_osc"]
     for out, base in (("ip", "bip"), ("in", "bin"), ("qp", "bqp"), ("qn", "bqn")):
-        top.append(f"XC{base.upper()} {out} {base} cap_cmim {cmim}")
+        top.append(f"XC{base.upper()} {base} {out} cap_cmim {cmim}")
         top.append(resistor(f"RB{base.upper()}", "vb", base, couple["bias"]))
 
     # Base bias divider from vcc
