@@ -251,6 +251,7 @@ def size(limits):
             "predicted": predicted,
         },
         "dca": dca.size(limits),
+        "doubler": {"instances_per_phase": 8, "nx": 1},
     }
 
 
