@@ -138,8 +138,8 @@ def test_pair_schematic_follows_the_sizing(tmp_path):
     text = netlist.hbt_pair(block)
     lines = [line.split() for line in text.splitlines() if line.startswith("X")]
     count, nx = block["dca"]["pair"]["instances_per_side"], block["dca"]["pair"]["nx"]
-    assert [line[1] for line in lines[:2 * count]] == ["c1", "c2", "c2", "c1"] * (count // 2)
-    assert sum(line[1:5] == ["vss"] * 4 for line in lines) == 2
+    assert [line[1] for line in lines[1:-1]] == ["c1", "c2", "c2", "c1"] * (count // 2)
+    assert lines[0][1:5] == lines[-1][1:5] == ["vss"] * 4
     assert all(line[5:] == ["npn13G2", f"Nx={nx}"] for line in lines)
     assert ".subckt hbt_pair c1 c2 b1 b2 e vss" in text
 

@@ -98,7 +98,7 @@ def test_netlist_reads_bipolars():
     print("ports:", ports, "devices:", [d.name for d in devices])
     assert ports == ["c1", "c2", "b1", "b2", "e", "vss"]
     assert [d.nx for d in devices] == [3] * 6
-    assert devices[0] == spice.Bipolar("XA1", "npn13G2", "c1", "b1", "e", "vss", 3)
+    assert devices[1] == spice.Bipolar("XA1", "npn13G2", "c1", "b1", "e", "vss", 3)
 
 
 def test_row_netlist_still_refuses_bipolars():
