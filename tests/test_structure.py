@@ -13,13 +13,13 @@ from albtile import kit
 from albtile.primitives import guard_ring
 
 ROOT = Path(__file__).resolve().parents[1]
-BUILT = ROOT / "build" / "gds" / "hbt_pair.gds"
+BUILT = ROOT / "build" / "gds"
 PCELL_SCRIPT = ROOT / "tests" / "cases" / "structure_npn13g2.py"
 KLAYOUT = shutil.which(os.environ.get("KLAYOUT", "klayout"))
 PDK_ROOT = os.environ.get("PDK_ROOT", "")
 
 CELL = "hbt_pair"
-RING_FAILURE = f"structure: {CELL}: no closed guard ring around the HBT pair"
+RING_FAILURE = f"structure: {CELL}: no closed guard ring around the HBTs"
 PASS = f"structure: {CELL}: pass"
 PITCH = 6700
 SHARED_PITCH = 5800
@@ -30,6 +30,7 @@ DEVICE_RING_WIDTH = 500
 CONTACT = 160
 STRAY = 3000
 SLIT = 5
+ROW_STEP = 8000
 
 
 def frame(outer, width):
@@ -145,6 +146,37 @@ def draw_pair(layout, name=CELL, device=None, dummies=("left", "right"), untied_
         how = "untied_base" if end in untied_base else "floating" if end in floating else "tied"
         tie(layout, cell, ends[end], inner, width, how)
     return cell, inner, outer
+
+
+def draw_rows(layout, counts=(6, 6), dummies=(("left", "right"), ("left", "right")), ringed=(0, 1)):
+    """Draw two rows of NPN13G2, the lower one mirrored, inside one guard ring, and return the cell.
+
+    Each row ties its dummies to its own side of the ring, and the ring encloses only the rows in ringed."""
+    hbt = layout.create_cell("npn13G2")
+    for layer, region in NPN13G2.items():
+        hbt.shapes(layout.layer(*layer)).insert(region)
+    cell = layout.create_cell(CELL)
+    frames = [db.Trans(), db.Trans(0, True, 0, -ROW_STEP)]
+
+    # Place the rows and ring the chosen ones
+    outer = db.Box()
+    for number, (frame, count) in enumerate(zip(frames, counts)):
+        for k in range(count):
+            cell.insert(db.CellInstArray(hbt.cell_index(), frame * db.Trans(k * PITCH, 0)))
+            if number in ringed:
+                outer += hbt.bbox().transformed(frame * db.Trans(k * PITCH, 0))
+    outer = outer.enlarged(RING_MARGIN + RING_WIDTH, RING_MARGIN + RING_WIDTH)
+    guard_ring.draw(layout, cell, outer.enlarged(-RING_WIDTH, -RING_WIDTH), width=RING_WIDTH)
+
+    # Tie each row's dummies outwards to the band beyond its collectors
+    bands = (outer.top - RING_WIDTH // 2, outer.bottom + RING_WIDTH // 2)
+    for frame, count, ends, band in zip(frames, counts, dummies, bands):
+        reach = frame.inverted().trans(db.Point(0, band)).y
+        for end in ends:
+            x = 0 if end == "left" else (count - 1) * PITCH
+            insert(layout, cell, kit.METAL1, db.Box(x + 600, -1260, x + 900, reach).transformed(frame))
+            insert(layout, cell, kit.VIA1, db.Box(x + 655, -95, x + 845, 95).transformed(frame))
+    return cell
 
 
 def write(layout, path):
@@ -267,12 +299,51 @@ def test_hbts_off_one_row_fail(tmp_path):
     cell, _, _ = draw_pair(layout)
     hbt = layout.cell("npn13G2")
     cell.insert(db.CellInstArray(hbt.cell_index(), db.Trans(PITCH, 3 * PITCH)))
-    assert_fails(check(write(layout, tmp_path / "scattered.gds")), f"structure: {CELL}: HBTs not in one row")
+    result = check(write(layout, tmp_path / "scattered.gds"))
+    assert_fails(result, f"structure: {CELL}: HBTs not in rows: the horizontal row at y = 20.325 um holds 1")
 
 
 def test_two_hbts_fail(tmp_path):
     result = check(synthetic(tmp_path, count=2))
     assert_fails(result, f"structure: {CELL}: 2 HBTs found, fewer than three")
+
+
+def rows_file(tmp_path, **options):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    draw_rows(layout, **options)
+    return write(layout, tmp_path / "rows.gds")
+
+
+def test_two_rows_pass(tmp_path):
+    result = check(rows_file(tmp_path))
+    assert result.returncode == 0
+    assert PASS in result.stdout
+    assert "12 HBTs in 2 horizontal rows of 6 and 6" in result.stdout
+    assert "row at y = -8.225 um, HBT 6 at x = 33.500 um: dummy" in result.stdout
+
+
+@pytest.mark.parametrize("row, missing, kept, y", [(1, "right", "left", "-8.225"), (0, "left", "right", "0.225")])
+def test_missing_dummy_in_one_of_two_rows_fails(tmp_path, row, missing, kept, y):
+    dummies = [("left", "right"), ("left", "right")]
+    dummies[row] = (kept,)
+    result = check(rows_file(tmp_path, dummies=dummies))
+    assert_fails(result, f"structure: {CELL}: no dummy at the {missing} end of the row at y = {y} um")
+    assert result.stdout.count("no dummy at") == 1
+    assert "no closed guard ring" not in result.stdout
+
+
+@pytest.mark.parametrize("count, message", [(3, PASS), (2, "holds 2, fewer than three HBTs")])
+def test_short_second_row(tmp_path, count, message):
+    result = check(rows_file(tmp_path, counts=(6, count)))
+    assert message in result.stdout
+    assert result.returncode == (0 if message == PASS else 1)
+
+
+def test_ring_around_one_of_two_rows_fails(tmp_path):
+    result = check(rows_file(tmp_path, ringed=(0,)))
+    assert_fails(result, RING_FAILURE)
+    assert "the best holds 6" in result.stdout
 
 
 def test_each_named_cell_is_judged(tmp_path):
@@ -283,7 +354,7 @@ def test_each_named_cell_is_judged(tmp_path):
     result = check(write(layout, tmp_path / "two.gds"), CELL, "hbt_pair_open")
     assert result.returncode == 1
     assert PASS in result.stdout
-    assert "structure: hbt_pair_open: no closed guard ring around the HBT pair" in result.stdout
+    assert "structure: hbt_pair_open: no closed guard ring around the HBTs" in result.stdout
 
 
 @pytest.mark.parametrize("kind", ["missing", "empty", "text"])
@@ -341,9 +412,13 @@ def test_pcell_pair(tmp_path, npn13g2, dummies, message):
     assert result.returncode == (0 if message == PASS else 1)
 
 
-def test_built_hbt_pair():
-    if not BUILT.exists():
-        pytest.fail(f"{BUILT.relative_to(ROOT)} has not been built; run make gds first")
-    result = check(BUILT)
+@pytest.mark.parametrize("cell, rows", [("hbt_pair", "10 HBTs in a horizontal row"),
+                                        ("doubler", "36 HBTs in 2 horizontal rows of 18 and 18")])
+def test_built_cell(cell, rows):
+    built = BUILT / f"{cell}.gds"
+    if not built.exists():
+        pytest.fail(f"{built.relative_to(ROOT)} has not been built; run make gds first")
+    result = check(built, cell)
     assert result.returncode == 0
-    assert PASS in result.stdout
+    assert f"structure: {cell}: pass" in result.stdout
+    assert rows in result.stdout

@@ -1,4 +1,4 @@
-"""Guard-ring and dummy check for the HBT pair."""
+"""Guard-ring and dummy check for HBT rows."""
 
 import argparse
 import sys
@@ -76,19 +76,40 @@ def find_hbts(shapes):
             for polygon in shapes["trans"].interacting(shapes["emwind"]).each()]
 
 
-def arrange_row(hbts):
-    boxes = [hbt.box for hbt in hbts]
+def split_rows(hbts, across, along):
+    """Group the HBTs into rows that each share a line, or return None."""
+    ordered = sorted(hbts, key=lambda hbt: across(hbt.box)[0])
+    rows = []
+    for hbt in ordered:
+        if rows and across(hbt.box)[0] < max(across(other.box)[1] for other in rows[-1]):
+            rows[-1].append(hbt)
+        else:
+            rows.append([hbt])
+    for row in rows:
+        if max(across(hbt.box)[0] for hbt in row) >= min(across(hbt.box)[1] for hbt in row):
+            return None
+        row.sort(key=lambda hbt: sum(along(hbt.box)))
+        if any(along(a.box)[1] > along(b.box)[0] for a, b in zip(row, row[1:])):
+            return None
+    return rows
 
-    # Try a horizontal row, then a vertical one
-    if max(b.bottom for b in boxes) < min(b.top for b in boxes):
-        ordered = sorted(hbts, key=lambda hbt: hbt.box.center().x)
-        if all(a.box.right <= b.box.left for a, b in zip(ordered, ordered[1:])):
-            return "horizontal", ordered
-    if max(b.left for b in boxes) < min(b.right for b in boxes):
-        ordered = sorted(hbts, key=lambda hbt: hbt.box.center().y)
-        if all(a.box.top <= b.box.bottom for a, b in zip(ordered, ordered[1:])):
-            return "vertical", ordered
-    return None, hbts
+
+def arrange_rows(hbts, dbu):
+    """Return the orientation and the rows of HBTs, each ordered along itself, or None and a reason."""
+    horizontal = split_rows(hbts, lambda box: (box.bottom, box.top), lambda box: (box.left, box.right))
+    vertical = split_rows(hbts, lambda box: (box.left, box.right), lambda box: (box.bottom, box.top))
+    candidates = [(name, rows) for name, rows in (("horizontal", horizontal), ("vertical", vertical)) if rows]
+    if not candidates:
+        return None, f"the {len(hbts)} HBTs share no horizontal or vertical line"
+
+    # Take the orientation with the fewest rows, then refuse rows too short for two dummies and a device
+    orientation, rows = min(candidates, key=lambda candidate: len(candidate[1]))
+    for row in rows:
+        if len(row) < 3:
+            across = "y" if orientation == "horizontal" else "x"
+            spot = getattr(row[0].box.center(), across) * dbu
+            return None, f"the {orientation} row at {across} = {spot:.3f} um holds {len(row)}, fewer than three HBTs"
+    return orientation, rows
 
 
 def tap_diffusion(shapes):
@@ -227,23 +248,26 @@ def judge(layout, cell_name):
     if len(hbts) < 3:
         raise CellFailure(f"{len(hbts)} HBTs found, fewer than three, no pair to judge")
 
-    # Order the HBTs along their row
-    orientation, hbts = arrange_row(hbts)
+    # Order the HBTs along their rows
+    orientation, rows = arrange_rows(hbts, layout.dbu)
     if orientation is None:
-        raise CellFailure(f"HBTs not in one row: the {len(hbts)} HBTs share no horizontal or vertical line")
-    axis = "x" if orientation == "horizontal" else "y"
-    positions = [getattr(hbt.box.center(), axis) * layout.dbu for hbt in hbts]
-    say(cell_name, f"{len(hbts)} HBTs in a {orientation} row")
+        raise CellFailure(f"HBTs not in rows: {rows}")
+    axis, across = ("x", "y") if orientation == "horizontal" else ("y", "x")
+    if len(rows) == 1:
+        say(cell_name, f"{len(hbts)} HBTs in a {orientation} row")
+    else:
+        counts = " and ".join(str(len(row)) for row in rows)
+        say(cell_name, f"{len(hbts)} HBTs in {len(rows)} {orientation} rows of {counts}")
     findings = []
 
-    # Look for a closed tap loop around the whole row
+    # Look for a closed tap loop around all rows
     taps = tap_diffusion(shapes)
     ring, most = find_ring(taps, hbts, shapes)
     if ring is None:
-        findings.append(f"no closed guard ring around the HBT pair: no tap diffusion loop holds all {len(hbts)} "
+        findings.append(f"no closed guard ring around the HBTs: no tap diffusion loop holds all {len(hbts)} "
                         f"HBTs, the best holds {most}")
     elif ring.problems:
-        findings.append(f"no closed guard ring around the HBT pair: the {ring.kind} ring has "
+        findings.append(f"no closed guard ring around the HBTs: the {ring.kind} ring has "
                         + ", ".join(ring.problems))
     else:
         say(cell_name, f"{ring.kind} ring closed around all {len(hbts)} HBTs, contacted under Metal1 on every side")
@@ -251,16 +275,23 @@ def judge(layout, cell_name):
     # Trace each HBT's terminals, against the whole tap diffusion when no ring was found
     tap = taps["ptap"] + taps["ntap"]
     ring_nets = trace_terminals(cell_name, layout, shapes, hbts, tap, ring.region if ring else tap)
-    problems = [dummy_problem(hbt, ring_nets) for hbt in hbts]
+    problems = {id(hbt): dummy_problem(hbt, ring_nets) for hbt in hbts}
 
-    # Report each HBT, then judge the row ends
-    for number, (position, problem) in enumerate(zip(positions, problems), 1):
-        role = "dummy" if problem is None else f"not a dummy, {problem}"
-        say(cell_name, f"HBT {number} at {axis} = {position:.3f} um: {role}")
-    for end, index in zip(ROW_ENDS[orientation], (0, -1)):
-        if problems[index] is not None:
-            findings.append(f"no dummy at the {end} row end: HBT at {axis} = {positions[index]:.3f} um has "
-                            + problems[index])
+    # Report each HBT, then judge the ends of every row
+    for row in rows:
+        spot = getattr(row[0].box.center(), across) * layout.dbu
+        prefix = "" if len(rows) == 1 else f"row at {across} = {spot:.3f} um, "
+        for number, hbt in enumerate(row, 1):
+            problem = problems[id(hbt)]
+            role = "dummy" if problem is None else f"not a dummy, {problem}"
+            position = getattr(hbt.box.center(), axis) * layout.dbu
+            say(cell_name, f"{prefix}HBT {number} at {axis} = {position:.3f} um: {role}")
+        for end, hbt in zip(ROW_ENDS[orientation], (row[0], row[-1])):
+            problem = problems[id(hbt)]
+            if problem is not None:
+                place = f"the {end} row end" if len(rows) == 1 else f"the {end} end of the row at {across} = {spot:.3f} um"
+                position = getattr(hbt.box.center(), axis) * layout.dbu
+                findings.append(f"no dummy at {place}: HBT at {axis} = {position:.3f} um has {problem}")
 
     # Print the findings
     for finding in findings:
@@ -270,9 +301,9 @@ def judge(layout, cell_name):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m albtile.checks.structure",
-                                     description="Check guard ring and end dummies of HBT pair cells.")
+                                     description="Check the guard ring and end dummies of HBT row cells.")
     parser.add_argument("gds", help="GDS file to read")
-    parser.add_argument("--cell", action="append", required=True, help="cell holding one HBT pair (repeatable)")
+    parser.add_argument("--cell", action="append", required=True, help="cell holding HBT rows (repeatable)")
     arguments = parser.parse_args(argv)
 
     print(f"structure: reading {arguments.gds}", flush=True)
