@@ -8,7 +8,7 @@ SETUP = build/.setup
 # file names into the temporary folder, and parallel runs (signoff's fault builds) would collide.
 KLAYOUT_RUN = mkdir -p build/tmp/$(@F) && TMPDIR=$(CURDIR)/build/tmp/$(@F) KLAYOUT_PATH=$(KIT_KLAYOUT) $(KLAYOUT) -zz -r
 
-CELLS = ring_osc hbt_pair guard_rings dac mirror_array
+CELLS = ring_osc hbt_pair doubler guard_rings dac mirror_array
 SIZING = build/sizing/emitter.yaml
 NETLISTS = $(CELLS:%=build/netlist/%.spice)
 LAYOUTS = $(CELLS:%=build/gds/%.gds)
@@ -48,7 +48,7 @@ build/netlist/guard_rings.spice: albtile/primitives/ring_sheet.py
 	@mkdir -p build/netlist
 	$(KLAYOUT_RUN) albtile/primitives/ring_sheet.py -rd netlist=$@
 
-build/netlist/%.spice: $(SIZING) albtile/netlist.py
+build/netlist/%.spice: $(SIZING) albtile/netlist.py albtile/primitives/hbt_rows.py
 	$(PYTHON) -m albtile.netlist --sizing $(SIZING) --cell $* --out $@
 
 gds: $(LAYOUTS)
@@ -64,17 +64,22 @@ build/gds/mirror_array.gds: maps/mirror.yaml $(SIZING) $(TILER)
 	@mkdir -p build/gds build/compiler
 	$(PYTHON) -m albtile.compiler maps/mirror.yaml --sizing $(SIZING) --spice build/compiler/mirror_array.spice --gds $@
 
-build/gds/hbt_pair.gds: build/netlist/hbt_pair.spice albtile/primitives/hbt_pair.py albtile/primitives/guard_ring.py albtile/layout/spice.py albtile/layout/geometry.py albtile/kit.py
+# The HBT pair and the doubler come from one generator
+HBT_ROWS = albtile/primitives/hbt_pair.py albtile/primitives/hbt_rows.py albtile/primitives/guard_ring.py albtile/layout/spice.py albtile/layout/geometry.py albtile/kit.py
+build/gds/hbt_pair.gds build/gds/doubler.gds: build/gds/%.gds: build/netlist/%.spice $(HBT_ROWS)
 	@mkdir -p build/gds
-	$(KLAYOUT_RUN) albtile/primitives/hbt_pair.py -rd netlist=$< -rd out=$@
+	$(KLAYOUT_RUN) albtile/primitives/hbt_pair.py -rd cell=$* -rd netlist=$< -rd out=$@
 
 build/gds/guard_rings.gds: albtile/primitives/ring_sheet.py albtile/primitives/guard_ring.py albtile/layout/geometry.py albtile/kit.py
 	@mkdir -p build/gds
 	$(KLAYOUT_RUN) albtile/primitives/ring_sheet.py -rd gds=$@
 
-# Guard ring and dummies on every built HBT pair
-structure: build/gds/hbt_pair.gds
-	$(PYTHON) -m albtile.checks.structure build/gds/hbt_pair.gds --cell hbt_pair
+# Guard ring and dummies on every built HBT cell; both cells are judged before the target fails
+HBT_CELLS = hbt_pair doubler
+structure: $(HBT_CELLS:%=build/gds/%.gds)
+	@status=0; for cell in $(HBT_CELLS); do \
+		$(PYTHON) -m albtile.checks.structure build/gds/$$cell.gds --cell $$cell || status=1; \
+	done; exit $$status
 
 # Segment centroids of every map
 centroid: maps/dac.yaml maps/mirror.yaml

@@ -1,13 +1,9 @@
 """HBT pair generator."""
 
-import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
-import klayout.db as db
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -15,45 +11,17 @@ sys.path.insert(0, str(ROOT))
 
 from albtile import kit
 from albtile.layout import spice
-from albtile.primitives import hbt_pair
+from albtile.primitives import hbt_rows
 
-SCRIPT = ROOT / "albtile" / "primitives" / "hbt_pair.py"
+import hbt_layout
+
 CASES = ROOT / "tests" / "cases"
 PORTS = {"c1": kit.METAL3, "c2": kit.METAL3, "b1": kit.METAL3, "b2": kit.METAL3, "e": kit.METAL2, "vss": kit.METAL1}
-TEXT_OF = {kit.METAL1: kit.METAL1_TEXT, kit.METAL2: kit.METAL2_TEXT, kit.METAL3: kit.METAL3_TEXT}
+PAIR = hbt_rows.KINDS["hbt_pair"]
+PAIR_PORTS = ["c1", "c2", "b1", "b2", "e", "vss"]
 
-KLAYOUT = shutil.which(os.environ.get("KLAYOUT", "klayout"))
-PDK_ROOT = os.environ.get("PDK_ROOT", "")
 needs_klayout = pytest.mark.usefixtures("klayout_and_kit")
-
-
-def generate(netlist, out):
-    environment = dict(os.environ, KLAYOUT_PATH=f"{PDK_ROOT}/ihp-sg13g2/libs.tech/klayout")
-    command = [KLAYOUT, "-zz", "-r", str(SCRIPT), "-rd", f"netlist={netlist}", "-rd", f"out={out}"]
-    print("running", " ".join(command))
-    result = subprocess.run(command, cwd=ROOT, env=environment, capture_output=True, text=True, timeout=300)
-    print(result.stdout, result.stderr)
-    return result
-
-
-def read(gds):
-    layout = db.Layout()
-    layout.read(str(gds))
-    return layout, layout.top_cell()
-
-
-def shapes(layout, cell, number, recursive=True):
-    index = layout.find_layer(*number)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index) if recursive else cell.shapes(index))
-
-
-def texts(layout, cell, number):
-    index = layout.find_layer(*number)
-    if index is None:
-        return {}
-    return {s.text.string: s.text.trans.disp for s in cell.shapes(index).each() if s.is_text()}
+generate, read, shapes = hbt_layout.generate, hbt_layout.read, hbt_layout.shapes
 
 
 def bipolar(name, collector, base, emitter, nx=3):
@@ -74,9 +42,26 @@ def pair(count, nx=3):
     (4, "XD1 XA1 XB1 XB2 XA2 XA3 XB3 XB4 XA4 XD2"),
 ])
 def test_row_order(count, order):
-    row = " ".join(d.name for d in hbt_pair.arrange(pair(count), ("c1", "c2"), "vss"))
+    rows = hbt_rows.arrange(pair(count), PAIR, PAIR_PORTS).rows
+    row = " ".join(slot.device.name for slot in rows[0])
     print(f"{count} a side: {row}")
+    assert len(rows) == 1
     assert row == order
+
+
+def test_track_order_is_mirror_symmetric():
+    arrangement = hbt_rows.arrange(pair(4), PAIR, PAIR_PORTS)
+    print("collector tracks", arrangement.collector_stack, "base tracks", arrangement.base_stack)
+    assert arrangement.collector_stack == ["c1", "c2", "c2", "c1"]
+    assert arrangement.base_stack == ["b1", "b2", "b2", "b1"]
+
+    # Each side's instances alternate between its near and far track
+    row = arrangement.rows[0][1:-1]
+    for side, near, far in ((0, 0, 3), (1, 1, 2)):
+        collector = [slot.collector_track for slot in row if slot.phase == side]
+        base = [slot.base_track for slot in row if slot.phase == side]
+        print(f"side {side}: collector tracks {collector}, base tracks {base}")
+        assert collector == base == [near, far] * 2
 
 
 @pytest.mark.parametrize("devices,message", [
@@ -88,9 +73,19 @@ def test_row_order(count, order):
     (pair(2, nx=11), "Nx must lie"),
 ])
 def test_arrange_refuses(devices, message):
-    with pytest.raises(hbt_pair.PairError, match=message) as error:
-        hbt_pair.arrange(devices, ("c1", "c2"), "vss")
+    with pytest.raises(hbt_rows.ArrangementError, match=message) as error:
+        hbt_rows.arrange(devices, PAIR, PAIR_PORTS)
     print("refused:", error.value)
+
+
+def test_long_pair_needs_a_multiple_of_four():
+    # Six a side of Nx=3 make a row of 133 um, just past the limit, and three a row cannot be common-centroid
+    with pytest.raises(hbt_rows.ArrangementError, match="multiple of 4") as error:
+        hbt_rows.arrange(pair(6, nx=3), PAIR, PAIR_PORTS)
+    print("refused:", error.value)
+    devices = pair(8, nx=3)
+    devices += [bipolar(f"XD{k}", "vss", "vss", "vss") for k in (3, 4)]
+    assert len(hbt_rows.arrange(devices, PAIR, PAIR_PORTS).rows) == 2
 
 
 def test_netlist_reads_bipolars():
@@ -128,23 +123,27 @@ def test_pair_is_drawn(case, count, nx, order, tmp_path):
     assert len(devices) == count
     assert emitters == count * nx
 
-    # Check each port label sits on its metal
-    for port, metal in PORTS.items():
-        spots = texts(layout, top, TEXT_OF[metal])
-        assert port in spots, f"no {port} label"
-        drawn = shapes(layout, top, metal).merged()
-        assert drawn.interacting(db.Region(db.Box(spots[port], spots[port]).enlarged(1, 1))).count() == 1, port
-        print(f"{port} labelled at {spots[port]}")
+    hbt_layout.check_labels(layout, top, PORTS)
+    hbt_layout.check_boundary(layout, top)
 
-    # Check the boundary holds everything
-    boundary = shapes(layout, top, kit.PR_BOUNDARY, recursive=False)
-    assert boundary.count() == 1
-    others = db.Box()
-    for index in layout.layer_indexes():
-        if (layout.get_info(index).layer, layout.get_info(index).datatype) != kit.PR_BOUNDARY:
-            others += top.bbox_per_layer(index)
-    print("boundary", boundary.bbox(), "drawing", others)
-    assert boundary.bbox().contains(others.p1) and boundary.bbox().contains(others.p2)
+
+@needs_klayout
+def test_drawn_tracks_are_mirror_symmetric(tmp_path):
+    out = tmp_path / "hbt_pair.gds"
+    assert generate(CASES / "hbt_pair_four.spice", out).returncode == 0
+    plan, risers, tracks = hbt_layout.measure(out, CASES / "hbt_pair_four.spice", "hbt_pair")
+
+    # Read the tracks upwards: the base stack below the row, then the collector stack above it
+    nets = hbt_layout.track_nets(risers)
+    print("tracks from the bottom:", " ".join(nets.values()))
+    assert list(nets) == list(range(len(tracks)))
+    assert list(nets.values()) == ["b1", "b2", "b2", "b1", "c1", "c2", "c2", "c1"]
+
+    # Check each net alternates between its two tracks along the row, and each side's risers add up alike
+    hbt_layout.check_alternation(plan, risers)
+    summed = hbt_layout.totals(risers)
+    print("riser totals by side (nm):", summed)
+    assert len(summed) == 2 and len(set(summed.values())) == 1
 
 
 @needs_klayout

@@ -1,5 +1,6 @@
-"""Common-centroid HBT pair."""
+"""Common-centroid HBT pair and doubler."""
 
+import math
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,11 +12,8 @@ import klayout.db as db
 from albtile import kit
 from albtile.layout import spice
 from albtile.layout.geometry import box, snap, via_box
-from albtile.primitives import guard_ring
-
-CELL = "hbt_pair"
-MODEL = "npn13G2"
-NX_MAX = 10
+from albtile.primitives import guard_ring, hbt_rows
+from albtile.primitives.hbt_rows import MODEL, ArrangementError
 
 # Design rules in nm
 VIA_PAD = kit.VIA_PAD
@@ -23,11 +21,9 @@ VIA_PITCH = 410
 STRAP_HALF = kit.STRAP // 2
 TRACK_PITCH = kit.TRACK_PITCH
 TRACK_CLEARANCE = 310
-TIE_HALF = 150
-
-
-class PairError(Exception):
-    pass
+JOIN_CLEARANCE = 300
+METAL2_AREA = 144000
+EMITTER_STRAP = 1000
 
 
 @dataclass
@@ -49,17 +45,10 @@ class Template:
         return self.tap.width() - (self.hole.left - self.tap.left)
 
 
-@dataclass
-class Drawing:
-    outline: db.Box
-    row: list
-    nx: int
-
-
 def make_template(layout, nx, layers):
     cell = layout.create_cell(MODEL, "SG13_dev", {"Nx": nx})
     if cell is None:
-        raise PairError(f"the kit made no {MODEL} PCell for Nx={nx}")
+        raise ArrangementError(f"the kit made no {MODEL} PCell for Nx={nx}")
 
     # Find the collector and base bars by their pins, the emitter on Metal2
     bars = sorted((s.bbox() for s in cell.shapes(layers["metal1_pin"]).each()), key=lambda b: b.center().y)
@@ -68,177 +57,184 @@ def make_template(layout, nx, layers):
     # Find the PCell's own substrate ring, the one diffusion with a hole
     rings = [p for p in db.Region(cell.shapes(layers["activ"])).merged().each() if p.holes() == 1]
     if len(bars) != 2 or emitter.empty() or len(rings) != 1:
-        raise PairError(f"the {MODEL} PCell for Nx={nx} is not as expected: {len(bars)} Metal1 pins, "
-                        f"{len(rings)} substrate rings")
+        raise ArrangementError(f"the {MODEL} PCell for Nx={nx} is not as expected: {len(bars)} Metal1 pins, "
+                               f"{len(rings)} substrate rings")
     hole = db.Polygon(list(rings[0].each_point_hole(0))).bbox()
     return Template(cell, bars[1], bars[0], emitter, rings[0].bbox(), hole)
 
 
-def arrange(devices, collectors, substrate):
-    """Order the devices as one row: a dummy, then A B B A per pair of units, then a dummy."""
-    for device in devices:
-        if device.kind != MODEL:
-            raise PairError(f"{device.name}: {CELL} draws only {MODEL}, not {device.kind}")
-        if device.bulk != substrate:
-            raise PairError(f"{device.name}: bulk {device.bulk} cannot be drawn, only {substrate}")
-
-    # Sort into sides and dummies
-    dummies = [d for d in devices if set(d.terminals.values()) == {substrate}]
-    sides = [[d for d in devices if d.collector == net] for net in collectors]
-    stray = [d.name for d in devices if d not in dummies and all(d not in side for side in sides)]
-    if stray:
-        raise PairError(f"{' '.join(stray)}: collector is neither {' nor '.join(collectors)}, nor a dummy on {substrate}")
-
-    # Check the counts
-    counts = [len(side) for side in sides]
-    if counts[0] != counts[1]:
-        raise PairError(f"unequal sides: {counts[0]} on {collectors[0]}, {counts[1]} on {collectors[1]}")
-    if counts[0] == 0 or counts[0] % 2:
-        raise PairError(f"{counts[0]} devices per side; a common centroid needs an even count of at least 2")
-    if len(dummies) != 2:
-        raise PairError(f"{len(dummies)} dummies; the row needs one at each end")
-
-    # Check the nets of each side
-    for side, net in zip(sides, collectors):
-        bases = {d.base for d in side}
-        if len(bases) != 1:
-            raise PairError(f"side {net} has more than one base net: {' '.join(sorted(bases))}")
-    if sides[0][0].base == sides[1][0].base:
-        raise PairError(f"both sides share the base net {sides[0][0].base}")
-    emitters = {d.emitter for side in sides for d in side}
-    if len(emitters) != 1 or substrate in emitters:
-        raise PairError(f"the sides need one common emitter net other than {substrate}, not {' '.join(sorted(emitters))}")
-    nets = [*collectors, sides[0][0].base, sides[1][0].base, *emitters, substrate]
-    if len(set(nets)) != len(nets):
-        raise PairError(f"collectors, bases, emitter and {substrate} must be apart, not {' '.join(nets)}")
-    sizes = {d.nx for d in devices}
-    if len(sizes) != 1:
-        raise PairError(f"all devices need one Nx, not {' '.join(map(str, sorted(sizes)))}")
-    if not 1 <= sizes.pop() <= NX_MAX:
-        raise PairError(f"Nx must lie between 1 and {NX_MAX}, the PCell's range")
-
-    # Interleave the sides
-    a, b = (list(side) for side in sides)
-    row = [dummies[0]]
-    while a:
-        row += [a.pop(0), b.pop(0), b.pop(0), a.pop(0)]
-    return row + [dummies[1]]
+@dataclass
+class Drawing:
+    outline: db.Box
+    rows: list
+    nx: int
+    risers: dict
 
 
-def draw(layout, cell, devices, ports, collectors=("c1", "c2"), substrate="vss"):
-    """Draw the pair into cell and return its outline, row and Nx."""
-    row = arrange(devices, collectors, substrate)
+def join_slots(template, xs, count):
+    """Centres of the Metal2 joins in the gap between each end dummy and its neighbour, left end first."""
+    plate = template.emitter
+    gap = xs[1] + plate.left - (xs[0] + plate.right)
+    if (count - 1) * TRACK_PITCH + kit.STRAP > gap - 2 * JOIN_CLEARANCE:
+        raise ArrangementError(f"{count} track joins do not fit the {gap} nm beside an end dummy")
+    start = xs[0] + plate.right + JOIN_CLEARANCE + STRAP_HALF
+    left = [start + k * TRACK_PITCH for k in range(count)]
+    right = [xs[-1] + plate.left - JOIN_CLEARANCE - STRAP_HALF - k * TRACK_PITCH for k in range(count)]
+    return left, right
+
+
+def draw(layout, cell, devices, ports, kind=hbt_rows.KINDS["hbt_pair"], substrate="vss"):
+    """Draw the cell's rows into cell and return its outline, rows, Nx and riser lengths."""
+    arrangement = hbt_rows.arrange(devices, kind, ports, substrate)
     layer = {name: layout.layer(*number) for name, number in (
         ("activ", kit.ACTIV), ("metal1", kit.METAL1), ("metal1_pin", kit.METAL1_PIN), ("via1", kit.VIA1),
         ("metal2", kit.METAL2), ("via2", kit.VIA2), ("metal3", kit.METAL3), ("metal1_text", kit.METAL1_TEXT),
         ("metal2_text", kit.METAL2_TEXT), ("metal3_text", kit.METAL3_TEXT), ("boundary", kit.PR_BOUNDARY))}
 
-    def insert(name, shape):
-        cell.shapes(layer[name]).insert(shape)
+    def insert(name, shape, frame=db.Trans()):
+        cell.shapes(layer[name]).insert(shape.transformed(frame))
 
-    nx = row[0].nx
+    nx = arrangement.nx
     template = make_template(layout, nx, layer)
     pitch = template.pitch
-
-    # Place the row
-    xs = []
-    for k in range(len(row)):
-        cell.insert(db.CellInstArray(template.cell.cell_index(), db.Trans(k * pitch, 0)))
-        xs.append(k * pitch)
-
-    # Ring the row over the outer sides of the PCells' own rings, so that they get contacts
-    width = template.hole.left - template.tap.left
+    if pitch != hbt_rows.pitch_nm(nx):
+        raise ArrangementError(f"the {MODEL} PCell for Nx={nx} steps at {pitch} nm, not the {hbt_rows.pitch_nm(nx)} nm "
+                               "that the row plan assumes")
+    rows = arrangement.rows
+    xs = [k * pitch for k in range(len(rows[0]))]
+    plate = template.emitter
     hole = template.hole
-    inner = db.Box(hole.left, hole.bottom, hole.right + xs[-1], hole.top)
+    width = hole.left - template.tap.left
+
+    # Stack the collector tracks above the row and the base tracks below it. A second row is the first one's
+    # mirror image about the middle of the base stack, which it shares; the rows share one wall of their
+    # substrate rings unless the stack needs more room.
+    collector_ys = [template.collector.top + TRACK_CLEARANCE + k * TRACK_PITCH
+                    for k in range(len(arrangement.collector_stack))]
+    stack = len(arrangement.base_stack)
+    if len(rows) == 1:
+        base_ys = [template.base.bottom - TRACK_CLEARANCE - k * TRACK_PITCH for k in range(stack)]
+        frames = [db.Trans()]
+    else:
+        half = (stack - 1) * TRACK_PITCH // 2
+        axis = min(template.tap.bottom + width // 2, template.base.bottom - TRACK_CLEARANCE - half)
+        axis -= axis % kit.GRID
+        base_ys = [axis + half - k * TRACK_PITCH for k in range(stack)]
+        frames = [db.Trans(), db.Trans(0, True, 0, 2 * axis)]
+
+    # Place the rows
+    for frame in frames:
+        for k in range(len(xs)):
+            cell.insert(db.CellInstArray(template.cell.cell_index(), frame * db.Trans(xs[k], 0)))
+
+    # Ring the rows over the outer sides of the PCells' own rings, so that they get contacts
+    top = db.Box(hole.left, hole.bottom, hole.right + xs[-1], hole.top)
+    inner = top + top.transformed(frames[-1])
     ring = guard_ring.draw(layout, cell, inner, width, "ptap")
 
-    # Tie the dummies' collector and base to the ring
-    for x in (xs[0], xs[-1]):
-        centre = x + template.centre
-        for bar, band in ((template.collector, ring["top"]), (template.base, ring["bottom"])):
-            insert("metal1", box(centre - TIE_HALF, snap(bar.center()).y, centre + TIE_HALF, snap(band.center()).y))
-
-    # Tie the dummies' emitters outwards to the ring's ends
-    plate = template.emitter
+    # Tie each end dummy's collector and base outwards to the ring on Metal1, its emitter on Metal2
     middle = snap(plate.center()).y
-    for x, band, edge, outward in ((xs[0], ring["left"], plate.left, -1), (xs[-1], ring["right"], plate.right, 1)):
-        centre = snap(band.center()).x
-        insert("metal2", box(centre + outward * VIA_PAD, plate.bottom, x + edge, plate.top))
-        for dy in (-VIA_PITCH // 2, VIA_PITCH // 2):
-            insert("via1", via_box(centre, middle + dy))
+    for frame in frames:
+        for x, band, outward in ((xs[0], ring["left"], -1), (xs[-1], ring["right"], 1)):
+            centre = snap(band.center()).x
+            for bar in (template.collector, template.base):
+                edge = x + (bar.left if outward < 0 else bar.right)
+                insert("metal1", box(centre, bar.bottom, edge, bar.top), frame)
+            edge = x + (plate.left if outward < 0 else plate.right)
+            insert("metal2", box(centre + outward * VIA_PAD, plate.bottom, edge, plate.top), frame)
+            for dy in (-VIA_PITCH // 2, VIA_PITCH // 2):
+                insert("via1", via_box(centre, middle + dy), frame)
 
-    # Join the emitters of the sides
+    # Join the emitters of each row, and of the two rows between every pair of neighbours
     active = xs[1:-1]
-    insert("metal2", box(active[0] + plate.left, plate.bottom, active[-1] + plate.right, plate.top))
+    for frame in frames:
+        insert("metal2", box(active[0] + plate.left, plate.bottom, active[-1] + plate.right, plate.top), frame)
+    if len(frames) > 1:
+        low = plate.transformed(frames[1])
+        for x in active[:-1]:
+            between = x + template.centre + pitch // 2
+            insert("metal2", box(between - EMITTER_STRAP // 2, low.bottom, between + EMITTER_STRAP // 2, plate.top))
 
-    # Pick tracks: side A takes the outer collector and inner base track, side B the reverse,
-    # so that each side has one long and one short riser.
-    first = template.collector.top + TRACK_CLEARANCE
-    last = template.base.bottom - TRACK_CLEARANCE
-    side_a, side_b = row[1], row[2]
-    tracks = {
-        side_a.collector: (template.collector, first + TRACK_PITCH),
-        side_b.collector: (template.collector, first),
-        side_a.base: (template.base, last),
-        side_b.base: (template.base, last - TRACK_PITCH),
-    }
-    left = active[0] + template.centre - VIA_PAD
-    right = active[-1] + template.centre + VIA_PAD
-
-    # Rise from each bar to its track
-    labels = {}
-    for net, (bar, y) in tracks.items():
-        insert("metal3", box(left, y - STRAP_HALF, right, y + STRAP_HALF))
-        for device, x in zip(row[1:-1], active):
-            if net not in device.terminals.values():
+    # Rise from each bar to the slot's track
+    risers = {}
+    for frame, row in zip(frames, rows):
+        for slot, x in zip(row, xs):
+            if slot.dummy:
                 continue
             centre = x + template.centre
-            start = snap(bar.center()).y
-            reach = VIA_PAD if y > start else -VIA_PAD
-            insert("via1", via_box(centre, start))
-            insert("metal2", box(centre - STRAP_HALF, start - reach, centre + STRAP_HALF, y + reach))
-            insert("via2", via_box(centre, y))
-        labels[net] = ("metal3_text", db.Point((left + right) // 2, y))
-    labels[side_a.emitter] = ("metal2_text", db.Point((active[0] + active[-1]) // 2 + template.centre, middle))
+            for bar, y in ((template.collector, collector_ys[slot.collector_track]),
+                           (template.base, base_ys[slot.base_track])):
+                start = snap(bar.center()).y
+                reach = VIA_PAD if y > start else -VIA_PAD
+                insert("via1", via_box(centre, start), frame)
+                insert("metal2", box(centre - STRAP_HALF, start - reach, centre + STRAP_HALF, y + reach), frame)
+                insert("via2", via_box(centre, y), frame)
+                risers[slot.device.name] = risers.get(slot.device.name, 0) + abs(y - start)
+
+    # Join the near and far track of every net at both row ends, then run the tracks between the joins
+    nets = [(arrangement.collector_stack, collector_ys, frames), (arrangement.base_stack, base_ys, frames[:1])]
+    joins = [(stack, ys, places, k) for stack, ys, places in nets for k in range(len(stack) // 2)]
+    left, right = join_slots(template, xs, len(joins))
+    for (stack, ys, places, k), slots in zip(joins, zip(left, right)):
+        spots = sorted(frame.trans(db.Point(0, y)).y for frame in places for y in (ys[k], ys[-1 - k]))
+        length = max(spots[-1] - spots[0] + 2 * VIA_PAD, METAL2_AREA // kit.STRAP)
+        reach = math.ceil((length - spots[-1] + spots[0]) / (2 * kit.GRID)) * kit.GRID
+        for x in slots:
+            insert("metal2", box(x - STRAP_HALF, spots[0] - reach, x + STRAP_HALF, spots[-1] + reach))
+            for y in spots:
+                insert("via2", via_box(x, y))
+    start, stop = min(left) - VIA_PAD, max(right) + VIA_PAD
+    labels = {}
+    for stack, ys, places in nets:
+        for frame in places:
+            for net, y in zip(stack, ys):
+                insert("metal3", box(start, y - STRAP_HALF, stop, y + STRAP_HALF), frame)
+                labels.setdefault(net, ("metal3_text", db.Point((start + stop) // 2, y)))
+    labels[arrangement.emitter] = ("metal2_text", db.Point((active[0] + active[-1]) // 2 + template.centre, middle))
     labels[substrate] = ("metal1_text", ring["bottom"].center())
 
     # Label the ports
     for port in ports:
         if port not in labels:
-            raise PairError(f"port {port} reaches no device")
+            raise ArrangementError(f"port {port} reaches no device")
         name, point = labels[port]
         cell.shapes(layer[name]).insert(db.Text(port, db.Trans(snap(point))))
 
     # Bound the drawing
     outline = cell.bbox()
     insert("boundary", outline)
-    return Drawing(outline, row, nx)
+    return Drawing(outline, rows, nx, risers)
 
 
-def build(netlist, out):
-    print(f"{CELL}: reading {netlist}")
-    ports, devices = spice.read(netlist, CELL, bipolar=True)
+def build(netlist, out, name="hbt_pair"):
+    if name not in hbt_rows.KINDS:
+        raise ArrangementError(f"no cell {name}; this generator draws {' and '.join(hbt_rows.KINDS)}")
+    print(f"{name}: reading {netlist}")
+    ports, devices = spice.read(netlist, name, bipolar=True)
 
     # Draw the cell
     layout = db.Layout()
     layout.dbu = 0.001
     layout.technology_name = "sg13g2"
-    top = layout.create_cell(CELL)
-    drawing = draw(layout, top, devices, ports)
+    top = layout.create_cell(name)
+    drawing = draw(layout, top, devices, ports, hbt_rows.KINDS[name])
 
     # Write the stream
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     layout.write(out)
     width, height = drawing.outline.width() / 1000, drawing.outline.height() / 1000
-    order = " ".join(d.name for d in drawing.row)
-    print(f"{CELL}: wrote {out}, {len(drawing.row)} {MODEL} with Nx={drawing.nx} in the row {order}, "
+    orders = [" ".join(slot.device.name for slot in row) for row in drawing.rows]
+    where = f"in the row {orders[0]}" if len(orders) == 1 else f"in {len(orders)} rows, {' over '.join(orders)}"
+    count = sum(len(row) for row in drawing.rows)
+    print(f"{name}: wrote {out}, {count} {MODEL} with Nx={drawing.nx} {where}, "
           f"{width:.2f} x {height:.2f} um = {width * height:.1f} um2")
 
 
 if __name__ == "__main__":
     arguments = globals()
+    name = arguments.get("cell", "hbt_pair")
     try:
-        build(arguments.get("netlist", f"build/netlist/{CELL}.spice"), arguments.get("out", f"build/gds/{CELL}.gds"))
-    except (OSError, spice.NetlistError, PairError) as error:
-        print(f"{CELL}: error: {error}", file=sys.stderr)
+        build(arguments.get("netlist", f"build/netlist/{name}.spice"), arguments.get("out", f"build/gds/{name}.gds"), name)
+    except (OSError, spice.NetlistError, ArrangementError) as error:
+        print(f"{name}: error: {error}", file=sys.stderr)
         sys.exit(1)
