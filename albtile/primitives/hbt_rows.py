@@ -131,8 +131,8 @@ def find_phases(actives, kind, ports):
                                    f"{kind.phases_per_collector} {kind.noun}s on each collector")
         if len(bases) < kind.phases_per_collector:
             named = f" ({' '.join(bases)})" if bases else ""
-            raise ArrangementError(f"{collector} has {len(bases)} base nets{named}; {kind.cell} takes "
-                                   f"{kind.phases_per_collector} {kind.noun}s on each collector, so a {kind.noun} is missing")
+            raise ArrangementError(f"{collector} has {len(bases)} of its {kind.phases_per_collector} {kind.noun}s{named}, "
+                                   f"so a {kind.noun} is missing")
         phases += [Phase(collector, base) for base in bases]
     return phases
 
