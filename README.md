@@ -4,7 +4,7 @@ albtile is a Python library of IHP SG13G2 layout primitives and an array compile
 
 The first block is `ring_osc`, the gated quadrature ring oscillator at half the carrier with its I and Q pre-buffers. Its design, figures and open items are described in doc/ring_osc.md.
 
-The DCA's first parts are sized and drawn. `python -m albtile.sizing` sizes the DCA and its DAC unit and checks the VCE, forward VBC, DAC headroom, swing and unit sigma at every corner and the slow-and-cold crossing (doc/dca_sizing.md). `hbt_pair` is the common-centroid npn13G2 pair with a dummy at each row end inside a ptap guard ring (doc/hbt_pair.md). `dac` is the 8-bit current-steering DAC of the DCA's tail, and `mirror_array` holds the reference units that drive its gate line (doc/dac.md).
+The DCA's first parts are sized and drawn. `python -m albtile.sizing` sizes the DCA and its DAC unit and checks the VCE, forward VBC, DAC headroom, swing and unit sigma at every corner and the slow-and-cold crossing (doc/dca_sizing.md). `hbt_pair` is the common-centroid npn13G2 pair with a dummy at each row end inside a ptap guard ring (doc/hbt_pair.md), and the same generator draws `doubler`, the carrier's four-phase npn13G2 doubler (doc/doubler.md). `dac` is the 8-bit current-steering DAC of the DCA's tail, and `mirror_array` holds the reference units that drive its gate line (doc/dac.md).
 
 The array compiler (`python -m albtile.compiler MAP`) draws a cell from a tile map under maps/ and writes its schematic from the same map, and its planners write the DAC and mirror maps. It is described in doc/compiler.md.
 
@@ -19,7 +19,7 @@ You need the tools of this machine kind on your PATH (ngspice 45, KLayout 0.30, 
 | `make` | installs the Python packages, then builds the sizing file, every schematic, every layout and every bench, and runs `signoff run signoff/emitter.toml` |
 | `make test` | installs the Python packages, builds what the tests read, and runs the pytest suite |
 
-Built files go to build/ and are never committed. `make sizing`, `make netlist`, `make gds`, `make maps` and `make benches` build one stage each. `make structure` runs the project's structure check (`python -m albtile.checks.structure`) on every built HBT pair, `make centroid` runs the centroid check on every tile map, and `make` and `make test` run both.
+Built files go to build/ and are never committed. `make sizing`, `make netlist`, `make gds`, `make maps` and `make benches` build one stage each. `make structure` runs the project's structure check (`python -m albtile.checks.structure`) on the built hbt_pair and doubler, `make centroid` runs the centroid check on every tile map, and `make` and `make test` run both.
 
 ## Sign-off
 

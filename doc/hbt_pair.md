@@ -4,9 +4,22 @@ hbt_pair is the DCA's differential pair. It is one row of npn13G2 devices from t
 
 ## Build and check
 
-You build the cell with `make netlist gds`. albtile/netlist.py writes the schematic from the sizing file, and albtile/primitives/hbt_pair.py draws it under `klayout -zz -r`. The generator reads the instance count and Nx from the schematic, and refuses an odd or unequal count, a device other than npn13G2 and a bulk other than vss. `make structure` runs the structure check on the built cell, and `signoff run signoff/emitter.toml` runs DRC, LVS, extraction and the pair bench.
+You build the cell with `make netlist gds`. albtile/netlist.py writes the schematic from the sizing file in the row order of the layout, and albtile/primitives/hbt_pair.py draws it under `klayout -zz -r`. The same generator draws the doubler (doc/doubler.md), and albtile/primitives/hbt_rows.py plans the rows and tracks of both cells without KLayout. The generator reads the instance count and Nx from the schematic, and refuses an odd or unequal count, a device other than npn13G2 and a bulk other than vss. `make structure` runs the structure check on the built cells, and `signoff run signoff/emitter.toml` runs DRC, LVS, extraction and the pair bench.
 
-Neighbouring devices share one wall of the PCells' own substrate rings, at a pitch of 9.5 um for Nx=3, and the guard ring lies on the outer walls and gives them contacts. c1, c2, b1 and b2 each run on a Metal3 track that spans the row. Side A takes the outer collector track and the inner base track and side B the reverse, so each side has one long and one short riser. The emitters are joined on Metal2. Each dummy has its collector and base tied to the ring on Metal1 and its emitter on Metal2.
+Neighbouring devices share one wall of the PCells' own substrate rings, at a pitch of 9.5 um for Nx=3, and the guard ring lies on the outer walls and gives them contacts. The emitters are joined on Metal2. Each dummy has its collector and base tied outwards to the ring's end side on Metal1 and its emitter on Metal2.
+
+Every collector and base net has two Metal3 tracks that span the row, placed mirror-symmetrically in the stack: c1 c2 c2 c1 above the row and b1 b2 b2 b1 below it, read outwards from the device bars. The instances of a net take its near and its far track in turn along the row. Each side therefore has the same riser total and crosses the other side's tracks as often as the other side crosses its own. The two tracks of a net are joined on Metal2 at both row ends, in the gap between the end dummy and its neighbour.
+
+The extracted pair is not balanced in capacitance, because c1 and b1 hold the innermost and outermost tracks of their stacks. b1's outer track lies over the guard ring's bottom side, and the innermost tracks couple across the row. `signoff run signoff/emitter.toml --only drc,lvs,pex` gave these couplings (fF):
+
+| side | base to vss | collector to vss | base to own collector | base to e | collector to e |
+|---|---|---|---|---|---|
+| A (b1, c1) | 5.68 | 5.91 | 1.24 | 3.33 | 2.97 |
+| B (b2, c2) | 2.46 | 2.84 | 0.20 | 2.12 | 2.02 |
+
+The drawing before this track order was unbalanced as well, the other way round (b1 1.97 and b2 4.05 fF to vss). The offset bench runs at DC, and its figure on the new extracted cell is unchanged (Offset, below).
+
+A row that would be longer than 130 um is split into two rows, the second the mirror image of the first about a base channel that both share (see doc/doubler.md). Each side then needs a multiple of 4 instances, so the generator refuses, for example, six a side of Nx=3, whose one row would be 133 um long. The kit's DRC, LVS and the structure check passed on pairs of 4 a side of Nx=1 in one row, and of 8 a side of Nx=3 and 4 a side of Nx=10 in two rows. The rows of the last are 135.6 um long, because at most two rows are drawn.
 
 | item | value |
 |---|---|
@@ -35,15 +48,15 @@ albtile/primitives/guard_ring.py draws a closed ptap (substrate) or ntap (n-well
 
 ## Structure check
 
-`python3 -m albtile.checks.structure GDS --cell hbt_pair` reads a built GDS with klayout.db. It finds each HBT as a TRANS shape holding an emitter window, and its terminals as the kit's LVS rules define them. It then fails the cell, with one line each, where:
+`python3 -m albtile.checks.structure GDS --cell hbt_pair` reads a built GDS with klayout.db, and `make structure` runs it on hbt_pair and on the doubler. It finds each HBT as a TRANS shape holding an emitter window, and its terminals as the kit's LVS rules define them. It groups the HBTs into rows that each share one horizontal (or vertical) line. It then fails the cell, with one line each, where:
 
 | finding | message |
 |---|---|
-| no tap loop holds every HBT of the row, or a side of the loop has a break, no contact or no Metal1 | `structure: hbt_pair: no closed guard ring around the HBT pair` |
-| the HBT at a row end does not have its collector, base and emitter on one net that reaches the ring | `structure: hbt_pair: no dummy at the left row end` (or right) |
-| the file is missing, empty or unreadable, the cell is absent, fewer than three HBTs, or the HBTs are not in one row | a line naming the reason |
+| no tap loop holds every HBT of every row, or a side of the loop has a break, no contact or no Metal1 | `structure: hbt_pair: no closed guard ring around the HBTs` |
+| the HBT at a row end does not have its collector, base and emitter on one net that reaches the ring | `structure: hbt_pair: no dummy at the left row end` (or right), or, in a cell of several rows, `no dummy at the left end of the row at y = 0.225 um` |
+| the file is missing, empty or unreadable, the cell is absent, fewer than three HBTs, the HBTs are not in rows, or a row holds fewer than three | a line naming the reason |
 
-It exits 0 only when every named cell passes. Two planted faults in signoff/emitter.toml hold it to that. guard_ring_missing draws the pair without its ring, and dummies_missing leaves out the end devices. The test cases in tests/test_structure.py include a one-grid gap on each side of a ring.
+It exits 0 only when every named cell passes. Two planted faults in signoff/emitter.toml hold it to that. guard_ring_missing draws both cells without their ring, and dummies_missing leaves out the devices at the ends of every row. The test cases in tests/test_structure.py include a one-grid gap on each side of a ring, and two mirrored rows with a missing dummy in either row, a second row of three and of two HBTs, and a ring around only one of the rows.
 
 ## Offset
 
@@ -53,6 +66,6 @@ The pair bench (benches/pair.sp) holds both collectors at the balanced drop belo
 |---|---|
 | hand calculation (doc/dca_sizing.md) | 8.33 |
 | `signoff sim signoff/emitter.toml pair --schematic`, 30 samples at tt | 9.10 |
-| `signoff run signoff/emitter.toml`, extracted cell, 30 samples at tt | 8.03 |
+| `signoff sim signoff/emitter.toml pair`, extracted cell of the mirror-symmetric tracks, 30 samples at tt | 8.03 |
 
 The stretch row asks 10 mV. The schematic and extracted figures differ by 1.07 mV. The extraction holds capacitance only, which does not move a DC offset, so the samples themselves must differ between the two netlists. The cause was not traced. tests/test_pair_bench.py runs the deck on a pair with three instances on one side and four on the other, in both orders. It checks the sign and that the offset lies within 20 % of the hand calculation (11.9 mV).
