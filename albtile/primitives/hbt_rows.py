@@ -6,7 +6,7 @@ MODEL = "npn13G2"
 NX_MAX = 10
 
 # Pitch of abutted npn13G2 PCells, which share one wall of their substrate rings
-PITCH_NM = 3950
+PITCH_BASE_NM = 3950
 PITCH_PER_EMITTER_NM = 1850
 
 # A row longer than this is split into two mirror-image rows
@@ -61,7 +61,7 @@ class Arrangement:
 
 
 def pitch_nm(nx):
-    return PITCH_NM + PITCH_PER_EMITTER_NM * nx
+    return PITCH_BASE_NM + PITCH_PER_EMITTER_NM * nx
 
 
 def row_count(phases, count, nx, noun="phase"):
