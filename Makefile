@@ -74,7 +74,7 @@ build/gds/guard_rings.gds: albtile/primitives/ring_sheet.py albtile/primitives/g
 	@mkdir -p build/gds
 	$(KLAYOUT_RUN) albtile/primitives/ring_sheet.py -rd gds=$@
 
-# Guard ring and dummies on every built HBT cell; both cells are judged before the target fails
+# Guard ring and dummies on every built HBT cell, judging both cells before the target fails
 HBT_CELLS = hbt_pair doubler
 structure: $(HBT_CELLS:%=build/gds/%.gds)
 	@status=0; for cell in $(HBT_CELLS); do \
