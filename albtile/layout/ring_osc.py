@@ -125,13 +125,15 @@ def build_support(layout, name, devices, outside):
     return Block(name, cell, outline, "", exits, outline.width(), outline.height())
 
 
-# Facing-edge pins of every placed block, grouped by the block and its port
-def block_pins(block, binding, edge_y):
+# Facing-edge pins of every placed block, grouped by the block and its port. A slice takes a shared
+# port out once from each half and leaves the two exits apart, so each of its exits is a group of its own.
+def block_pins(block, binding, edge_y, apart=False):
     pins = []
     for port, points in block.exits.items():
         net = binding.get(port, port)
-        for x, _ in points:
-            pins.append(Pin(net, (block.trans * db.Point(x, edge_y)).x, block.side, (block.name, port)))
+        for number, (x, _) in enumerate(points):
+            group = (block.name, port, number) if apart else (block.name, port)
+            pins.append(Pin(net, (block.trans * db.Point(x, edge_y)).x, block.side, group))
     return pins
 
 
@@ -395,7 +397,7 @@ class Top:
             block = Block(name, drawn.cell, drawn.outline, side, {
                 port: points for port, points in drawn.exits.items() if self.edges.get(port) == FACING}, 0, 0,
                 self.trans[side])
-            found += block_pins(block, binding, edge)
+            found += block_pins(block, binding, edge, apart=True)
         for block in self.blocks:
             edge = block.outline.top if FACING == "top" else block.outline.bottom
             found += block_pins(block, block.binding, edge)
