@@ -17,13 +17,14 @@ TEMPLATES = Path("benches/templates")
 TUNING = {"fractions": [0, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.7, 1.0], "step_ps": 4, "stop_ns": 6.0}
 
 # Ring frequencies are half of the carriers 3.1 GHz, 3494.4 MHz and 4.9 GHz. Every target lies
-# between 0.3 and 0.7 of vdd at every corner, so seven bisection steps resolve vctrl to 4 mV. The
+# between 0.3 and 0.7 of vdd at every corner. Both ends are measured once a corner, and each ring
+# then takes TRIM_STEPS regula falsi steps; the post refuses a ring more than 5 % off its target. The
 # trim counts two periods from 1 ns, because the first period after en runs short.
 STARTUP = {
     "rings_ghz": [1.55, 1.7472, 2.45],
     "vctrl_from": 0.3,
     "vctrl_to": 0.7,
-    "trim_steps": 7,
+    "trim_steps": 4,
     "trim_td_ns": 1.0,
     "trim_ns": 3.0,
     "trim_step_ps": 4,
@@ -72,13 +73,14 @@ def code_sweep(codes):
 
 
 # Carrier benches: the ring is trimmed on the pre-buffer outputs inside the cell, and each run records
-# the doubler output, the four bases and the pre-buffer outputs. The mismatch samples run at the
-# channel-1 ring frequency at the vctrl that the ring's own mismatch bench uses.
+# the doubler output, the four bases and the pre-buffer outputs. The mismatch samples take no trim:
+# vctrl is the fraction of vdd that the carrier_startup trim found for the channel-1 ring frequency on
+# the carrier's schematic at tt (0.4969 V), which its rows hold until its layout is drawn.
 CARRIER_PROBES = {
     "trim": "v(xdut.ip) - v(xdut.in)",
     "record": "v(outp)-v(outn) v(xdut.bip)-v(xdut.bin) v(xdut.bqp)-v(xdut.bqn) v(xdut.ip)-v(xdut.in) v(xdut.qp)-v(xdut.qn)",
 }
-CARRIER_MISMATCH = dict(MISMATCH)
+CARRIER_MISMATCH = dict(MISMATCH, vctrl_fraction=0.414)
 
 SETTINGS = {"tuning": TUNING, "startup": STARTUP, "mismatch": MISMATCH, "common_mode": COMMON_MODE,
             "staircase": dict(STAIRCASE, sweep=code_sweep(STAIRCASE["codes"])), "carries": CARRIES,
