@@ -14,6 +14,7 @@ from typing import NamedTuple
 import jinja2
 import numpy as np
 
+from albtile import spec
 from albtile.benches import render
 from albtile.layout import spice
 from albtile.units import parse_value
@@ -38,11 +39,10 @@ KIT_DEVICES = {
 TEMPLATES = Path("benches/templates/stress")
 
 # One en pulse with the startup bench's edges and step, at two vctrl settings
+PULSE = {key: render.STARTUP[key] for key in ("enable_ns", "disable_ns", "stop_ns", "step_ps")}
 SETTINGS = {
-    "ring_stress": {
-        "fractions": [0.5, 1.0],
-        **{key: render.STARTUP[key] for key in ("enable_ns", "disable_ns", "stop_ns", "step_ps")},
-    },
+    "ring_stress": {"fractions": [0.5, 1.0], **PULSE},
+    "carrier_stress": {"fractions": [0.5, 1.0], **PULSE},
 }
 SAVES_PER_LINE = 8
 
@@ -368,6 +368,7 @@ def render_deck(name, templates, values):
     )
     try:
         return environment.get_template(f"{name}.sp.j2").render(load=render.LOAD, run=SETTINGS.get(name, {}),
+                                                                 pair_load=render.pair_load(spec.load(spec.LIMITS)),
                                                                  **values)
     except jinja2.TemplateNotFound:
         raise StressError(f"no template {name}.sp.j2 in {templates}") from None
