@@ -43,6 +43,7 @@ class Pin:
     x: int
     side: str
     group: tuple
+    part: tuple = None
 
 
 @dataclass
@@ -126,14 +127,15 @@ def build_support(layout, name, devices, outside):
 
 
 # Facing-edge pins of every placed block, grouped by the block and its port. A slice takes a shared
-# port out once from each half and leaves the two exits apart, so each of its exits is a group of its own.
+# port out once from each half and leaves the two exits apart, so each of its exits is also a part of
+# its own, which the channel must join.
 def block_pins(block, binding, edge_y, apart=False):
     pins = []
     for port, points in block.exits.items():
         net = binding.get(port, port)
         for number, (x, _) in enumerate(points):
-            group = (block.name, port, number) if apart else (block.name, port)
-            pins.append(Pin(net, (block.trans * db.Point(x, edge_y)).x, block.side, group))
+            part = (block.name, port, number) if apart else (block.name, port)
+            pins.append(Pin(net, (block.trans * db.Point(x, edge_y)).x, block.side, (block.name, port), part))
     return pins
 
 
@@ -174,19 +176,34 @@ def place_jogs(rooms, taken, low, high, axis):
     return jogs
 
 
-def connected(pins, straights):
+def connected(pins, straights, key=lambda pin: pin.group):
     parent = {}
 
-    def find(key):
-        while parent.setdefault(key, key) != key:
-            key = parent[key]
-        return key
+    def find(item):
+        while parent.setdefault(item, item) != item:
+            item = parent[item]
+        return item
 
     for pin in pins:
-        find(pin.group)
+        find(key(pin))
     for low, high in straights:
         parent[find(low)] = find(high)
-    return len({find(pin.group) for pin in pins}) == 1
+    return len({find(key(pin)) for pin in pins}) == 1
+
+
+def part(pin):
+    return pin.part or pin.group
+
+
+# The parts that the straights, the drawn segments and the jog join, as pairs
+def joins(net, low, high, segments, jog):
+    pairs = [(part(a), part(b)) for a in low for b in high if a.x == b.x]
+    for segment in segments:
+        if segment.net != net:
+            continue
+        members = [part(p) for p in (low if segment.side == "low" else high)] + (["jog"] if jog is not None else [])
+        pairs += [(members[0], member) for member in members[1:]]
+    return pairs
 
 
 # Give each net a Metal4 segment on each side of the channel that it has pins on, joined by a
@@ -225,6 +242,24 @@ def plan_channel(pins, left, right, axis):
             xs = [p.x for p in members] + ([jog] if jog is not None else [])
             if members and len(groups) > 1:
                 channel.segments.append(Segment(net, side, min(xs), max(xs)))
+
+    # Add a segment on a side whose split exits the rule above leaves apart
+    for net in nets:
+        if net == SUBSTRATE:
+            continue
+        own = [pin for pin in pins if pin.net == net]
+        low = [p for p in own if p.side == "low"]
+        high = [p for p in own if p.side == "high"]
+        jog = channel.jogs.get(net)
+        for side, members in (("low", low), ("high", high)):
+            drawn = {s.side for s in channel.segments if s.net == net}
+            pairs = joins(net, low, high, channel.segments, jog)
+            if side in drawn or not members or connected(own, pairs, key=part):
+                continue
+            xs = [p.x for p in members] + ([jog] if jog is not None else [])
+            channel.segments.append(Segment(net, side, min(xs), max(xs)))
+        if not connected(own, joins(net, low, high, channel.segments, jog), key=part):
+            raise TopError(f"the channel leaves the exits of {net} apart")
     return channel
 
 
