@@ -11,23 +11,27 @@ from albtile import dca, sizing, spec
 
 TEMPLATES = Path("benches/templates")
 
-# Bench settings shared by the templates; the short forms run in CI. Searches and sweeps take up to
-# 4 ps a step and the timed runs 2 ps, because only the start and stop times need the finer step.
+# Bench settings shared by the templates; the short forms run in CI. The tuning sweep and the trim
+# take up to 10 ps a step and the timed runs 2 ps, because only the start and stop times need the
+# finer step. At 10 ps the extracted ring at fast and vctrl = vdd reads 6.673 GHz against 6.743 GHz
+# at 4 ps, and 2.733 against 2.736 GHz at tt and 0.5 of vdd (doc/ci_budget.md, Short forms).
 # The tuning post measures from 1 ns, so a 6 ns run resolves rings down to 0.6 GHz
-TUNING = {"fractions": [0, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.7, 1.0], "step_ps": 4, "stop_ns": 6.0}
+TUNING = {"fractions": [0, 0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.7, 1.0], "step_ps": 10, "stop_ns": 6.0}
 
 # Ring frequencies are half of the carriers 3.1 GHz, 3494.4 MHz and 4.9 GHz. Every target lies
 # between 0.3 and 0.7 of vdd at every corner. Both ends are measured once a corner, and each ring
 # then takes TRIM_STEPS regula falsi steps; the post refuses a ring more than 5 % off its target. The
-# trim counts two periods from 1 ns, because the first period after en runs short.
+# trim counts two periods from 1 ns, because the first period after en runs short, and runs to 4 ns so
+# that a ring of 1 GHz still shows both. A ring that shows fewer counts as stopped, which would
+# otherwise pull the next step far off.
 STARTUP = {
     "rings_ghz": [1.55, 1.7472, 2.45],
     "vctrl_from": 0.3,
     "vctrl_to": 0.7,
-    "trim_steps": 4,
+    "trim_steps": 5,
     "trim_td_ns": 1.0,
-    "trim_ns": 3.0,
-    "trim_step_ps": 4,
+    "trim_ns": 4.0,
+    "trim_step_ps": 10,
     "enable_ns": 0.3,
     "disable_ns": 4.3,
     "stop_ns": 5.1,
