@@ -167,7 +167,7 @@ The architecture's CML NAND ring was replaced by a ring of two pseudo-differenti
 Carrier change review
 ---------------------
 
-The architecture moved the ring to half the carrier with an npn13G2 doubler, and a reviewer read the change. Only ring_osc is built so far.
+The architecture moved the ring to half the carrier with an npn13G2 doubler, and a reviewer read the change. ring_osc is built, and the carrier (ring, coupling, base bias and doubler) is built as a schematic.
 
 .. list-table::
    :header-rows: 1
@@ -182,7 +182,7 @@ The architecture moved the ring to half the carrier with an npn13G2 doubler, and
      - Driven hard, the doubler switches the DCA pair and the third harmonic returns at -10.3 dBc.
      - serious
      - The pre-buffers drive the bases softly, through a replica-biased swing near 80 mV. The swing follows vdd minus a VGS, so it spans 68 to 112 mV over the corners. The DCA pair is sized to steer tanh(1) of its tail at the carrier's peak, as an ideal pair does at 2 VT. Its emitter resistance raises the drive that this takes to 56 to 88 mV peak over the corners (doc/dca_sizing.md), which the doubler must give. The doubler and the third-harmonic row are not built yet.
-     - Rows ring_swing_low and ring_swing_high (40 to 140 mV). The pair's drive and swing are compared with ngspice in tests/test_dca_simulation.py. The h3 row is pending with the DCA.
+     - Rows ring_swing_low and ring_swing_high (100 to 140 mV). The pair's drive and swing are compared with ngspice in tests/test_dca_simulation.py. Row carrier_h3 holds the doubler output to -25 dBc (-30.5 dBc at fast on the carrier's schematic, doc/carrier.md). The h3 row at the DCA output is pending with the DCA.
    * - D2
      - A NAND2/NOR2 stage may keep the ring under its slow target (a projected 1.97 to 2.21 GHz).
      - serious
@@ -196,8 +196,8 @@ The architecture moved the ring to half the carrier with an npn13G2 doubler, and
    * - D4
      - The doubler tail has no headroom at start at slow and cold, because the pre-buffer common mode falls by half its swing when its tail turns on.
      - serious
-     - The swing is near 80 mV, so the step is about 40 mV. The doubler's headroom budget is not written yet.
-     - Rows ring_swing_low and ring_swing_high. The doubler is not built yet.
+     - The doubler's sizing budgets the tail headroom at the instant en turns the pre-buffer tails on, with the larger drive's common-mode step, at every corner and at slow and cold (0.267 V at slow_cold, doc/carrier.md).
+     - The doubler budget in `python -m albtile.sizing`, which prints a budget that does not close as MISSED. The carrier benches start the tail from zero with en.
    * - D5
      - DAC headroom dips at each doubler crossing.
      - minor
@@ -231,8 +231,8 @@ A second reading of the carrier plan ran the extracted ring's base waveforms thr
    * - D8
      - A soft doubler turns a 2 mV base offset into a -28 dBc half-carrier at 85 mV drives.
      - serious
-     - The drive window is raised to 100 to 140 mV. The doubler's instance count and the mismatch rows come with the doubler.
-     - Rows ring_swing_low (100.4 mV at slow) and ring_swing_high. The doubler is not built yet.
+     - The drive window is raised to 100 to 140 mV, and the sizing picks 8 instances a phase from 20 fixed-seed VBE draws (-27.7 dBc at 120 mV, doc/carrier.md).
+     - Rows ring_swing_low and ring_swing_high, and carrier_half_carrier_mismatch over 20 samples. That row misses on the schematic (-16.1 dBc), because the base offsets come from the bias resistors, and stands in signoff/pending.
    * - D9
      - Tuned headers alone keep the sag between edges.
      - minor
@@ -241,8 +241,8 @@ A second reading of the carrier plan ran the extracted ring's base waveforms thr
    * - D10
      - Four doubler instances a phase miss a 30 dB half-carrier over 20 samples.
      - serious
-     - Not built yet (doubler).
-     - Listed in signoff/pending.
+     - The doubler has 8 instances a phase. The mismatch of the doubler's own devices keeps the half-carrier at -27.7 dBc or better in the sizing's 20 draws, but the bench's samples miss because of the base bias (doc/carrier.md, Mismatch).
+     - Row carrier_half_carrier_mismatch and its stretch row at -30 dBc, both pending.
    * - D11
      - Separate tuned devices per rail slow the ring and turn MOS mismatch into half-carrier.
      - serious
@@ -256,10 +256,10 @@ A second reading of the carrier plan ran the extracted ring's base waveforms thr
    * - D13
      - A doubler started off balance shows a false half-carrier.
      - minor
-     - Not built yet (carrier benches).
-     - Listed in signoff/pending.
+     - The carrier benches start the doubler's tail from zero with en, and measure the half-carrier over the steady part only.
+     - Rows carrier_start and carrier_half_carrier (doc/carrier.md), pending while the carrier's layout is missing.
    * - D14
      - The area budget is out of date.
      - minor
-     - Not done. The reworked ring_osc is 5,723 um2, against 1,700 um2 for the ring and pre-buffers in the plan's budget (doc/ring_osc.md).
+     - The sizing keeps a running total from the built cells and the sized counts: 17,969.7 um2 so far (doc/carrier.md). The reworked ring_osc alone is 5,723 um2, against 1,700 um2 for the ring and pre-buffers in the plan's budget (doc/ring_osc.md).
      - The emitter's area row, pending.

@@ -2,7 +2,7 @@
 
 albtile is a Python library of IHP SG13G2 layout primitives and an array compiler, and the blocks of a low-band IR-UWB pulse emitter (3.1 to 4.9 GHz) built from them. Layouts are drawn with the kit's SG13_dev PCells under `klayout -zz -r`, schematics are written from the same sizing file, and ngspice benches are rendered from Jinja2 templates.
 
-The first block is `ring_osc`, the gated quadrature ring oscillator at half the carrier with its I and Q pre-buffers. Its design, figures and open items are described in doc/ring_osc.md.
+The first block is `ring_osc`, the gated quadrature ring oscillator at half the carrier with its I and Q pre-buffers. Its design, figures and open items are described in doc/ring_osc.md. `carrier` joins it to the doubler through cmim coupling and a base bias, and gives the carrier at twice the ring frequency. Its sizing, benches and figures are in doc/carrier.md, and its layout is not drawn yet.
 
 The DCA's first parts are sized and drawn. `python -m albtile.sizing` sizes the DCA and its DAC unit and checks the VCE, forward VBC, DAC headroom, swing and unit sigma at every corner and the slow-and-cold crossing (doc/dca_sizing.md). `hbt_pair` is the common-centroid npn13G2 pair with a dummy at each row end inside a ptap guard ring (doc/hbt_pair.md), and the same generator draws `doubler`, the carrier's four-phase npn13G2 doubler (doc/doubler.md). `dac` is the 8-bit current-steering DAC of the DCA's tail, and `mirror_array` holds the reference units that drive its gate line (doc/dac.md).
 

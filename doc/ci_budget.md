@@ -62,14 +62,33 @@ A fourth run of `taskset -c 0,1 bash .ci/run`, in a clean clone of commit "Hold 
 
 The new rows cost no simulation. The run was 6.8 minutes shorter than the third, with the same benches, so the machine's load or the helpers' runs on the other cores move the figure by that much.
 
+## With the reworked ring
+
+A fifth run of `taskset -c 0,1 bash .ci/run`, in a clean clone of commit "Correct the start figures and the first-edge timing in the ring guide", with an empty HOME and a read-only copy of shared/ beside the clone, held the reworked ring (tuned headers, mirrored slices, 862 extracted MOS fingers). It failed after 62 min 43 s.
+
+| step | wall time on 2 cores | processor time |
+|---|---|---|
+| `make test` (774 passed, 13 expected failures) | 4 min of pytest | |
+| drc, lvs, pex | 12 s, 14 s and 24 s | |
+| spec: ring_startup at 3 corners, 7 bisection trims a ring | | about 360 s a corner |
+| spec: ring_tuning at 3 corners | | 195 to 285 s a corner |
+| spec: ring_start_mismatch, 20 samples | | about 37 s a sample |
+| spec: dac_codes and dac_staircase at 3 corners | | about 140 s a corner each |
+| spec: dac_carries, 30 samples | | about 38 s a sample |
+| spec, all of it | 38 min (OPEN, 19 of 27 items) | |
+| faults | 19 min 54 s, FAIL (4 of 5) | oversized_stage alone ran 1,193 s |
+| whole run | 62 min 43 s, FAIL | |
+
+Two causes in the project made the failure. The patched ring of oversized_stage was drawn with enh and vhead open, because the channel router took both exits of a split slice port for one group and drew no segment on a side where they stood alone, so its ring_tuning runs failed to converge at slow instead of failing the row. The router now adds a segment wherever a slice's exits stay apart (tests/test_ring_channel.py) and leaves the normal ring's channel as it was. The time went over the hour because the extracted ring holds 862 MOS fingers, and the trims and tuning points stepped at 4 ps. The trim is now a regula falsi from two shared end points in five steps of 4 ns (17 runs a corner against 21), and the trim and the tuning sweep step at 10 ps.
+
 ## Short forms
 
 Every bench runs on the extracted cells, one ngspice thread a run. The short forms trade resolution for time as follows.
 
 | bench | short form |
 |---|---|
-| ring_tuning | 9 vctrl points of 6 ns at up to 4 ps a step |
-| ring_startup | 3 ring frequencies, each trimmed in 7 bisection steps of 3 ns, then one 5.1 ns en pulse at up to 2 ps a step |
+| ring_tuning | 9 vctrl points of 6 ns at up to 10 ps a step |
+| ring_startup | 3 ring frequencies; both ends of the trim window once, then 5 regula falsi steps of 4 ns a ring at up to 10 ps a step, then one 5.1 ns en pulse at up to 2 ps a step |
 | ring_start_mismatch | 20 samples at tt, each one 4.9 ns en pulse at a fixed vctrl, with no trim |
 | ring_common_mode | 3 vctrl points of 3 ns |
 | ring_standby | one operating point |
@@ -78,6 +97,8 @@ Every bench runs on the extracted cells, one ngspice thread a run. The short for
 | dac_carries | 32 codes around the carries into bits 4 to 7, one sweep, in each of 30 mismatch samples at tt |
 | dac_staircase | one DC sweep through 43 to 213 and a 4.2 ns transient at up to 10 ps a step |
 | fault msb_half | a rebuild of the patched dac and dac_codes at 3 corners |
+
+The 10 ps step was compared with 4 ps on scratch copies of the extracted ring_tuning deck of the fifth run's tree, one vctrl point each. At fast and vctrl = vdd the ring reads 6.673 GHz against 6.743 GHz (1.0 % low, about 15 steps a period), and at tt and 0.5 of vdd 2.733 against 2.736 GHz, in 14.5 s against 24.6 s of processor time.
 
 ## Projection for the emitter
 

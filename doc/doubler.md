@@ -2,7 +2,7 @@
 
 The doubler turns the ring's quadrature drives into the carrier. Four phases of npn13G2 share one emitter node, e, which an en-switched tail drawn elsewhere pulls down. Phases I+ and I- (bases bip and bin) have their collectors on outp, and Q+ and Q- (bases bqp and bqn) on outn. Each phase is several parallel instances of one Nx, repeated in the schematic rather than multiplied, and all of them stand in one common-centroid arrangement with a dummy at each row end inside a ptap guard ring. Every phase therefore has the same centroid, and its risers add up to the same length.
 
-The sizing file gives the count and Nx under `doubler` (instances_per_phase and nx). albtile/sizing.py holds a placeholder of 8 instances of Nx=1 a phase until the doubler's sizing is written (sizing:doubler in signoff/pending), and the figures below are for that placeholder.
+The sizing file gives the count and Nx under `doubler` (instances_per_phase and nx). The doubler's sizing (doc/carrier.md) picks 8 instances of Nx=1 a phase, and the figures below are for that count.
 
 ## Ports
 
@@ -62,4 +62,4 @@ outp has 14.15 fF to vss and 6.51 fF to e, outn 5.71 and 3.55 fF. Three causes a
 
 ## Limits
 
-No bench drives the doubler yet, and the ring benches still use their own stand-in. At most two rows are drawn, so a split row can still be longer than 130 um. The extraction holds capacitance only, so the resistance of the emitter straps and of the track joins has not been compared between phases.
+The carrier benches drive the doubler on the carrier's schematic (doc/carrier.md), and the ring benches still use their own stand-in. At most two rows are drawn, so a split row can still be longer than 130 um. The extraction holds capacitance only, so the resistance of the emitter straps and of the track joins has not been compared between phases.
