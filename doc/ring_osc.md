@@ -67,6 +67,17 @@ The figures are from `signoff sim signoff/emitter.toml BENCH` on the extracted l
 
 The margins at slow are thin: the stop is 1 ps, the half-carrier 0.9 dB and the swing 0.4 mV inside their limits, and ring_tuning_high is 3.7 % over. The layout is placed by a seeded annealer, so a run of the same commit gives the same figures, but any netlist change moves the placement. Two later variants (see Design history) each moved one of these rows out of its limit. Over the 20 mismatch samples the balance spans 1.005 to 1.064 and the half-carrier -45.9 to -33.4 dBc. No row holds those yet, because the mismatch half-carrier row comes with the doubler (doc/design_review.rst, D10). The awake bound of 975 uA is the sizing code's (albtile/sizing.py, awake_bound_ua). The trimmed vctrl at tt is 0.512, 0.527 and 0.576 V for 1.55, 1.7472 and 2.45 GHz, and the mismatch samples run at 0.439 of vdd. The sizing code's delay model, fitted to the tt and fast fmax above, predicts 3.06 GHz at slow against the 2.80 GHz extracted.
 
+The trim was later changed from seven bisection steps to a regula falsi in five steps, which brings each ring closer to its target. With it, `signoff sim signoff/emitter.toml ring_startup` on commit "Trim in five steps of 4 ns at 10 ps a step, and sweep the tuning at 10 ps a step" gave these figures on the same layout. At slow, ring 0 ran at 1.554 GHz, and its stop and half-carrier fell just outside their limits. Both rows stand in signoff/pending with these figures.
+
+| row | tt | slow | fast |
+|---|---|---|---|
+| ring_start (ps) | 26.0 | 42.5 | 17.8 |
+| ring_stop (ps) | 206.6 | 250.3 | 165.8 |
+| ring_swing_low and ring_swing_high (mV) | 119.0 to 122.6 | 100.4 to 108.6 | 123.4 to 132.7 |
+| ring_balance | 1.012 | 1.008 | 1.012 |
+| ring_half_carrier (dBc) | -39.3 | -34.1 | -41.8 |
+| ring_h3 (dBc) | -35.9 | -38.8 | -35.0 |
+
 ## Ideal doubler model
 
 The balance, half-carrier and third-harmonic rows judge the drives by what a perfect doubler would make of them. albtile/benches/doubler.py places four exponential devices on one tail, with bases at plus and minus half of the differential I drive and of the Q drive, at 27 C. Each device takes exp(v/VT) of the tail over the sum, and the output is the I pair's share less the Q pair's, as a fraction of the tail. The model takes the last 40 % of the enabled time, finds the ring frequency from the median spacing of like zero crossings of I and Q, and resamples the most whole ring periods that fit onto a uniform grid. The half-carrier is the ring-frequency bin over the carrier bin, and the third harmonic is the bin at three carriers over the carrier bin. A missing, unequal-length or non-finite waveform, a window of fewer than two ring periods and a zero carrier are errors.
