@@ -1,5 +1,7 @@
 * ring_standby: current that ring_osc draws with en low, asleep and awake
 {{ header }}
+* KLU takes about 15 % off the extracted ring's runs (12.2 s against 14.5 s for one tuning point at tt)
+.option klu
 Xdut en sleep vctrl ip in qp qn vdd 0 ring_osc
 Vdd vdd 0 {vdd}
 Vsleep sleep 0 {vdd}
