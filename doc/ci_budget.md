@@ -81,6 +81,41 @@ A fifth run of `taskset -c 0,1 bash .ci/run`, in a clean clone of commit "Correc
 
 Two causes in the project made the failure. The patched ring of oversized_stage was drawn with enh and vhead open, because the channel router took both exits of a split slice port for one group and drew no segment on a side where they stood alone, so its ring_tuning runs failed to converge at slow instead of failing the row. The router now adds a segment wherever a slice's exits stay apart (tests/test_ring_channel.py) and leaves the normal ring's channel as it was. The time went over the hour because the extracted ring holds 862 MOS fingers, and the trims and tuning points stepped at 4 ps. The trim is now a regula falsi from two shared end points in five steps of 4 ns (17 runs a corner against 21), and the trim and the tuning sweep step at 10 ps.
 
+## With the carrier
+
+A sixth run of `taskset -c 0,1 bash .ci/run`, in a clean clone of commit "Describe the carrier, list its open rows and the fifth CI run", with an empty HOME and a read-only copy of shared/ beside the clone, added the doubler and the carrier on the schematic. A seventh run of commit "List the ring's stop and half-carrier at slow, which the closer trim puts just outside" ran at the same time on cores 2 and 3.
+
+| step | sixth run, wall time on 2 cores |
+|---|---|
+| pytest in `make test` (915 passed, 13 expected failures) | 4 min 47 s |
+| drc, lvs, pex | 14 s, 17 s and 26 s |
+| spec, all of it | 36 min 16 s, FAIL (21 of 44 items) |
+| faults, all six | 10 min 5 s, passed |
+| whole run | 52 min 5 s, 94 min of user time, FAIL |
+
+The spec failed on two rows only, ring_stop (250.3 ps at slow) and ring_half_carrier (-34.1 dBc at slow), which the regula falsi trim puts just past their limits. The seventh run's commit lists both in signoff/pending. Its spec ended OPEN (21 of 44 items, 36 min 29 s); the machine restarted while its faults ran, so its whole time and verdict were lost.
+
+Processor time of each bench in the sixth run, one core a run:
+
+| bench | runs | s in all |
+|---|---|---|
+| carrier_mismatch | 20 | 107 |
+| carrier_startup | 3 | 109 |
+| carrier_stress | 1 | 12 |
+| carrier_tuning | 3 | 52 |
+| dac_carries | 30 | 1066 |
+| dac_codes | 3 | 422 |
+| dac_staircase | 3 | 406 |
+| pair | 30 | 39 |
+| ring_common_mode | 3 | 132 |
+| ring_standby | 3 | 12 |
+| ring_start_mismatch | 20 | 738 |
+| ring_startup | 3 | 794 |
+| ring_stress | 1 | 87 |
+| ring_tuning | 3 | 331 |
+
+The ring's benches took 2,094 s and the oversized_stage fault about 330 s, so the ring's share was about 20 minutes of wall time on two cores, at the issue's bound. The ring benches now solve with KLU (`.option klu`), which gave the same figures in `signoff sim` runs of each ring bench (ring_startup at slow only) and took about 15 % less time.
+
 ## Short forms
 
 Every bench runs on the extracted cells, one ngspice thread a run. The short forms trade resolution for time as follows.
