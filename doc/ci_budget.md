@@ -116,6 +116,37 @@ Processor time of each bench in the sixth run, one core a run:
 
 The ring's benches took 2,094 s and the oversized_stage fault about 330 s, so the ring's share was about 20 minutes of wall time on two cores, at the issue's bound. The ring benches now solve with KLU (`.option klu`), which gave the same figures in `signoff sim` runs of each ring bench (ring_startup at slow only) and took about 15 % less time.
 
+An eighth run, of commit "Record the sixth and seventh CI runs and the ring benches' KLU solver", had cores 0 and 1 to itself, in a clean clone with an empty HOME and a read-only copy of shared/ beside it. It is the first whole run with the ring benches on KLU.
+
+| step | eighth run, wall time on 2 cores |
+|---|---|
+| pytest in `make test` (915 passed, 13 expected failures) | 4 min 8 s |
+| drc, lvs, pex | 13 s, 15 s and 24 s |
+| spec, all of it | 36 min 10 s, OPEN (21 of 44 items, every failure listed in signoff/pending) |
+| faults, all six | 10 min 36 s, passed |
+| whole run | 51 min 43 s, 93 min of user time, SIGNOFF OPEN, exit 0 |
+
+Processor time of each bench in the eighth run, from the times of each run folder's files, one core a run:
+
+| bench | runs | s in all |
+|---|---|---|
+| carrier_mismatch | 20 | 110 |
+| carrier_startup | 3 | 109 |
+| carrier_stress | 1 | 13 |
+| carrier_tuning | 3 | 48 |
+| dac_carries | 30 | 1232 |
+| dac_codes | 3 | 462 |
+| dac_staircase | 3 | 460 |
+| pair | 30 | 35 |
+| ring_common_mode | 3 | 98 |
+| ring_standby | 3 | 10 |
+| ring_start_mismatch | 20 | 710 |
+| ring_startup | 3 | 624 |
+| ring_stress | 1 | 76 |
+| ring_tuning | 3 | 303 |
+
+The ring's benches took 1,821 s, and the oversized_stage fault 402 s (65 s to rebuild, 337 s for ring_tuning at three corners on one core), so the ring's share was 2,223 s of processor time, 18.5 minutes on two cores.
+
 ## Short forms
 
 Every bench runs on the extracted cells, one ngspice thread a run. The short forms trade resolution for time as follows.

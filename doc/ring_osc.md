@@ -124,6 +124,51 @@ The figure is from `signoff sim signoff/emitter.toml ring_stress --corner fast` 
 
 To judge the waveforms of another deck, you write them with `set filetype=ascii` and `write NAME.raw` and run `python3 -m albtile.checks.stress read --netlist NETLIST --raw NAME.raw --deck DECK`, where the deck's Xdut line places the cell.
 
+## Wire resistance
+
+signoff extracts ring_osc with capacitance only (parasitics = "c", the default), and the ring's rows hold that netlist. The carrier is to be extracted with wire resistance, so there the ring's wiring resistance counts too. To see what it costs, ring_osc of commit "Record the sixth and seventh CI runs and the ring benches' KLU solver" (the 5723.2 um2 layout) was extracted with `signoff extract` from a scratch configuration that adds parasitics = "rc" to the cell. A scratch copy of ring_tuning with the one point vctrl = vdd ran on that netlist at slow, with `.option klu rshunt=1e12`, because KLU met a singular matrix without the shunt. Each variant sets every wire piece of the named nets to 1 mohm in the same netlist.
+
+| netlist at slow | ring fmax (GHz) |
+|---|---|
+| capacitance only (ring_tuning in the sixth CI run of doc/ci_budget.md) | 2.797 |
+| with wire resistance | 2.019 |
+| every net's wire pieces shorted | 2.802 |
+| vdd shorted | 2.210 |
+| vss shorted | 2.022 |
+| vhead shorted | 2.019 |
+| the four rails shorted | 2.083 |
+| the stages' inner nets shorted (sources, tails, dividers, equalizer nodes) | 2.237 |
+| the inverters' PMOS sources (sp, spc) shorted | 2.146 |
+| the inverters' NMOS sources (sn, snc) shorted | 2.103 |
+| vdd, the inner nets and the rails shorted | 2.580 |
+| every net but those shorted | 2.146 |
+| every wire piece scaled by 0.5, 0.3, 0.2 and 0.1 | 2.339, 2.503, 2.595 and 2.695 |
+
+The loss is spread over the nets, and it comes from the wiring's form. Magic's extraction takes the kit's typical values: 9 ohm a cut of Via1 to Via4, 0.110 ohm a square of Metal1 and 0.088 ohm a square of Metal2 to Metal5. Every via in the layout is one cut, so a stack from Metal1 up to a Metal4 track is 27 to 36 ohm, and a net that rises to a track and drops again has two stacks. A 0.2 um track adds 0.44 ohm a um. Each slice is about 100 um long, so a stage's nets run for tens of um. Stage 1's PMOS source node (sp) reads 101 ohm on its least-resistance path from the header switch's drain at x = 21 um to the rail-a inverter PMOS's source at x = 50 um, 90 ohm of it in the two stacks and the Metal4 track between them. vdd enters at one label on a 0.2 um Metal4 track in the channel, runs 45 um along it (20 ohm), and drops to each slice's well tap through a Metal5 run and single cuts at every level (about 50 ohm). Every header source therefore has 69 to 75 ohm of effective resistance to the vdd port. The paths were read from the extractor's resistor file, with the node coordinates that it gives. The extracted netlist also holds single pieces of 20 kohm and more on vdd and the rails. These are the far sides of the extractor's meshes, each in parallel with a path of tens of ohm, and they do not set the figures.
+
+To hold 2.7 GHz at slow with wire resistance, the wiring's resistance would have to fall to about a tenth. Doubled cuts and wider tracks alone would take off about half, worth 2.34 GHz. A compact slice with shorter stage nets, cut arrays on every stack and a supply strap with drops at each header are needed together, and none of them is drawn yet. The carrier rows that need the highest carrier (5.4 GHz, twice the ring) wait on this.
+
+## Crossings
+
+You run these once, outside CI, at the crossings that the specification's ranges allow. Each column is from `signoff sim signoff/emitter.toml ring_tuning ring_startup ring_common_mode` on the extracted ring of commit "Record the sixth and seventh CI runs and the ring benches' KLU solver", after `signoff run signoff/emitter.toml --only drc,lvs,pex`, which was clean. Slow and cold ran with `--corner slow --at temp=-40`, and fast and hot at low supply with `--corner fast --at temp=85 --at vdd=1.08 --at vcc=1.35`. The passive crossings ran from a scratch configuration that includes signoff/emitter.toml and adds two corners: ff devices with wcs resistors, capacitors and HBTs at fast's supply and temperature, and ss devices with bcs ones at slow's. ring_standby ran in the same way at fast and hot at low supply. Figures outside their limits are in bold.
+
+| row | limit | ss, -40 C, 1.08 V | ff, 85 C, 1.08 V | ff, wcs passives | ss, bcs passives |
+|---|---|---|---|---|---|
+| ring_tuning_low (GHz) | at most 1.4 | 1.097 | 0.817 | 0.756 | 0.726 |
+| ring_tuning_high (GHz) | at least 2.7 | 2.814 | 4.430 | 6.703 | 2.794 |
+| ring_start (ps) | at most 250 | 55.5 | 25.6 | 16.8 | 40.9 |
+| ring_stop (ps) | at most 250 | **258.9** | 169.5 | 177.3 | 244.3 |
+| ring_swing_low (mV) | at least 100 | **97.7** | 104.4 | 111.3 | 111.4 |
+| ring_swing_high (mV) | at most 140 | 109.9 | 111.2 | 115.8 | 113.3 |
+| ring_balance | at most 1.05 | 1.008 | 1.012 | 1.016 | 1.008 |
+| ring_half_carrier (dBc) | at most -35 | **-33.1** | -46.2 | **-30.5** | -50.6 |
+| ring_h3 (dBc) | at most -25 | -39.3 | -37.9 | -35.8 | -33.8 |
+| ring_common_mode (V) | at least 1 | 1.79 | 1.95 | 2.43 | 1.95 |
+| ring_standby (uA), sleep high | at most 1 | | **1.034** | | |
+| ring_awake (uA), sleep and en low | at most 975 | | 223.7 | | |
+
+The ring runs and tunes over its range at every crossing. Slow and cold misses the stop, the least swing and the half-carrier, the three slow-corner rows whose margins are thin at slow (see Figures). ff devices with wcs passives miss the half-carrier, and that cause has not been studied. Leakage sets the standby miss: at fast, 85 C and 1.32 V, which is not one of the crossings above, ring_standby reads 1.289 uA (ring_awake 337.0 uA). None of these cases is kept as a row yet. They are listed in signoff/pending.
+
 ## Design history
 
 | attempt | ring fmax at slow after extraction | change |
