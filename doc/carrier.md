@@ -135,6 +135,7 @@ oversized_stage_carrier applies the oversized-stage patch (stage 2's inverters a
 | item | state |
 |---|---|
 | layout | not drawn; every carrier row holds the schematic |
+| wire resistance | ring_osc alone, extracted with wire resistance as the carrier will be, falls from 2.797 to 2.019 GHz at slow (doc/ring_osc.md, Wire resistance), so a carrier drawn around today's ring would miss carrier_tuning_high |
 | carrier_start | 392.5 ps at slow, the ring's late first edge |
 | carrier_half_carrier | -29.2 dBc at slow |
 | carrier_half_carrier_mismatch | -16.1 dBc worst of 20 samples |

@@ -69,3 +69,16 @@ The pair bench (benches/pair.sp) holds both collectors at the balanced drop belo
 | `signoff sim signoff/emitter.toml pair`, extracted cell of the mirror-symmetric tracks, 30 samples at tt | 8.03 |
 
 The stretch row asks 10 mV. The schematic and extracted figures differ by 1.07 mV. The extraction holds capacitance only, which does not move a DC offset, so the samples themselves must differ between the two netlists. The cause was not traced. tests/test_pair_bench.py runs the deck on a pair with three instances on one side and four on the other, in both orders. It checks the sign and that the offset lies within 20 % of the hand calculation (11.9 mV).
+
+### Crossings
+
+You run the pair bench once, outside CI, at the crossings that the specification's ranges allow, with 30 samples each on the extracted cell of commit "Record the sixth and seventh CI runs and the ring benches' KLU solver". Slow and cold ran with `signoff sim signoff/emitter.toml pair --samples 30 --corner slow --at temp=-40`, and fast and hot at low supply with `--corner fast --at temp=85 --at vdd=1.08 --at vcc=1.35`. The passive crossings ran from a scratch configuration that includes signoff/emitter.toml and adds two corners: ff devices with wcs resistors, capacitors and HBTs at fast's supply and temperature, and ss devices with bcs ones at slow's.
+
+| crossing | 3 sigma offset (mV) |
+|---|---|
+| ss, -40 C, vdd 1.08 V, vcc 1.35 V | 7.65 |
+| ff, 85 C, vdd 1.08 V, vcc 1.35 V | 8.47 |
+| ff devices, wcs passives and HBTs, -40 C | 7.65 |
+| ss devices, bcs passives and HBTs, 85 C | 8.47 |
+
+The offset meets the stretch row's 10 mV at every crossing. It follows the temperature alone: the two runs at -40 C agree to the last digit, and so do the two at 85 C.

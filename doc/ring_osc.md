@@ -167,7 +167,7 @@ You run these once, outside CI, at the crossings that the specification's ranges
 | ring_standby (uA), sleep high | at most 1 | | **1.034** | | |
 | ring_awake (uA), sleep and en low | at most 975 | | 223.7 | | |
 
-The ring runs and tunes over its range at every crossing. Slow and cold misses the stop, the least swing and the half-carrier, the three slow-corner rows whose margins are thin at slow (see Figures). ff devices with wcs passives miss the half-carrier, and that cause has not been studied. Leakage sets the standby miss: at fast, 85 C and 1.32 V, which is not one of the crossings above, ring_standby reads 1.289 uA (ring_awake 337.0 uA). None of these cases is kept as a row yet. They are listed in signoff/pending.
+The ring runs and tunes over its range at every crossing. Slow and cold misses the stop, the least swing and the half-carrier, the three slow-corner rows whose margins are thin at slow (see Figures). ff devices with wcs passives miss the half-carrier, and that cause has not been studied. Leakage sets the standby miss: at fast, 85 C and 1.32 V, which is not one of the crossings above, ring_standby reads 1.289 uA (ring_awake 337.0 uA). On the schematic at that point (`--schematic`, 1.296 uA), scratch copies of the standby deck show where the current goes. The second enable inverter's PMOS (96 um), off while en is low, leaks about 0.36 uA: with it at a hundredth of its width the figure is 0.935 uA. The rhigh floors beside the headers hold each header switch's source at vdd, so one off device stands between vdd and the inverters' sources, and stage 1's two header switches leak 119 nA each: without the header floors the figure is 1.134 uA. A sleep switch in series with the header floors and a smaller or sleep-gated second enable inverter would bring it under 1 uA. The second would cost start time at slow, where the half-carrier is already short of its limit, and neither is drawn yet. None of these cases is kept as a row yet. They are listed in signoff/pending.
 
 ## Design history
 
