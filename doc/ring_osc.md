@@ -144,9 +144,9 @@ signoff extracts ring_osc with capacitance only (parasitics = "c", the default),
 | every net but those shorted | 2.146 |
 | every wire piece scaled by 0.5, 0.3, 0.2 and 0.1 | 2.339, 2.503, 2.595 and 2.695 |
 
-The loss is spread over the nets, and it comes from the wiring's form. Magic's extraction takes the kit's typical values: 9 ohm a cut of Via1 to Via4, 0.110 ohm a square of Metal1 and 0.088 ohm a square of Metal2 to Metal5. Every via in the layout is one cut, so a stack from Metal1 up to a Metal4 track is 27 to 36 ohm, and a net that rises to a track and drops again has two stacks. A 0.2 um track adds 0.44 ohm a um. Each slice is about 100 um long, so a stage's nets run for tens of um. Stage 1's PMOS source node (sp) reads 101 ohm on its least-resistance path from the header switch's drain at x = 21 um to the rail-a inverter PMOS's source at x = 50 um, 90 ohm of it in the two stacks and the Metal4 track between them. vdd enters at one label on a 0.2 um Metal4 track in the channel, runs 45 um along it (20 ohm), and drops to each slice's well tap through a Metal5 run and single cuts at every level (about 50 ohm). Every header source therefore has 69 to 75 ohm of effective resistance to the vdd port. The paths were read from the extractor's resistor file, with the node coordinates that it gives. The extracted netlist also holds single pieces of 20 kohm and more on vdd and the rails. These are the far sides of the extractor's meshes, each in parallel with a path of tens of ohm, and they do not set the figures.
+The loss is spread over the nets, and it comes from the wiring's form. Magic's extraction takes the kit's typical values: 9 ohm a cut of Via1 to Via4, 0.110 ohm a square of Metal1 and 0.088 ohm a square of Metal2 to Metal5. Every Via1 to Via4 in the layout is a single cut (a scratch KLayout script found no two cuts that share their metals), so a stack from Metal1 up to a Metal4 track is 27 to 36 ohm, and a net that rises to a track and drops again has two stacks. A 0.2 um track adds 0.44 ohm a um. Each slice is about 100 um long, so a stage's nets run for tens of um. Stage 1's PMOS source node (sp) reads 101 ohm on its least-resistance path from the header switch's drain at x = 21 um to the rail-a inverter PMOS's source at x = 50 um, 90 ohm of it in the two stacks and the Metal4 track between them. vdd enters at one label on a 0.2 um Metal4 track in the channel, runs 45 um along it (20 ohm), and drops to each slice's well tap through a Metal5 run and single cuts at every level (about 50 ohm). Every header source therefore has 69 to 75 ohm of effective resistance to the vdd port. The paths were read from the extractor's resistor file, with the node coordinates that it gives. The extracted netlist also holds single pieces of 20 kohm and more on vdd and the rails. These are the far sides of the extractor's meshes, each in parallel with a path of tens of ohm, and they do not set the figures.
 
-To hold 2.7 GHz at slow with wire resistance, the wiring's resistance would have to fall to about a tenth. Doubled cuts and wider tracks alone would take off about half, worth 2.34 GHz. A compact slice with shorter stage nets, cut arrays on every stack and a supply strap with drops at each header are needed together, and none of them is drawn yet. The carrier rows that need the highest carrier (5.4 GHz, twice the ring) wait on this.
+To hold 2.7 GHz at slow with wire resistance, the wiring's resistance would have to fall to about a tenth. Halving every piece, which is roughly what doubled cuts and doubled track widths would give by this estimate, reaches only 2.34 GHz. A compact slice with shorter stage nets, cut arrays on every stack and a supply strap with drops at each header are needed together, and none of them is drawn yet. The carrier rows that need the highest carrier (5.4 GHz, twice the ring) wait on this.
 
 ## Crossings
 
