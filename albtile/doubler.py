@@ -72,8 +72,8 @@ VBC_MAX_V = dca.VBC_MAX_V
 TAIL_HEADROOM_MIN_V = TAIL_SWITCH_V + TAIL_SOURCE_V
 
 # Built cells and their areas in um2, from the layouts of commit "Correct the start figures and the
-# first-edge timing in the ring guide" (make gds); the doubler slot is one npn13G2 Nx=1 with its share of the substrate
-# ring, and 8 a phase drawn there give 1428.9 um2 against the slots' 1530
+# first-edge timing in the ring guide" (make gds); the doubler slot is one npn13G2 Nx=1 with its share
+# of the substrate ring, and 8 a phase drawn give 1428.9 um2 against the slots' 1530
 BUILT_UM2 = {"ring_osc": 5723.2, "hbt_pair": 681.8, "dac": 7964.9, "mirror_array": 700.8}
 SLOT_UM2 = 45.0
 CMIM_MARGIN_UM = 1.0

@@ -261,5 +261,5 @@ A second reading of the carrier plan ran the extracted ring's base waveforms thr
    * - D14
      - The area budget is out of date.
      - minor
-     - The sizing keeps a running total from the built cells and the sized counts: 17,969.7 um2 so far (doc/carrier.md). The reworked ring_osc alone is 5,723 um2, against 1,700 um2 for the ring and pre-buffers in the plan's budget (doc/ring_osc.md).
+     - The sizing keeps a running total from the built cells and the sized counts: 17,969.7 um2 so far (doc/carrier.md). The reworked ring_osc alone is 5,723 um2, against the 1,700 um2 that the architecture (Budgets) allots to the ring and pre-buffers (doc/ring_osc.md).
      - The emitter's area row, pending.

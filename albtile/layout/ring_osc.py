@@ -212,11 +212,12 @@ def plan_channel(pins, left, right, axis):
     channel = Channel(pins)
     nets = sorted({pin.net for pin in pins})
     taken = [pin.x for pin in pins]
-    rooms, sides = {}, {}
+    rooms, sides, split = {}, {}, {}
     for net in nets:
         own = [pin for pin in pins if pin.net == net]
         low = [p for p in own if p.side == "low"]
         high = [p for p in own if p.side == "high"]
+        split[net] = (own, low, high)
         straights = [(a.group, b.group) for a in low for b in high if a.x == b.x]
         channel.straights[net] = sorted({a.x for a in low for b in high if a.x == b.x})
         if net == SUBSTRATE:
@@ -247,9 +248,7 @@ def plan_channel(pins, left, right, axis):
     for net in nets:
         if net == SUBSTRATE:
             continue
-        own = [pin for pin in pins if pin.net == net]
-        low = [p for p in own if p.side == "low"]
-        high = [p for p in own if p.side == "high"]
+        own, low, high = split[net]
         jog = channel.jogs.get(net)
         for side, members in (("low", low), ("high", high)):
             drawn = {s.side for s in channel.segments if s.net == net}

@@ -58,7 +58,7 @@ Each bench drives a stand-in for the DCA pair: 8 npn13G2 a side on an ideal full
 | carrier_mismatch | 20 fixed-seed samples at tt, one en pulse at the channel-1 vctrl | half_carrier_dbc |
 | carrier_stress | one en pulse at 0.5 and 1.0 of vdd at fast | lv_max_v, the greatest voltage across any sg13_lv device |
 
-The carrier post (`python -m albtile.benches.post carrier`) reads the doubler output, the four bases and the pre-buffer outputs. Start is the time from en to the first half cycle at 90 % of the steady carrier, and stop the time from en low to the last half cycle above 10 %. The half-carrier and third harmonic come from an FFT over whole ring periods of the steady part. tests/test_carrier_post.py checks the post against a synthetic waveform with a known offset, whose half-carrier it reads back, and against start and stop times worked by hand.
+The carrier post (`python -m albtile.benches.post carrier`) reads the doubler output, the four bases and the pre-buffer outputs. Start is the time from en to the first half cycle at 90 % of the steady carrier, and stop the time from en low to the last half cycle above 10 %. The half-carrier and third harmonic come from an FFT over whole ring periods of the steady part. tests/test_carrier_post.py checks the post against a synthetic waveform with a known offset, whose half-carrier it reads back, and against the start and stop times that a hand calculation gives for that waveform.
 
 ## Results
 
