@@ -263,3 +263,8 @@ A second reading of the carrier plan ran the extracted ring's base waveforms thr
      - minor
      - The sizing keeps a running total from the built cells and the sized counts: 17,969.7 um2 so far (doc/carrier.md). The reworked ring_osc alone is 5,723 um2, against the 1,700 um2 that the architecture (Budgets) allots to the ring and pre-buffers (doc/ring_osc.md).
      - The emitter's area row, pending.
+   * - D15
+     - The drawn doubler couples neighbouring base tracks by 44 fF and outp to outn by 91.5 fF, so the carrier's half-carrier fails at every corner.
+     - serious
+     - Not drawn yet: shield tracks or a wider track pitch (doc/doubler.md).
+     - Listed in signoff/pending.

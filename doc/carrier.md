@@ -2,14 +2,14 @@
 
 The carrier cell turns the ring's quadrature drives into the carrier at twice the ring frequency. ring_osc runs at half the carrier, and its four pre-buffer outputs (ip, in, qp, qn) drive the bases of the four-phase npn13G2 doubler through cmim capacitors. Each base is biased from a tap of an rppd divider on vcc through an rhigh resistor. The doubler's I+ and I- collectors meet on outp and its Q+ and Q- collectors on outn, each side with an rppd load to vcc, so the differential output is the carrier. The doubler's joined emitters sit on an en-switched tail (carrier_tail), which starts from zero when en rises, as the ring does.
 
-You get the schematic with `make build/netlist/carrier.spice`, which writes it from the sizing file. The layout is not drawn yet, so every carrier row holds the schematic and stands in signoff/pending.
+You get the schematic with `make build/netlist/carrier.spice`, which writes it from the sizing file. The carrier's own layout is not drawn yet, so every carrier row holds the schematic and stands in signoff/pending. The ring_osc and doubler cells are drawn and signed off, and with them the carrier already misses rows that the schematic meets or misses by less (see With the drawn ring and doubler).
 
 ## Ports
 
 | port | function |
 |---|---|
 | en | runs the ring and the doubler tail while high |
-| sleep | turns the ring's bias, its header mirror and the tail reference off while high |
+| sleep | turns the ring's bias, its header mirror and the tail reference off while high; the ring needs it low at least 20 ns before en rises (doc/ring_osc.md, Ports) |
 | vctrl | ring tuning voltage, 0 to vdd |
 | outp, outn | carrier output, to the DCA pair's bases |
 | vdd | ring, pre-buffers and tail reference supply (1.08 to 1.32 V) |
@@ -80,6 +80,17 @@ The least steady output over the three carriers is 269.4 mVpp at tt, 115.2 mVpp 
 
 carrier_stress names xring.xstage1.xab, drain (ip) to bulk, 1.5961 V at 0.317 ns, which is the ring's enable-edge overshoot (ring_stress in doc/ring_osc.md).
 
+### With the drawn ring and doubler
+
+The carrier benches run the schematic doubler, whose bases and collectors carry no wiring. The drawn doubler couples each base to the other base of its pair, and I- to Q+, by about 44 fF, and outp to outn by 91.5 fF (doc/doubler.md, Extracted capacitance). Built from the drawn ring_osc and doubler as signed off (capacitance extraction), with vctrl trimmed at each corner and the outputs on the extracted hbt_pair with the DCA's loads and tail, the carrier fails these rows:
+
+| row | failing case with the drawn ring and doubler |
+|---|---|
+| carrier_half_carrier | The line at half the carrier at the outputs fails the row at every corner, far beyond the schematic's miss. The drawn doubler sets most of it, because only I- couples to Q+ and I+ and I- are loaded unequally. |
+| the specification's sidelobe row | The half-carrier line lies in the row's span (DC to 4 fc) and is the largest sidelobe of a channel-1 pulse, so the row cannot be met with this doubler. The first sample of a pulse is also lost. At code zero no tail current flows, so the pair's joined emitters float up, and the first sample's current cannot pull them down within its 626 ps. |
+| the specification's amplitude row | At slow the built carrier leaves the pair short of the row. Even the schematic carrier's least output (57.6 mV peak at slow and 4.9 GHz, above) is under the 87.6 mV peak that the pair is sized for at slow (doc/dca_sizing.md), and the drawn doubler's couplings load the drives and the output further. |
+| carrier_stop, at the slow and cold crossing | At 4.9 GHz the output makes one hump as large as its steady peak after en falls and settles slowly, so the stop misses the row there. |
+
 ## Start and half-carrier
 
 The carrier starts late because the ring's first edge is late. At slow, eni rises 111 ps after en, enh falls at 159 ps, and the first rail crossing comes at 365 ps. Until then |I| equals |Q|, so the doubler output is zero. The half-carrier at slow comes from the same start: the bases carry the charge of the first pre-buffer step, which the bias resistors bleed off over 52.6 ns.
@@ -124,7 +135,7 @@ The shortest carrier bench, carrier_startup, was run once outside CI on the sche
 | ff devices, wcs resistors and capacitors | 454 | 91.5 | 393 | -36.0 | -32.6 |
 | ss devices, bcs resistors and capacitors | 376.3 | 104.6 | 123.4 | -28.2 | -34.6 |
 
-The carrier runs at every crossing. The start misses everywhere, as at the corners. The half-carrier misses at ss with bcs passives (-28.2 dBc), the same cause as at slow. These cases are not kept as rows, and are listed here and in signoff/pending.
+The carrier runs at every crossing. The start misses everywhere, as at the corners. The half-carrier misses at ss with bcs passives (-28.2 dBc), the same cause as at slow. The stop of 144.2 ps at slow and cold holds the schematic doubler only. With the drawn ring and doubler the stop misses at that crossing (see With the drawn ring and doubler). These cases are not kept as rows, and are listed here and in signoff/pending.
 
 ## Faults
 
@@ -137,7 +148,10 @@ oversized_stage_carrier applies the oversized-stage patch (stage 2's inverters a
 | layout | not drawn; every carrier row holds the schematic |
 | wire resistance | ring_osc alone, extracted with wire resistance as the carrier will be, falls from 2.797 to 2.019 GHz at slow (doc/ring_osc.md, Wire resistance), so a carrier drawn around today's ring would miss carrier_tuning_high |
 | carrier_start | 392.5 ps at slow, the ring's late first edge |
-| carrier_half_carrier | -29.2 dBc at slow |
+| carrier_half_carrier | -29.2 dBc at slow on the schematic; with the drawn doubler it fails at every corner, far beyond that, so the sidelobe row cannot be met with this doubler |
+| first sample of a pulse | lost while the pair's emitters come down from their level at code zero |
+| amplitude | at slow the built carrier leaves the pair short of the amplitude row |
+| carrier_stop | met on the schematic; with the drawn ring and doubler it misses at the slow and cold crossing |
 | carrier_half_carrier_mismatch | -16.1 dBc worst of 20 samples |
 | carrier_stress | 1.5961 V, the ring's enable-edge overshoot |
 | output common mode | outside the DCA pair's base window at slow, fast and slow_cold |

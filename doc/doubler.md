@@ -49,17 +49,26 @@ The size is what `make gds` printed, and the sign-off run gave the same area. Th
 
 ## Extracted capacitance
 
-Equal riser totals do not give the phases equal capacitance. The extracted netlist of the sign-off run above (build/signoff/emitter/netlists/doubler.spice) holds these couplings, in fF:
+Equal riser totals do not give the phases equal capacitance. `signoff extract signoff/emitter.toml doubler` on commit "Reuse the channel planner's per-net pins, rewrap the doubler area comment, and word two doc lines in the project's terms", the sign-off extraction with capacitance only, gives these couplings for the cell above, in fF:
 
-| phase | base to vss | base to e | base to outp | base to outn | largest coupling to another phase's base |
-|---|---|---|---|---|---|
-| I+ (bip) | 2.76 | 7.01 | 2.76 | 1.56 | 0.44 (bqp, bqn) |
-| I- (bin) | 1.94 | 3.72 | 0.18 | 0.04 | 43.73 (bqp) |
-| Q+ (bqp) | 1.94 | 3.64 | 0.05 | 0.17 | 43.73 (bin) |
-| Q- (bqn) | 2.09 | 3.61 | 0.05 | 0.17 | 0.44 (bip) |
+| phase | base to vss | base to e | base to outp | base to outn | base to the other base of its pair | largest to a base of the other pair |
+|---|---|---|---|---|---|---|
+| I+ (bip) | 2.76 | 7.01 | 2.76 | 1.56 | 44.18 (bin) | 0.44 (bqp, bqn) |
+| I- (bin) | 1.94 | 3.72 | 0.18 | 0.04 | 44.18 (bip) | 43.73 (bqp) |
+| Q+ (bqp) | 1.94 | 3.64 | 0.05 | 0.17 | 43.37 (bqn) | 43.73 (bin) |
+| Q- (bqn) | 2.09 | 3.61 | 0.05 | 0.17 | 43.37 (bqp) | 0.44 (bip) |
 
-outp has 14.15 fF to vss and 6.51 fF to e, outn 5.71 and 3.55 fF. Three causes are visible in the geometry. Neighbouring tracks run the full 100 um at 0.21 um spacing, and in the order bip bin bqp bqn bqn bqp bin bip only I- and Q+ are neighbours across the I and Q groups. The kit's extraction takes sidewall coupling up to 8 um away (sidehalo in its Magic extraction rules), so the innermost collector and base tracks (outp and bip) couple across each row. The outermost tracks of a stack face the guard ring or the outside, while the middle ones are screened by their neighbours. Because I+ and I- are loaded unequally, this can raise the half-carrier, and no bench has measured how much. Shield tracks between the nets, or a wider track pitch, would trade area for balance.
+| output | to the other output | to vss | to e |
+|---|---|---|---|
+| outp | 91.51 | 14.15 | 6.51 |
+| outn | 91.51 | 5.71 | 3.55 |
+
+Three causes are visible in the geometry. Neighbouring tracks run the full 100 um at 0.21 um spacing. In the base stack bip bin bqp bqn bqn bqp bin bip each base lies beside the other base of its pair, and only I- and Q+ are neighbours across the I and Q groups. The collector stack outp outn outn outp puts the two outputs side by side above and below the rows. The kit's extraction takes sidewall coupling up to 8 um away (sidehalo in its Magic extraction rules), so the innermost collector and base tracks (outp and bip) couple across each row. The outermost tracks of a stack face the guard ring or the outside, while the middle ones are screened by their neighbours.
+
+These couplings spoil the carrier. With this doubler in the carrier in place of the schematic doubler, the line at half the carrier at the outputs fails carrier_half_carrier at every corner, far beyond the schematic's miss (doc/carrier.md, With the drawn ring and doubler). I+ and I- are loaded unequally, because only I- couples to Q+, and the drawn doubler sets most of the line. The specification's sidelobe row counts that line (DC to 4 fc), so the sidelobe row cannot be met with this doubler.
+
+The same couplings load the drives and the output. For the differential signal the 91.51 fF between outp and outn counts twice, so each output carries 183 fF more than the 211.4 fF that the loads were sized for at tt (doc/carrier.md, Sizing). A single-pole estimate with the 128 ohm loads at tt moves the output pole from 5.88 to 3.15 GHz, and the swing kept at 4.9 GHz from 0.77 to 0.54 of its low-frequency value (0.86 to 0.67 at the channel-1 carrier). The 44 fF across each pair of bases loads the drives in the same way, beside the 408 fF coupling capacitors. Shield tracks between the nets, or a wider track pitch, would trade area for balance, and neither is drawn.
 
 ## Limits
 
-The carrier benches drive the doubler on the carrier's schematic (doc/carrier.md), and the ring benches still use their own stand-in. At most two rows are drawn, so a split row can still be longer than 130 um. The extraction holds capacitance only, so the resistance of the emitter straps and of the track joins has not been compared between phases.
+The carrier benches drive the schematic doubler (doc/carrier.md), so their figures leave out the couplings above, and the ring benches still use their own stand-in. At most two rows are drawn, so a split row can still be longer than 130 um. The extraction holds capacitance only, so the resistance of the emitter straps and of the track joins has not been compared between phases.

@@ -23,7 +23,22 @@ You build the block with `make netlist gds`. The sizing is in albtile/sizing.py 
 | qp, qn | out | near vdd | Q drive to the doubler bases |
 | vdd, vss | supply | | |
 
-Bring sleep low before en rises, so that the mirror line has settled. The benches hold sleep low throughout, and the settling time after sleep falls has not been measured. The en input carries the pre-buffer tail switches, the equalizers, the bias switch and the first enable inverter, about 130 um of gate.
+Bring sleep low at least 20 ns before en rises, so that the mirror line (vhead) has settled. While asleep the line is pulled to vdd, and until it has come down to its level the headers are weak and the ring runs far below its trimmed frequency. The benches hold sleep low throughout.
+
+| sleep low to en high (ns) | tt | slow | fast |
+|---|---|---|---|
+| 1 | -41.5 % | -50.7 % | -36.8 % |
+| 2 | -39.5 % | -50.5 % | -30.3 % |
+| 5 | -18.7 % | -30.8 % | -5.1 % |
+| 7 | -6.7 % | -14.8 % | -0.78 % |
+| 10 | -0.95 % | -2.5 % | -0.08 % |
+| 12 | -0.30 % | -0.93 % | -0.02 % |
+| 15 | -0.05 % | -0.21 % | 0.00 % |
+| 20 | 0.00 % | -0.02 % | 0.00 % |
+
+The table gives the error of the ring frequency 1.5 to 3.5 ns after en against its value with sleep held low (1.7472 GHz, channel 1, within 0.05 %). The figures come from scratch copies of the ring_startup deck with the startup bench's stand-in, on the ring extracted by `signoff extract signoff/emitter.toml ring_osc` at commit "Reuse the channel planner's per-net pins, rewrap the doubler area comment, and word two doc lines in the project's terms". vctrl was trimmed at each corner with sleep low, then sleep fell at 1 ns and en rose after the delay in the first column. Each frequency is read from the rising zero crossings of ip - in, over two whole periods in most runs. At slow the line comes within 5 mV of its level 14.9 ns after sleep falls.
+
+The en input carries the pre-buffer tail switches, the equalizers, the bias switch and the first enable inverter, about 130 um of gate.
 
 ## Layout
 
