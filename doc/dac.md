@@ -24,7 +24,7 @@ The gate line `bias` is driven by mirror_array, a second map of 8 reference unit
 | bit0_b to bit7_b | the complements, high steers them to dump; each must switch together with its bit |
 | vss | the sources, the ties and the guard ring |
 
-Each bit and its complement must switch together, so that both switches of a unit are never off at once. When both are off, the drains of the segment's sources collapse and the gate line dips, and the tail current is still far from its level at the end of the step. A buffer on the bit and an inverter on its complement switch a gate delay apart, which leaves both switches off for that moment. The figures below hold for exactly complementary drives (bitk_b = vdd - bitk in the benches).
+When both switches of a unit are off at once, the drains of the segment's sources collapse and the gate line dips, and the tail current is still far from its level at the end of the step. A buffer on the bit and an inverter on its complement switch a gate delay apart, which leaves both switches off for that moment. The figures below hold for exactly complementary drives (bitk_b = vdd - bitk in the benches).
 
 mirror_array has the ports bias, vdd (the reference units' switch gates) and vss.
 
